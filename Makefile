@@ -1,0 +1,33 @@
+CONFIG   := signoff/alfhiv.toml
+BENCHES  := regulate startup loadstep electrode trim stress ea_loop bias_startup
+BLOCKS   := $(wildcard benches/blocks/*.spice)
+PYTHON   ?= python3
+
+.PHONY: sim check signoff kit blocks clean
+
+# whole macro at the typical corner, one bench after another
+sim:
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+check:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# kit model headers for the block benches in benches/blocks
+kit: build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
+
+build/kit/%.spice:
+	@mkdir -p $(dir $@)
+	printf '* kit models for the block benches, written by the Makefile\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $*\n' > $@
+
+blocks: kit
+	@mkdir -p build/blocks
+	@for deck in $(BLOCKS); do \
+	    echo "== $$deck"; \
+	    (cd build/blocks && ngspice -b ../../$$deck 2>&1 | grep -E '^[a-z_0-9]+ += ' ) || exit 1; \
+	done
+
+clean:
+	rm -rf build

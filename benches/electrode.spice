@@ -1,0 +1,28 @@
+Alfhiv electrode charge and discharge at 9 V, then discharge with the pump off
+.param code=16
+.include macro.spice
+vsup vsupply 0 {vdd}
+.include ../spice/alfhiv.spice
+
+vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rload vout 0 900k
+
+* SEL up at 4 us and down at 8 us at 9 V; up again at 12 us, EN low at 16 us, SEL down at 70 us
+vsel selsource 0 pwl(0 0 4u 0 4.001u {vdd} 8u {vdd} 8.001u 0 12u 0 12.001u {vdd} 70u {vdd} 70.001u 0)
+ven ensource 0 pwl(0 {vdd} 16u {vdd} 16.001u 0)
+
+.ic v(vout)=9.0 v(xdut.xpump.n2)=7.0 v(xdut.xpump.n1)=5.1 v(xdut.vreg)=2.2 v(elec)=0
+
+.control
+set num_threads=1
+save v(vout) v(elec) v(sel) v(vsupply)
+tran 0.2n 76u 0 1n
+let vout = v(vout)
+let elec = v(elec)
+let sel = v(sel)
+let vdd_level = v(vsupply)
+let sel_off = time*0 + 69e-6
+set filetype=binary
+write electrode.raw vout elec sel vdd_level sel_off
+.endc
+.end

@@ -1,0 +1,27 @@
+Alfhiv load step from 1 to 10 uA and back at code 16
+.param code=16
+.include macro.spice
+vsup vsupply 0 {vdd}
+.include ../spice/alfhiv.spice
+
+vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+ven ensource 0 {vdd}
+vsel selsource 0 0
+
+* LOAD, 1 uA standing and a 9 uA step
+rload vout 0 9Meg
+istep vout 0 pwl(0 0 20u 0 20.001u 9u 40u 9u 40.001u 0)
+
+.ic v(vout)=9.0 v(xdut.xpump.n2)=7.0 v(xdut.xpump.n1)=5.1 v(xdut.vreg)=2.1
+
+.control
+set num_threads=1
+save v(vout)
+tran 0.2n 60u 0 1n
+let vout = v(vout)
+let step_up = time*0 + 20.0005e-6
+let step_down = time*0 + 40.0005e-6
+set filetype=binary
+write loadstep.raw vout step_up step_down
+.endc
+.end

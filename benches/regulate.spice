@@ -1,0 +1,33 @@
+Alfhiv regulation at code 16 and 10 uA
+.param code=16
+.include macro.spice
+vsup vsupply 0 {vdd}
+.include ../spice/alfhiv.spice
+
+vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+ven ensource 0 {vdd}
+vsel selsource 0 0
+rload vout 0 900k
+
+* near the operating point
+.ic v(vout)=9.0 v(xdut.xpump.n2)=7.0 v(xdut.xpump.n1)=5.1 v(xdut.vreg)=2.2
+
+.control
+set num_threads=1
+save v(vout) v(vsupply) i(vsup)
++ @m.xdut.xpump.xdriver.xpass1.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xpump.xdriver.xpass2.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xpump.xdriver.xpass3.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xpump.xdriver.xpass4.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xpump.xstage3.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+tran 0.2n 40u 0 1n
+let vout = v(vout)
+let vsupply = v(vsupply)
+let idd = -i(vsup)
+let iload = v(vout)/900e3
+let ipass = -(@m.xdut.xpump.xdriver.xpass1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpump.xdriver.xpass2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpump.xdriver.xpass3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpump.xdriver.xpass4.msky130_fd_pr__pfet_g5v0d10v5[id])
+let irev = -@m.xdut.xpump.xstage3.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+set filetype=binary
+write regulate.raw vout vsupply idd iload ipass irev
+.endc
+.end

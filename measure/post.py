@@ -1,0 +1,138 @@
+import os
+import sys
+
+import numpy as np
+
+from measure import netlist, rawfile, stress, waveform
+
+PERIOD = 100e-9
+
+
+class PostError(ValueError):
+    pass
+
+
+def load(bench):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, f"{bench}.raw")
+    return rawfile.read_raw(path)
+
+
+def need(vectors, *names):
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise PostError(f"vectors missing from the waveform file: {', '.join(missing)}")
+    return [vectors[name] for name in names]
+
+
+def marker(vectors, name):
+    """A time written by the deck as a constant vector."""
+    (values,) = need(vectors, name)
+    return float(values[0])
+
+
+def figure(name, value, unit=""):
+    print(f"{name} = {value:.6g}")
+
+
+def regulate(vectors):
+    time, vout, idd, vsupply, ipass, irev = need(vectors, "time", "vout", "idd", "vsupply", "ipass", "irev")
+    iload = need(vectors, "iload")[0]
+    stop = time[-1]
+    start = stop - 100 * PERIOD
+    figure("vout_v", waveform.window_mean(time, vout, PERIOD, start, stop))
+    figure("ripple_mv", 1e3 * waveform.ripple(time, vout, PERIOD, stop - 20 * PERIOD, stop))
+    supply = waveform.window_mean(time, idd, PERIOD, start, stop)
+    figure("supply_ua", 1e6 * supply)
+    pass_current = waveform.window_mean(time, ipass, PERIOD, start, stop)
+    figure("vreg_current_ua", 1e6 * pass_current)
+    figure("vdd_side_current_ua", 1e6 * (supply - pass_current))
+    load_power = waveform.window_mean(time, vout * iload, PERIOD, start, stop)
+    supply_power = waveform.window_mean(time, vsupply * idd, PERIOD, start, stop)
+    if supply_power <= 0:
+        raise PostError("supply power is not positive")
+    figure("efficiency_pct", 100 * load_power / supply_power)
+    # reverse charge through one stage-3 PMOS, worst half period
+    half = PERIOD / 2
+    reverse = np.maximum(irev, 0.0)
+    worst = max(waveform.integral(time, reverse, start + index * half, start + (index + 1) * half)
+                for index in range(200))
+    figure("reverse_charge_pc", 1e12 * worst)
+
+
+def startup(vectors):
+    time, vout, enable = need(vectors, "time", "vout", "en")
+    vdd = marker(vectors, "vdd_level")
+    enabled = waveform.crossing(time, enable, vdd / 2, rising=True)
+    centres, averages = waveform.period_average(time, vout, PERIOD, enabled)
+    final = float(np.mean(averages[centres > time[-1] - 50 * PERIOD]))
+    figure("final_v", final)
+    figure("settle_us", 1e6 * waveform.settle_time(centres, averages, enabled, final, 0.01))
+    figure("overshoot_pct", waveform.overshoot_pct(averages, final))
+
+
+def loadstep(vectors):
+    time, vout = need(vectors, "time", "vout")
+    step_up = marker(vectors, "step_up")
+    step_down = marker(vectors, "step_down")
+    centres, averages = waveform.period_average(time, vout, PERIOD, step_up, step_down)
+    final = float(np.mean(averages[centres > step_down - 50 * PERIOD]))
+    before = waveform.window_mean(time, vout, PERIOD, step_up - 50 * PERIOD, step_up)
+    figure("vout_light_v", before)
+    figure("vout_heavy_v", final)
+    figure("dip_mv", 1e3 * (final - float(np.min(averages))))
+    figure("overshoot_pct", waveform.step_rebound_pct(averages, final, -1))
+    centres, averages = waveform.period_average(time, vout, PERIOD, step_down, time[-1])
+    figure("release_overshoot_pct", waveform.step_rebound_pct(averages, before, 1))
+
+
+def electrode(vectors):
+    time, vout, elec, select = need(vectors, "time", "vout", "elec", "sel")
+    vdd = marker(vectors, "vdd_level")
+    rise = waveform.crossing(time, select, vdd / 2, rising=True)
+    target = 0.9 * float(np.interp(rise, time, vout))
+    figure("charge_us", 1e6 * (waveform.crossing(time, elec, target, rising=True, after=rise) - rise))
+    fall = waveform.crossing(time, select, vdd / 2, rising=False, after=rise)
+    figure("discharge_us", 1e6 * (waveform.crossing(time, elec, 0.5, rising=False, after=fall) - fall))
+    if "sel_off" in vectors:
+        # second discharge, with the pump disabled and VOUT decayed
+        late = marker(vectors, "sel_off")
+        fall = waveform.crossing(time, select, vdd / 2, rising=False, after=late)
+        figure("vout_at_off_v", float(np.interp(fall, time, vout)))
+        figure("elec_at_off_v", float(np.interp(fall, time, elec)))
+        low = elec[time >= fall]
+        if np.max(low) < 0.5:
+            figure("discharge_off_us", 0.0)
+        else:
+            figure("discharge_off_us", 1e6 * (waveform.crossing(time, elec, 0.5, rising=False, after=fall) - fall))
+
+
+def stress_scan(vectors):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    devices = netlist.flatten(os.path.join(folder, "run.sp"))
+    phases = {"power-up": rawfile.read_raw(os.path.join(folder, "stress_power.raw")), "sequence": vectors}
+    worst = {}
+    for phase, data in phases.items():
+        for key, (value, device, when) in stress.scan(devices, data).items():
+            if key not in worst or value > worst[key][0]:
+                worst[key] = (value, device, when, phase)
+        figure(f"vout_peak_{phase.replace('-', '_')}_v", float(np.max(stress.node_voltage(data, "vout"))))
+    for key, (value, device, when, phase) in worst.items():
+        figure(key, value)
+        print(f"worst {key[:-2]} at {device}, {phase} phase, t {when * 1e6:.3f} us")
+
+
+BENCHES = {"regulate": regulate, "startup": startup, "loadstep": loadstep,
+           "electrode": electrode, "stress": stress_scan}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    BENCHES[arguments[0]](load(arguments[0]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,128 @@
+.subckt error_amp VDD VSS EN CLK VREF FB OVTAP PG OV
+
+* ENABLE
+XENINV EN ENB VDD VSS error_amp_inverter wn=0.42 wp=0.84 l=0.5
+
+* CONSTANT-GM BIAS
+* XMB1 carries the bias current IB, about 1 uA at tt.
+XMB1 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 VBP NB RB VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB3 NB VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB4 VBP VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRB RB VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12
+
+* BIAS OFF WITH EN LOW
+XMOFFP VBP EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMOFFN NB ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* BIAS START-UP
+* KICK is pulled up by a long PMOS stack (a few hundred nA) and pulled down once IB flows.
+XMSU1 KICK1 ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU2 KICK2 ENB KICK1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU3 KICK ENB KICK2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSD KICK NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSOFF KICK ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMST VBP KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* BIAS VALID AND POWER-UP HOLD
+* BIASOK is held low by XROK until a copy of IB lifts it, so the hold needs no bias of its own.
+XMOK BIASOK VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XROK BIASOK VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=675
+XHOLDINV BIASOK HOLD VDD VSS error_amp_inverter wn=0.42 wp=0.42 l=2
+XHOLDBUF HOLD HOLDB VDD VSS error_amp_inverter wn=0.42 wp=0.84 l=0.5
+XMHOLD PG HOLDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PRESET TIMER
+* About 2 us from the end of the hold: 0.2 uA into 0.66 pF up to the inverter threshold.
+XMTMR TMR VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMTRST TMR HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCTMR TMR VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XPREINV TMR PRESETS VDD VSS error_amp_inverter wn=0.42 wp=0.42 l=2
+XPREB PRESETS PRESETB VDD VSS error_amp_inverter wn=0.42 wp=0.84 l=0.5
+XPREBUF PRESETB PRESET VDD VSS error_amp_inverter wn=0.42 wp=0.84 l=0.5
+
+* SOFT START
+* SS follows FB during the preset, then charges towards VREF with a 2.5 us time constant.
+* VREF is disconnected during the preset so that it never feeds the divider.
+XMSSREF VREF PRESETB SSR VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRSS SSR SS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=174
+XCSS SS VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XMSSFB SS PRESET FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* INPUT STAGE
+* XRDEG sets the transconductance (about 0.6 uS), so the crossover hardly moves with the corner.
+XMT1 SA VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2 SB VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRDEG SA SB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=370
+XM1 D1 SS SA SA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 V1 FB SB SB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 V1 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OUTPUT STAGE
+* XM6L limits the pull-down to about 8 uA, so the clamp never fights more than that.
+XM6 PG V1 S6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6L S6 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7 PG VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* MILLER COMPENSATION
+* The zero of XRZ and XCC cancels the plant pole near 20 kHz.
+XRZ V1 CZ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=220
+XCC CZ PG sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+CWCC PG VSS 30f ; estimated wire load, metal3 plate of XCC to substrate
+
+* OUTPUT CLAMP
+* The follower XMCL stops PG near VCLS, the lowest pass gate that slow_cold needs.
+* VCLS adds a gate-source drop to IB times XRCL, so it stays near 1.5 V over temperature.
+XMCP VCLG VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCR VCLG VCLG VCLS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCD VCLS VCLS VCLR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRCL VCLR VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=80
+XMCL VDD VCLG PG VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PG PRESET
+* During the preset PG is tied to the replica finger and V1 to a quarter-size copy of the output stage,
+* so the Miller capacitor is left charged for PG at the replica level. The copy of the output stage is
+* enabled by TMR itself, so it stays on until XMV1 has opened.
+XMREP PRE PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMREPEN PRE PRESET PREN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREPI PREN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPGN PG PRESET PRE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPGP PG PRESETB PRE VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG6EN PG6 TMR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG6P VG6 VBP PG6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG6 VG6 VG6 SG6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG6L SG6 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMV1 V1 PRESET VG6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* OVERVOLTAGE COMPARATOR
+XMCT CS VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1 CD1 VREF CS CS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 CO1 OVTAP CS CS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC3 CD1 CD1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMC4 CO1 CD1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMC6 CO2 CO1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC7 CO2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* OV OUTPUT
+XOVNOR CO2 HOLD OVB VDD VSS error_amp_nor2 wn=0.42 wp=1 l=0.5
+XOVINV OVB OV VDD VSS error_amp_inverter wn=1 wp=2 l=0.5
+
+* DEEP N-WELL
+* One DNW holds every NMOS of the block, p-well on VSS, DNW tied to VDD.
+XDPW VSS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=2400 perim=200
+XDSUB VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=2400 perim=200
+
+.ends error_amp
+
+.subckt error_amp_inverter IN OUT VDD VSS wn=0.42 wp=0.84 l=0.5
+XMN OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends error_amp_inverter
+
+.subckt error_amp_nor2 A B OUT VDD VSS wn=0.42 wp=1 l=0.5
+XMNA OUT A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB OUT B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA MID A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB OUT B MID VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends error_amp_nor2
