@@ -3,14 +3,14 @@
 * UPPER LEG
 * Segments of about 0.56 Mohm keep each one short enough to lay out in a column and put the
 * two MIM of the upper leg under 2.6 V each at 10.3 V.
-XRTOP1 VOUT TOP1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.29
-XRTOP2 TOP1 TOP2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.29
-XRTOP3 TOP2 TOP3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.29
-XRTOP4 TOP3 VQ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.29
-XRTOP5 VQ TOP5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.29
-XRTOP6 TOP5 TOP6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.29
-XRTOP7 TOP6 TOP7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.29
-XRTOP8 TOP7 VMID VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.29
+XRTOP1 VOUT TOP1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.65
+XRTOP2 TOP1 TOP2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.65
+XRTOP3 TOP2 TOP3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.65
+XRTOP4 TOP3 VQ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.65
+XRTOP5 VQ TOP5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.65
+XRTOP6 TOP5 TOP6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.65
+XRTOP7 TOP6 TOP7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.65
+XRTOP8 TOP7 VMID VSS sky130_fd_pr__res_xhigh_po w=0.35 l=76.65
 
 * MIDDLE LEG
 XRMID1 VMID MID1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=73.19
