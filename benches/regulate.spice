@@ -10,11 +10,11 @@ vsel selsource 0 0
 rload vout 0 900k
 
 * near the operating point
-.ic v(vout)=9.0 v(xdut.xpump.n2)=7.0 v(xdut.xpump.n1)=5.1 v(xdut.vreg)=2.2
+.ic v(vout)=9.0 v(xdut.xpump.n2)=7.09 v(xdut.xpump.n1)=5.19 v(xdut.vreg)=2.05 v(xdut.pg)=2.21
 
 .control
 set num_threads=1
-save v(vout) v(vsupply) i(vsup)
+save v(vout) v(vsupply) i(vsup) v(xdut.xpump.xstage3.f1)
 + @m.xdut.xpump.xdriver.xpass1.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xpump.xdriver.xpass2.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xpump.xdriver.xpass3.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -25,8 +25,10 @@ let vout = v(vout)
 let vsupply = v(vsupply)
 let idd = -i(vsup)
 let iload = v(vout)/900e3
-let ipass = -(@m.xdut.xpump.xdriver.xpass1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpump.xdriver.xpass2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpump.xdriver.xpass3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpump.xdriver.xpass4.msky130_fd_pr__pfet_g5v0d10v5[id])
-let irev = -@m.xdut.xpump.xstage3.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let ipass = (@m.xdut.xpump.xdriver.xpass1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpump.xdriver.xpass2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpump.xdriver.xpass3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpump.xdriver.xpass4.msky130_fd_pr__pfet_g5v0d10v5[id])
+* The kit's PMOS reports id as a magnitude in either direction, so the reverse current is the part
+* that flows while VOUT is above the flying node.
+let irev = @m.xdut.xpump.xstage3.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]*(v(vout) gt v(xdut.xpump.xstage3.f1))
 set filetype=binary
 write regulate.raw vout vsupply idd iload ipass irev
 .endc

@@ -7,13 +7,13 @@ Alfhiv device stress at code 31 over power-up, clock loss and electrode switchin
 * EN is tied to VDD in both phases. Phase 1 ramps VDD in 1 us with CLK already running.
 * Phase 2 ramps it in 10 us, starts CLK 30 us late, switches SEL at the first peak, releases
 * the load from 10 to 1 uA, stops CLK for 20 us and switches SEL again as it returns.
-vsup vsupply 0 pwl(0 0 {if(phase==1, 1u, 10u)} {vdd})
-vclkfirst clkfirst 0 pulse(0 {vdd} {if(phase==1, 0, 30u)} 1n 1n 49n 100n {if(phase==1, 1000, 300)})
-vclkagain clksource clkfirst pulse(0 {vdd} {if(phase==1, 1, 80u)} 1n 1n 49n 100n)
+vsup vsupply 0 pwl(0 0 {(2-phase)*1u + (phase-1)*10u} {vdd})
+vclkfirst clkfirst 0 pulse(0 {vdd} {(2-phase)*0 + (phase-1)*30u} 1n 1n 49n 100n {(2-phase)*1000 + (phase-1)*300})
+vclkagain clksource clkfirst pulse(0 {vdd} {(2-phase)*1 + (phase-1)*80u} 1n 1n 49n 100n)
 ven ensource vsupply 0
-vsel selsource 0 pwl(0 0 {if(phase==1, 10u, 33u)} 0 {if(phase==1, 10.001u, 33.001u)} {vdd} 79u {vdd} 79.001u 0 82u 0 82.001u {vdd})
+vsel selsource 0 pwl(0 0 {(2-phase)*10u + (phase-1)*33u} 0 {(2-phase)*10.001u + (phase-1)*33.001u} {vdd} 79u {vdd} 79.001u 0 82u 0 82.001u {vdd})
 rload vout 0 900k
-irelease vout 0 pwl(0 0 45u 0 45.001u {if(phase==1, 0, -9u)} 55u {if(phase==1, 0, -9u)} 55.001u 0)
+irelease vout 0 pwl(0 0 45u 0 45.001u {-(phase-1)*9u} 55u {-(phase-1)*9u} 55.001u 0)
 
 .control
 set num_threads=1

@@ -18,11 +18,20 @@ def load(bench):
     return rawfile.read_raw(path)
 
 
+def lookup(vectors, name):
+    """A vector by its name; ngspice writes a let vector of voltage or current type as v(name) or i(name)."""
+    for key in (name, f"v({name})", f"i({name})"):
+        if key in vectors:
+            return vectors[key]
+    return None
+
+
 def need(vectors, *names):
-    missing = [name for name in names if name not in vectors]
+    found = [lookup(vectors, name) for name in names]
+    missing = [name for name, values in zip(names, found) if values is None]
     if missing:
         raise PostError(f"vectors missing from the waveform file: {', '.join(missing)}")
-    return [vectors[name] for name in names]
+    return found
 
 
 def marker(vectors, name):
@@ -94,7 +103,7 @@ def electrode(vectors):
     figure("charge_us", 1e6 * (waveform.crossing(time, elec, target, rising=True, after=rise) - rise))
     fall = waveform.crossing(time, select, vdd / 2, rising=False, after=rise)
     figure("discharge_us", 1e6 * (waveform.crossing(time, elec, 0.5, rising=False, after=fall) - fall))
-    if "sel_off" in vectors:
+    if lookup(vectors, "sel_off") is not None:
         # second discharge, with the pump disabled and VOUT decayed
         late = marker(vectors, "sel_off")
         fall = waveform.crossing(time, select, vdd / 2, rising=False, after=late)

@@ -23,7 +23,10 @@ XMP2 F2 F1 OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 * DEEP N-WELL
 * One DNW holds the NMOS pair and merges with the PMOS n-well, tied to OUT, so the p-well junction
 * is reverse biased by one plate swing and the DNW sits at most at VOUT above the substrate.
-XDPW IN OUT sky130_fd_pr__model__parasitic__diode_pw2dn area=120 perim=44
+* The kit's combined pw2dn model scales its series resistance to about 3e-12 ohm, which stalls the
+* transient on a floating anode, so the p-well junction is an estimated load: 120 um2 and 44 um at
+* about 2 V reverse bias. The PMOS n-well junction to a low flying node sees the same OUT - IN.
+CJPW IN OUT 35f
 XDSUB VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
 
 * FLYING-NODE WIRING

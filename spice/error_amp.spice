@@ -66,9 +66,10 @@ XM6L S6 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 XM7 PG VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * MILLER COMPENSATION
-* The zero of XRZ and XCC cancels the plant pole near 20 kHz.
+* 1.37 pF and 1.6 Mohm put the zero near 70 kHz, a lead at the loop crossover above the plant
+* pole near 20 kHz. Three times the capacitance cancelled that pole but left a tail of about 6 us.
 XRZ V1 CZ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=220
-XCC CZ PG sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+XCC CZ PG sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 CWCC PG VSS 30f ; estimated wire load, metal3 plate of XCC to substrate
 
 * OUTPUT CLAMP

@@ -63,12 +63,13 @@ XRBOT2 BOT1 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=73.98
 
 * COMPENSATION
 * Each capacitor is inversely proportional to the resistance it spans, so the divider is flat
-* and adds no pole or zero to the loop. The loop's zero is in the amplifier.
+* and adds no pole or zero to the loop. The loop's zero is in the amplifier. The sides are set on
+* the block bench to take in the wire loads and the tree, which made FB 1.2 dB low from 1 kHz to 1 MHz.
 * This ladder is also the decoupling of VMID (2 pF) against ELEC edges.
-XCTOP VOUT VQ sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCUPPER VQ VMID sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCMID VMID TAP16 sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-XCBOT TAP16 VSS sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2
+XCTOP VOUT VQ sky130_fd_pr__cap_mim_m3_1 w=32.6 l=32.6
+XCUPPER VQ VMID sky130_fd_pr__cap_mim_m3_1 w=32.6 l=32.6
+XCMID VMID TAP16 sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
+XCBOT TAP16 VSS sky130_fd_pr__cap_mim_m3_1 w=40.3 l=40.3
 
 * FB FILTER
 * With the tree's resistance this puts the FB pole near 4 MHz, above the loop and below the clock.

@@ -49,6 +49,7 @@ let fb_flat_db = db(v(fb)/v(fb)[0])
 let vmid_flat_db = db(v(vmid)/v(vmid)[0])
 meas ac fb_min_db min fb_flat_db
 meas ac fb_max_db max fb_flat_db
+meas ac fb_mid_db min fb_flat_db from=100 to=1e6
 meas ac vmid_min_db min vmid_flat_db from=100 to=1e6
 meas ac vmid_max_db max vmid_flat_db from=100 to=1e6
 meas ac fb_pole_hz when fb_flat_db=-3
