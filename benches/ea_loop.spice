@@ -13,6 +13,11 @@ vovtap ovtap 0 1.0
 
 xamp vdd 0 en clk vref fb ovtap pg ov error_amp
 
+* CLOCK WATCH
+* CLK is static here, so the watch's two nodes are held where a running clock keeps them.
+vwatcha xamp.idlea 0 0
+vwatchb xamp.idleb 0 0
+
 * PASS DEVICE AND VREG LOAD
 * The load resistor draws about 60 uA at the set VREG, the pump's current at 10 uA.
 xpass1 vreg pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

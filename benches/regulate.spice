@@ -10,7 +10,7 @@ vsel selsource 0 0
 rload vout 0 900k
 
 * near the operating point
-.ic v(vout)=9.0 v(xdut.xpump.n2)=7.09 v(xdut.xpump.n1)=5.19 v(xdut.vreg)=2.05 v(xdut.pg)=2.21
+.ic v(vout)=9.0 v(xdut.xpump.n2)=7.09 v(xdut.xpump.n1)=5.19 v(xdut.vreg)=2.05 v(xdut.pg)=2.21 v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
 
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ btemp temperature 0 v=temper
 * START OF EACH RUN
 * Each run starts from the state the previous one settled to, moved to the predicted output.
 .param vout_ic=9.0 n2_ic=7.09 n1_ic=5.19 vreg_ic=2.05 pg_ic=2.21
-.ic v(vout)={vout_ic} v(xdut.xpump.n2)={n2_ic} v(xdut.xpump.n1)={n1_ic} v(xdut.vreg)={vreg_ic} v(xdut.pg)={pg_ic}
+.ic v(vout)={vout_ic} v(xdut.xpump.n2)={n2_ic} v(xdut.xpump.n1)={n1_ic} v(xdut.vreg)={vreg_ic} v(xdut.pg)={pg_ic} v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
 
 .control
 set num_threads=1

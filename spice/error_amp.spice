@@ -26,9 +26,23 @@ XMST VBP KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 
 
 * BIAS VALID AND POWER-UP HOLD
 * BIASOK is held low by XROK until a copy of IB lifts it, so the hold needs no bias of its own.
+* HOLD also rises while CLKOK is low.
 XMOK BIASOK VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XROK BIASOK VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=675
-XHOLDINV BIASOK HOLD VDD VSS error_amp_inverter wn=0.42 wp=0.42 l=2
+XHOLDNAND BIASOK CLKOK HOLD VDD VSS error_amp_nand2 wn=0.42 wp=0.42 l=2
+
+* CLOCK WATCH
+* Each phase of CLK empties its own 0.2 pF, which a 0.2 uA copy of IB refills in about 1.5 us.
+* A stopped clock, high or low, raises the hold, so the loop restarts from the preset and the
+* soft start instead of winding up while the pump is idle.
+XCLKINV CLK CLKB VDD VSS error_amp_inverter wn=0.42 wp=0.84 l=0.5
+XMWATCHA IDLEA VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMWATCHB IDLEB VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRESETA IDLEA CLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRESETB IDLEB CLKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCIDLEA IDLEA VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIDLEB IDLEB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCLKOK IDLEA IDLEB CLKOK VDD VSS error_amp_nor2 wn=0.42 wp=1 l=0.5
 XHOLDBUF HOLD HOLDB VDD VSS error_amp_inverter wn=0.42 wp=0.84 l=0.5
 XMHOLD PG HOLDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -66,10 +80,10 @@ XM6L S6 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 XM7 PG VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * MILLER COMPENSATION
-* 1.37 pF and 1.6 Mohm put the zero near 70 kHz, a lead at the loop crossover above the plant
-* pole near 20 kHz. Three times the capacitance cancelled that pole but left a tail of about 6 us.
+* The zero of XRZ and XCC (3.9 pF, 1.6 Mohm) sits near the plant pole at 20 kHz. A third of the
+* capacitance settles faster but overshoots 5.6% at start-up and 9% on the load step at tt.
 XRZ V1 CZ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=220
-XCC CZ PG sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCC CZ PG sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 CWCC PG VSS 30f ; estimated wire load, metal3 plate of XCC to substrate
 
 * OUTPUT CLAMP
@@ -127,3 +141,10 @@ XMNB OUT B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={0.29*wn} as={0.
 XMPA MID A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XMPB OUT B MID VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends error_amp_nor2
+
+.subckt error_amp_nand2 A B OUT VDD VSS wn=0.42 wp=0.42 l=0.5
+XMNA OUT A MID VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB MID B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA OUT A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB OUT B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends error_amp_nand2

@@ -13,9 +13,11 @@ XMDRVP NGATE SELBUF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as
 XMDRVN NGATE SELBUF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CASCODE GATE, HIGHER OF VMID AND VDD
+* XCCASC only bridges the hand-over near VMID = VDD. At 0.8 pF it loaded VMID while VOUT rose,
+* so the divider lagged by 0.3 V and the overvoltage comparator tripped late.
 XMSELMID NCASC VDD VMID NCASC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSELVDD NCASC VMID VDD NCASC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCCASC NCASC VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCCASC NCASC VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * LEVEL SHIFTER
 XMLSP1 PGATE PGATEB VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who saw only the specification, the plan and the
+locked limits, and a second review of the plan added four cases. Each case below was worked with
+numbers. The table gives the failing case, its severity, what the design does about it, and the bench or
+run that covers it with its result so far. Results are from the schematic at tt (``signoff sim ...
+--corner tt``) unless a line says otherwise; the other corners are run by the whole sign-off, and what
+they leave open is listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - R1
+     - slow_cold, 8 ns with both plates low: the stage-3 PMOS return about 1.7 pC per edge from VOUT,
+       105 mV of ripple.
+     - blocks sign-off (ripple)
+     - Complementary plates from one phase split on VREG, each final inverter break-before-make
+       (``clk_driver``).
+     - ``regulate``: RESULT_R1
+   * - R2
+     - tt, 10 uA: VREG and VOUT merge into one pole near 20 kHz, leaving 16 to 36 degrees at the
+       crossover; load step and start-up ring.
+     - blocks sign-off (load step, start-up)
+     - Zero in the amplifier's forward path (nulling resistor XRZ with XCC); divider MIM ladder with its
+       capacitive ratio equal to its resistive ratio, so the divider adds no doublet; FB filter; 30 pF
+       on VREG.
+     - ``loadstep``, ``startup``, ``ea_loop``: RESULT_R2. The small VREF step in ``regulate`` is not
+       built yet.
+   * - R3
+     - fast_hot, 3.6 V, EN high, CLK 200 us late: the wound-up loop lets the pump head for 13 V.
+     - blocks sign-off (device limits)
+     - Overvoltage comparator on a fixed 9.9 V tap gates the plates; output clamp on PG; soft start
+       restarts after a hold.
+     - ``stress`` at 3.6 V and code 31: RESULT_R3
+   * - R4
+     - tt, 12 us linear ramp: 3.3% overshoot; slow_cold: 33 us. A ramp from a fixed level starts ahead
+       of the unpumped output.
+     - blocks sign-off
+     - PG preset from a replica of the pass device, soft start from the sensed FB with an exponential
+       end, bias and preset timed to about 4 us.
+     - ``startup``: RESULT_R4
+   * - R5
+     - 24 trim runs of 4 to 7 minutes each put a whole run at 80 to 120 minutes on 2 cores.
+     - risk (CI time)
+     - The untrimmed spread shares the mismatch runs; ``trim`` settles code 16 once, predicts the nearest
+       code from the tap ratios, confirms it and its neighbour, then holds it.
+     - CPU time of every bench in the README: RESULT_R5
+   * - R6
+     - A search that keeps a bit unless the output is above 9.0 V truncates: error 0 to -32 mV.
+     - risk (output rows)
+     - Nearest-code rule: ``trim`` compares each candidate with 9.000 V and keeps the nearer.
+     - ``trim`` at 27 C and 3.3 V: RESULT_R6. The sequencer is not built yet.
+   * - R7
+     - fast_hot, code 31 with 2% overshoot: 9.64 V against a VMID floor of 4.0 V gives 5.64 V on a
+       cascode gate.
+     - risk (gate oxide)
+     - VMID taken from the divider's middle, decoupled by the 2 pF ladder (about 70 times the cascodes'
+       gate-drain capacitance); the discharge cascode's gate is the higher of VMID and VDD.
+     - ``stress`` gate-oxide row; ``out_switch`` block bench: RESULT_R7
+   * - R8
+     - Flying-node parasitics and driver gate charge bring the supply to about 148 uA and efficiency to
+       18%.
+     - risk (efficiency)
+     - Metal3 plate on the driven side, flying-node wiring held to 40 fF, plate drivers sized to the
+       stages.
+     - ``regulate`` supply split: RESULT_R8
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - 1
+     - A cancelling zero placed in the feedback path stays as a closed-loop pole from soft start to
+       VOUT, an 8 us tail that misses 30 us.
+     - blocks sign-off (start-up)
+     - The zero is in the amplifier's forward path, and the divider's ladder was re-sized on its block
+       bench until FB and VMID follow their DC ratios.
+     - ``fb_divider`` block bench, ``startup``: RESULT_C1
+   * - 2
+     - The sequencer's code is lost at reset, so a part trimmed at the tester returns to code 16 in the
+       field, 3% off for a reference 3% off.
+     - blocks sign-off (output)
+     - The sequencer must take a stored code that drives TRIM after reset and whenever no search runs,
+       and the tester procedure writes the final code to the chip's non-volatile memory.
+     - Not built yet: the rule stands with the ``sequencer`` row of ``signoff/pending``.
+   * - 3
+     - VDD rises in 1 us with EN high and CLK running; PG starts at 0 V, so the pump heads for 13.9 V
+       before the bias exists.
+     - blocks sign-off (device limits)
+     - A hold that needs no bias: BIASOK is pulled low by a resistor until a copy of the bias current
+       lifts it, and while it is low PG is held at VDD and OV is forced high, so the plates stay static.
+     - Phase 1 of ``stress``: RESULT_C3
+   * - 4
+     - EN low, VOUT decayed below 1 V, SEL low: the NMOS cascode's gate on VMID is off and ELEC floats.
+     - blocks sign-off (electrode)
+     - The discharge cascode's gate is the higher of VMID and VDD on its own MIM-held node.
+     - ``electrode`` second discharge with EN low and the ``out_switch`` block bench: RESULT_C4

@@ -31,3 +31,19 @@ VDD, and the pump ran to the overvoltage limit (10.0 to 10.45 V) for 15 us befor
 amplifier's large-signal slew is set by its degenerated input pair (about 50 nA into 3.9 pF), so PG
 moves about 0.04 V/us. The overvoltage comparator held VOUT below 10.5 V meanwhile. Fix in the benches:
 PG and VREG also start at their operating point. The slow slew is kept in view by `startup` and `stress`.
+
+## Faster compensation overshoots
+With the closed loop's 6 us tail in view, a third of the Miller capacitance (1.37 pF with the same 1.6 Mohm)
+was tried. On the amplifier's block bench the load step settled in 7.6 us instead of 24 us, but in the
+whole macro at tt start-up overshot 5.6% and the load step 9.1% (1.0% and 1.7% before). 1.9 pF and 2.5 pF
+gave 4.9% and 3.7% at start-up, and a slower soft start with 1.37 pF gave 3.6%. Fix: the 3.9 pF capacitor
+stays, and the trim bench starts each run from the state the previous run settled to.
+
+## Wind-up when the clock starts late
+`stress` at tt and 3.6 V, with EN high and CLK starting 30 us after VDD, took VOUT to 11.02 V within
+1.7 us of the first clock: 6.06 V on a level-shifter cascode gate and 11.02 V across the stage-3 PMOS
+well junction. The amplifier had wound PG down to its clamp while the pump was idle, and the overvoltage
+comparator can't stop a pump that starts at full VREG in time. The soft-start restart on a returning
+clock was missing. Fix: a clock watch in the amplifier (two 0.2 pF nodes, each emptied by one phase of
+CLK and refilled by 0.2 uA) raises the hold when CLK stops high or low, so PG is parked at VDD and the
+preset and soft start run again when CLK returns.
