@@ -5,9 +5,9 @@ PYTHON   ?= python3
 
 .PHONY: sim check signoff kit blocks clean
 
-# whole macro at the typical corner, one bench after another
+# whole macro at the typical corner, one bench after another, no mismatch samples
 sim:
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 check:
 	$(PYTHON) -m pytest -q tests

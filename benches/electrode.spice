@@ -1,4 +1,6 @@
 Alfhiv electrode charge and discharge at 9 V, then discharge with the pump off
+* The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
+.option method=gear
 .param code=16
 .include macro.spice
 vsup vsupply 0 {vdd}

@@ -1,4 +1,6 @@
 Alfhiv load step from 1 to 10 uA and back at code 16
+* The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
+.option method=gear
 .param code=16
 .include macro.spice
 vsup vsupply 0 {vdd}

@@ -1,4 +1,6 @@
 Alfhiv start-up from enable at code 16 and 10 uA
+* The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
+.option method=gear
 .param code=16
 .include macro.spice
 vsup vsupply 0 {vdd}

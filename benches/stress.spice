@@ -1,4 +1,6 @@
 Alfhiv device stress at code 31 over power-up, clock loss and electrode switching
+* The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
+.option method=gear
 .param code=31
 .param phase=1
 .include macro.spice

@@ -1,4 +1,6 @@
 Alfhiv trim at 27 C and 3.3 V to the nearest code, then held at the run's supply and temperature
+* The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
+.option method=gear
 .param code=16
 .include macro.spice
 vsup vsupply 0 {vdd}
@@ -16,8 +18,8 @@ btemp temperature 0 v=temper
 
 * START OF EACH RUN
 * Each run starts from the state the previous one settled to, moved to the predicted output.
-.param vout_ic=9.0 n2_ic=7.09 n1_ic=5.19 vreg_ic=2.05 pg_ic=2.21
-.ic v(vout)={vout_ic} v(xdut.xpump.n2)={n2_ic} v(xdut.xpump.n1)={n1_ic} v(xdut.vreg)={vreg_ic} v(xdut.pg)={pg_ic} v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
+.param vout_ic=9.0 n2_ic=7.09 n1_ic=5.19 vreg_ic=2.05 pg_ic=2.21 v1_ic=0.942
+.ic v(vout)={vout_ic} v(xdut.xpump.n2)={n2_ic} v(xdut.xpump.n1)={n1_ic} v(xdut.vreg)={vreg_ic} v(xdut.pg)={pg_ic} v(xdut.xamp.v1)={v1_ic} v(xdut.xamp.cz)={v1_ic} v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
 
 .control
 set num_threads=1
@@ -28,7 +30,7 @@ set supply_run = "$&vdd_run"
 
 * CODE 16 AT 27 C AND 3.3 V
 * Averages are taken over the last 20 clock periods of each run.
-save v(vout) v(xdut.xpump.n2) v(xdut.xpump.n1) v(xdut.vreg) v(xdut.pg) v(xdut.xdiv.tap0) v(xdut.xdiv.tap1) v(xdut.xdiv.tap2) v(xdut.xdiv.tap3)
+save v(vout) v(xdut.xpump.n2) v(xdut.xpump.n1) v(xdut.vreg) v(xdut.pg) v(xdut.xamp.v1) v(xdut.xdiv.tap0) v(xdut.xdiv.tap1) v(xdut.xdiv.tap2) v(xdut.xdiv.tap3)
 + v(xdut.xdiv.tap4) v(xdut.xdiv.tap5) v(xdut.xdiv.tap6) v(xdut.xdiv.tap7) v(xdut.xdiv.tap8)
 + v(xdut.xdiv.tap9) v(xdut.xdiv.tap10) v(xdut.xdiv.tap11) v(xdut.xdiv.tap12) v(xdut.xdiv.tap13)
 + v(xdut.xdiv.tap14) v(xdut.xdiv.tap15) v(xdut.xdiv.tap16) v(xdut.xdiv.tap17) v(xdut.xdiv.tap18)
@@ -39,20 +41,22 @@ alterparam vdd=3.3
 alterparam code=16
 reset
 option temp=27
-tran 0.2n 20u 0 1n
+tran 0.2n 30u 0 1n
 let untrimmed = -1
-meas tran untrimmed avg v(vout) from=18u to=20u
+meas tran untrimmed avg v(vout) from=28u to=30u
 let tap16 = -1
-meas tran tap16 avg v(xdut.xdiv.tap16) from=18u to=20u
+meas tran tap16 avg v(xdut.xdiv.tap16) from=28u to=30u
 let state_n2 = -1
 let state_n1 = -1
 let state_vreg = -1
 let state_pg = -1
-meas tran state_n2 avg v(xdut.xpump.n2) from=18u to=20u
-meas tran state_n1 avg v(xdut.xpump.n1) from=18u to=20u
-meas tran state_vreg avg v(xdut.vreg) from=18u to=20u
-meas tran state_pg avg v(xdut.pg) from=18u to=20u
-if (untrimmed lt 0) | (tap16 le 0) | (state_vreg lt 0) | (state_pg lt 0)
+let state_v1 = -1
+meas tran state_n2 avg v(xdut.xpump.n2) from=28u to=30u
+meas tran state_n1 avg v(xdut.xpump.n1) from=28u to=30u
+meas tran state_vreg avg v(xdut.vreg) from=28u to=30u
+meas tran state_pg avg v(xdut.pg) from=28u to=30u
+meas tran state_v1 avg v(xdut.xamp.v1) from=28u to=30u
+if (untrimmed lt 0) | (tap16 le 0) | (state_vreg lt 0) | (state_pg lt 0) | (state_v1 lt 0)
   echo "error: code 16 did not settle"
   quit 1
 end
@@ -61,6 +65,7 @@ set n2_run = "$&state_n2"
 set n1_run = "$&state_n1"
 set vreg_run = "$&state_vreg"
 set pg_run = "$&state_pg"
+set v1_run = "$&state_v1"
 
 * NEAREST CODE FROM THE TAP RATIOS
 * Code n regulates its tap at the code-16 tap voltage, so it gives untrimmed*tap16/tapn.
@@ -71,7 +76,7 @@ let predicted_all = vector(32)
 let index = 0
 while index lt 32
   let tapavg = -1
-  meas tran tapavg avg v(xdut.xdiv.tap$&index) from=18u to=20u
+  meas tran tapavg avg v(xdut.xdiv.tap$&index) from=28u to=30u
   if tapavg le 0
     echo "error: tap $&index was not measured"
     quit 1
@@ -125,11 +130,12 @@ alterparam n2_ic=$n2_a
 alterparam n1_ic=$n1_a
 alterparam vreg_ic=$vreg_a
 alterparam pg_ic=$pg_run
+alterparam v1_ic=$v1_run
 reset
 option temp=27
-tran 0.2n 10u 0 1n
+tran 0.2n 15u 0 1n
 let confirm = -1
-meas tran confirm avg v(vout) from=8u to=10u
+meas tran confirm avg v(vout) from=13u to=15u
 set vout_a = "$&confirm"
 
 alterparam code=$code_b
@@ -139,9 +145,9 @@ alterparam n1_ic=$n1_b
 alterparam vreg_ic=$vreg_b
 reset
 option temp=27
-tran 0.2n 10u 0 1n
+tran 0.2n 15u 0 1n
 let confirm = -1
-meas tran confirm avg v(vout) from=8u to=10u
+meas tran confirm avg v(vout) from=13u to=15u
 set vout_b = "$&confirm"
 
 let vout_a = $vout_a
@@ -176,9 +182,9 @@ alterparam n1_ic=$n1_held
 alterparam vreg_ic=$vreg_held
 reset
 option temp=$temp_run
-tran 0.2n 20u 0 1n
+tran 0.2n 25u 0 1n
 let vout_v = -1
-meas tran vout_v avg v(vout) from=18u to=20u
+meas tran vout_v avg v(vout) from=23u to=25u
 if vout_v lt 0
   echo "error: the held run did not settle"
   quit 1

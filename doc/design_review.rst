@@ -26,7 +26,7 @@ First review
      - blocks sign-off (ripple)
      - Complementary plates from one phase split on VREG, each final inverter break-before-make
        (``clk_driver``).
-     - ``regulate``: RESULT_R1
+     - ``regulate``: ripple 3.8 mV and 0.012 pC of reverse charge per edge at tt (limit 0.055 pC); in the whole run 3.3 to 4.9 mV and 0.012 to 0.020 pC over the three corners.
    * - R2
      - tt, 10 uA: VREG and VOUT merge into one pole near 20 kHz, leaving 16 to 36 degrees at the
        crossover; load step and start-up ring.
@@ -34,46 +34,46 @@ First review
      - Zero in the amplifier's forward path (nulling resistor XRZ with XCC); divider MIM ladder with its
        capacitive ratio equal to its resistive ratio, so the divider adds no doublet; FB filter; 30 pF
        on VREG.
-     - ``loadstep``, ``startup``, ``ea_loop``: RESULT_R2. The small VREF step in ``regulate`` is not
+     - ``loadstep``, ``startup``, ``ea_loop``: at tt the load step rebounds 3.3% of its 217 mV dip and start-up does not ring (0.03%); the amplifier alone has 69 degrees (64 at slow_cold). At fast_hot the loop can't hold 9 V at 1 uA, which stays open.. The small VREF step in ``regulate`` is not
        built yet.
    * - R3
      - fast_hot, 3.6 V, EN high, CLK 200 us late: the wound-up loop lets the pump head for 13 V.
      - blocks sign-off (device limits)
      - Overvoltage comparator on a fixed 9.9 V tap gates the plates; output clamp on PG; soft start
        restarts after a hold.
-     - ``stress`` at 3.6 V and code 31: RESULT_R3
+     - ``stress`` at 3.6 V and code 31: the late clock and the 20 us gap peak at 9.4 to 9.5 V after the clock watch was added (11.0 V before). The power-up peak of phase 1 is open (below).
    * - R4
      - tt, 12 us linear ramp: 3.3% overshoot; slow_cold: 33 us. A ramp from a fixed level starts ahead
        of the unpumped output.
      - blocks sign-off
      - PG preset from a replica of the pass device, soft start from the sensed FB with an exponential
        end, bias and preset timed to about 4 us.
-     - ``startup``: RESULT_R4
+     - ``startup``: 29.6 us with 0.03% overshoot at tt, 22.3 us at slow_cold, 37.1 us at fast_hot (open).
    * - R5
      - 24 trim runs of 4 to 7 minutes each put a whole run at 80 to 120 minutes on 2 cores.
      - risk (CI time)
      - The untrimmed spread shares the mismatch runs; ``trim`` settles code 16 once, predicts the nearest
        code from the tap ratios, confirms it and its neighbour, then holds it.
-     - CPU time of every bench in the README: RESULT_R5
+     - CPU time of every bench in the README: the trim bench takes up to 15 minutes a run, not 3, and a whole run about 425 CPU-minutes, over the 130 budgeted (open with the CPU figures in the README).
    * - R6
      - A search that keeps a bit unless the output is above 9.0 V truncates: error 0 to -32 mV.
      - risk (output rows)
      - Nearest-code rule: ``trim`` compares each candidate with 9.000 V and keeps the nearer.
-     - ``trim`` at 27 C and 3.3 V: RESULT_R6. The sequencer is not built yet.
+     - ``trim`` at 27 C and 3.3 V: the chosen code and its neighbour are each simulated and the nearer to 9.000 V is kept; at tt code 16 gives 9.001 V and code 15 8.973 V, so code 16 is kept.. The sequencer is not built yet.
    * - R7
      - fast_hot, code 31 with 2% overshoot: 9.64 V against a VMID floor of 4.0 V gives 5.64 V on a
        cascode gate.
      - risk (gate oxide)
      - VMID taken from the divider's middle, decoupled by the 2 pF ladder (about 70 times the cascodes'
        gate-drain capacitance); the discharge cascode's gate is the higher of VMID and VDD.
-     - ``stress`` gate-oxide row; ``out_switch`` block bench: RESULT_R7
+     - ``stress`` gate-oxide row; ``out_switch`` block bench: 5.35 V worst gate oxide at tt and 5.21 V at slow_cold, 5.56 V at fast_hot (open, from the power-up peak). The block bench keeps VMID within 11 mV of VOUT/2 through ELEC edges.
    * - R8
      - Flying-node parasitics and driver gate charge bring the supply to about 148 uA and efficiency to
        18%.
      - risk (efficiency)
      - Metal3 plate on the driven side, flying-node wiring held to 40 fF, plate drivers sized to the
        stages.
-     - ``regulate`` supply split: RESULT_R8
+     - ``regulate`` supply split: 93.7 uA from VDD at tt, of which 68.2 uA is VREG current and 25.4 uA the VDD-side logic and bias; efficiency 29.1%.
 
 Second review
 -------------
@@ -93,7 +93,7 @@ Second review
      - blocks sign-off (start-up)
      - The zero is in the amplifier's forward path, and the divider's ladder was re-sized on its block
        bench until FB and VMID follow their DC ratios.
-     - ``fb_divider`` block bench, ``startup``: RESULT_C1
+     - ``fb_divider`` block bench, ``startup``: fixed. The block bench holds FB within +0.03 dB and VMID within -0.02 dB of their DC ratios from 100 Hz to 1 MHz (FB was 1.24 dB low before), and start-up settles in 29.6 us at tt with no ringing.
    * - 2
      - The sequencer's code is lost at reset, so a part trimmed at the tester returns to code 16 in the
        field, 3% off for a reference 3% off.
@@ -107,9 +107,9 @@ Second review
      - blocks sign-off (device limits)
      - A hold that needs no bias: BIASOK is pulled low by a resistor until a copy of the bias current
        lifts it, and while it is low PG is held at VDD and OV is forced high, so the plates stay static.
-     - Phase 1 of ``stress``: RESULT_C3
+     - Phase 1 of ``stress``: already handled by the hold; phase 1 at 3.6 V peaks at 10.30 V at tt and 10.36 V at fast_hot against the 10.3 V of the own row ``power_up_peak`` (open at fast_hot). The peak comes after the hold, when the preset releases, not before the bias exists.
    * - 4
      - EN low, VOUT decayed below 1 V, SEL low: the NMOS cascode's gate on VMID is off and ELEC floats.
      - blocks sign-off (electrode)
      - The discharge cascode's gate is the higher of VMID and VDD on its own MIM-held node.
-     - ``electrode`` second discharge with EN low and the ``out_switch`` block bench: RESULT_C4
+     - ``electrode`` second discharge with EN low and the ``out_switch`` block bench: fixed. With EN low and VOUT at 1.1 to 1.7 V, ELEC falls below 0.5 V 10 to 12 ns after SEL at every corner (own row ``electrode_discharge_pump_off``).

@@ -26,10 +26,35 @@ Figures from `signoff sim signoff/alfhiv.toml BENCH --corner tt` on the schemati
 estimated wire loads, no layout), at 3.3 V and 27 C unless the row says otherwise. The whole run over
 every corner is `make signoff`; its open rows are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Figure | Specification | tt, schematic | Bench | Elapsed |
+|---|---|---|---|---|
+| Output at code 16, 10 uA | 8.865 to 9.135 V | 9.001 V | `regulate` | 8.4 min |
+| Ripple, peak to peak | at most 60 mV | 4.1 mV | `regulate` | |
+| Supply current | at most 250 uA | 93.2 uA (68.1 uA VREG, 25.1 uA VDD side) | `regulate` | |
+| Efficiency (stretch) | at least 20% | 29.3% | `regulate` | |
+| Reverse charge, stage-3 PMOS | under 0.055 pC per edge | 0.017 pC | `regulate` | |
+| Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 8.983 and 9.030 V (code 16) | `trim` | 15 min a run |
+| Untrimmed output at 27 C, 3.3 V | reported | 9.001 V | `trim` | |
+| Start-up to 1% | at most 30 us | 29.6 us | `startup` | 9.1 min |
+| Start-up overshoot | under 2% | 0.03% | `startup` | |
+| Load step 1 to 10 uA, rebound | at most 15% | 3.3% of a 218 mV dip | `loadstep` | 11 min |
+| Amplifier phase margin | at least 60 deg | 69 deg | `ea_loop` | 1 s |
+| Bias after a slow supply ramp | at least 0.5 uA | 1.10 uA | `bias_startup` | 8 s |
+| Electrode charge to 90% | at most 2 us | 11 ns | `electrode` | 9.0 min |
+| Electrode discharge below 0.5 V | at most 2 us | 20 ns, 10 ns with EN low | `electrode` | |
+| Gate oxide, 3.6 V, code 31 | at most 5.5 V | 5.35 V | `stress` | 13 min |
+| Drain-source | at most 11 V | 7.72 V | `stress` | |
+| Junction | at most 11 V | 10.49 V | `stress` | |
+| MIM voltage (reported) | | 8.15 V | `stress` | |
+| Power-up peak of VOUT (own row) | at most 10.3 V | 10.30 V | `stress` | |
+| Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.43 V | `stress` | |
 
-The CPU time is that of one ngspice run at tt on this machine. The plan allows 130 CPU-minutes for a
-whole run.
+Elapsed is the time of one ngspice run at tt on an 8-core machine shared by up to 12 runs, so it bounds
+the run's CPU time from above. A whole run has 18 trim runs and three of every other bench, about 425
+CPU-minutes by these figures against the 130 that the plan allows; the trim bench alone takes 15 minutes
+a run instead of 3. At the other corners the whole run leaves output, start-up time, load step, gate oxide
+and the power-up peak open at fast_hot, and the mismatch samples of the trimmed output; each stands with
+its best figure in `signoff/pending`.
 
 ## Ports
 
@@ -77,5 +102,5 @@ make check    # the tests of the measurement scripts
 
 - The kit's combined `diode_pw2dn` model can't be simulated on a floating node, so the p-well junction of
   each pump stage is an estimated capacitor (see `doc/failures.md`).
-- Every signoff simulation uses the KLU solver; the default solver stalls in the closed loop.
+- The clocked benches use gear integration; with the default trapezoidal rule the closed loop stalls.
 - The design review of the plan and what covers each of its faults is in `doc/design_review.rst`.

@@ -16,7 +16,11 @@ OUT - IN, so the stress scan still covers that voltage.
 ## Closed loop stalls in the divider tree with the default solver
 With the diode fixed, `regulate` stopped at 4 us with "timestep too small" at a tap-tree NMOS while the
 overvoltage comparator gated the plates. Gear integration ran through in 64 s for 10 us and KLU in 46 s.
-Fix: every signoff simulation uses `klu` (the `[spice]` options).
+KLU was first set for every simulation, which brought two more failures. With the clock stopped,
+`bias_startup` needed about 40 Newton iterations a time point at slow_cold and fast_hot and ran past 30
+minutes, against 1 s with the default solver. In the mismatch samples of `trim`, the operating point under
+KLU stepped a res_xhigh_po body expression out of range ("out of range for ^"), which voids the run.
+Fix: the default solver everywhere, and `method=gear` in the clocked decks.
 
 ## Divider tap response 13% low in the mid band
 After a drop from the overvoltage limit, FB still read 5 mV above VREF 10 us after VOUT had settled, so
@@ -47,3 +51,16 @@ comparator can't stop a pump that starts at full VREG in time. The soft-start re
 clock was missing. Fix: a clock watch in the amplifier (two 0.2 pF nodes, each emptied by one phase of
 CLK and refilled by 0.2 uA) raises the hold when CLK stops high or low, so PG is parked at VDD and the
 preset and soft start run again when CLK returns.
+
+## Stronger PG pull-up moves the output
+To recover PG faster after the preset, XM7 and its preset copy were doubled to 4 uA. At tt the load step
+went from 1.7% to 3.3% and start-up to 30.3 us, and the regulated output fell by 25 to 50 mV: with
+0.6 uS in the input stage, the mirror's changed drain voltage is a systematic offset. Fix: XM7 stays at
+2 uA, where V1 sits within 10 mV of the mirror's diode.
+
+## Divider lagged behind a fast output rise
+In the same `stress` run at power-up (code 31, 3.6 V), VMID read 4.70 V and the overvoltage tap 1.144 V
+while VOUT was at 9.99 V, so the comparator tripped at 10.9 V. The 0.8 pF on the output switch's cascode
+gate was charged from VMID through the selecting PMOS whenever VMID was above VDD, which loaded the
+divider's middle. Fix: 0.1 pF there; the switch's block bench still holds VMID within 11 mV of VOUT/2.
+Power-up then peaked at 10.30 V with 5.21 V of gate oxide and 10.30 V of junction bias at tt.
