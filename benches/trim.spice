@@ -174,25 +174,35 @@ set code_held = "$&code"
 set trimmed_run = "$&trimmed_27"
 
 * HELD AT THE RUN'S SUPPLY AND TEMPERATURE
+* The pass PMOS carries the same VREG current at the run's supply, so its gate starts moved by the
+* supply change; left at its 3.3 V value, PG needs most of the run to slew up at 3.6 V.
+let pg_held = $pg_run + $supply_run - 3.3
+set pg_held = "$&pg_held"
 alterparam vdd=$supply_run
 alterparam code=$code_held
 alterparam vout_ic=$start_held
 alterparam n2_ic=$n2_held
 alterparam n1_ic=$n1_held
 alterparam vreg_ic=$vreg_held
+alterparam pg_ic=$pg_held
 reset
 option temp=$temp_run
-tran 0.2n 25u 0 1n
+* 40 us: the loop's slow tail after a change of supply and temperature lasts about 30 us. The
+* drift from the 33 to 35 us average to the 38 to 40 us one is printed to show how far it is from settled.
+tran 0.2n 40u 0 1n
 let vout_v = -1
-meas tran vout_v avg v(vout) from=23u to=25u
-if vout_v lt 0
+let vout_early = -1
+meas tran vout_v avg v(vout) from=38u to=40u
+meas tran vout_early avg v(vout) from=33u to=35u
+if (vout_v lt 0) | (vout_early lt 0)
   echo "error: the held run did not settle"
   quit 1
 end
+let held_drift_mv = 1000*(vout_v - vout_early)
 let untrimmed_v = $untrimmed_run
 let trimmed_v = $trimmed_run
 let code = $code_held
 echo "code $code_a gave $vout_a V and code $code_b gave $vout_b V at 27 C and 3.3 V"
-print untrimmed_v trimmed_v code vout_v
+print untrimmed_v trimmed_v code vout_v held_drift_mv
 .endc
 .end

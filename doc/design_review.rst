@@ -34,7 +34,7 @@ First review
      - Zero in the amplifier's forward path (nulling resistor XRZ with XCC); divider MIM ladder with its
        capacitive ratio equal to its resistive ratio, so the divider adds no doublet; FB filter; 30 pF
        on VREG.
-     - ``loadstep``, ``startup``, ``ea_loop``: at tt the load step rebounds 3.3% of its 217 mV dip and start-up does not ring (0.03%); the amplifier alone has 69 degrees (64 at slow_cold). At fast_hot the loop can't hold 9 V at 1 uA, which stays open.. The small VREF step in ``regulate`` is not
+     - ``loadstep``, ``startup``, ``ea_loop``: at tt the load step rebounds 3.3% of its 217 mV dip and start-up does not ring (0.03%); the amplifier alone has 69 degrees (64 at slow_cold). At fast_hot the 20 us at 1 uA before the step are too short for the output to come off the overvoltage limit, which stays open. The small VREF step in ``regulate`` is not
        built yet.
    * - R3
      - fast_hot, 3.6 V, EN high, CLK 200 us late: the wound-up loop lets the pump head for 13 V.
@@ -54,19 +54,19 @@ First review
      - risk (CI time)
      - The untrimmed spread shares the mismatch runs; ``trim`` settles code 16 once, predicts the nearest
        code from the tap ratios, confirms it and its neighbour, then holds it.
-     - CPU time of every bench in the README: the trim bench takes up to 15 minutes a run, not 3, and a whole run about 425 CPU-minutes, over the 130 budgeted (open with the CPU figures in the README).
+     - CPU time of every bench in the README: the trim bench takes 13.5 minutes a run at tt, not 3, and a whole run about 395 CPU-minutes, over the 130 budgeted (open with the CPU figures in the README).
    * - R6
      - A search that keeps a bit unless the output is above 9.0 V truncates: error 0 to -32 mV.
      - risk (output rows)
      - Nearest-code rule: ``trim`` compares each candidate with 9.000 V and keeps the nearer.
-     - ``trim`` at 27 C and 3.3 V: the chosen code and its neighbour are each simulated and the nearer to 9.000 V is kept; at tt code 16 gives 9.001 V and code 15 8.973 V, so code 16 is kept.. The sequencer is not built yet.
+     - ``trim`` at 27 C and 3.3 V: the chosen code and its neighbour are each simulated and the nearer to 9.000 V is kept; at tt code 16 gives 9.001 V and code 15 8.973 V, so code 16 is kept. The sequencer is not built yet.
    * - R7
      - fast_hot, code 31 with 2% overshoot: 9.64 V against a VMID floor of 4.0 V gives 5.64 V on a
        cascode gate.
      - risk (gate oxide)
      - VMID taken from the divider's middle, decoupled by the 2 pF ladder (about 70 times the cascodes'
        gate-drain capacitance); the discharge cascode's gate is the higher of VMID and VDD.
-     - ``stress`` gate-oxide row; ``out_switch`` block bench: 5.35 V worst gate oxide at tt and 5.21 V at slow_cold, 5.56 V at fast_hot (open, from the power-up peak). The block bench keeps VMID within 11 mV of VOUT/2 through ELEC edges.
+     - ``stress`` gate-oxide row; ``out_switch`` block bench: 5.35 V worst gate oxide at tt, 5.33 V at slow_cold and 5.27 V at fast_hot, all met in the whole run with gear integration. The block bench keeps VMID within 11 mV of VOUT/2 through ELEC edges.
    * - R8
      - Flying-node parasitics and driver gate charge bring the supply to about 148 uA and efficiency to
        18%.
@@ -107,7 +107,7 @@ Second review
      - blocks sign-off (device limits)
      - A hold that needs no bias: BIASOK is pulled low by a resistor until a copy of the bias current
        lifts it, and while it is low PG is held at VDD and OV is forced high, so the plates stay static.
-     - Phase 1 of ``stress``: already handled by the hold; phase 1 at 3.6 V peaks at 10.30 V at tt and 10.36 V at fast_hot against the 10.3 V of the own row ``power_up_peak`` (open at fast_hot). The peak comes after the hold, when the preset releases, not before the bias exists.
+     - Phase 1 of ``stress``: already handled by the hold; phase 1 at 3.6 V peaks at 10.30 V at tt and 10.33 V at fast_hot against the 10.3 V of the own row ``power_up_peak`` (open at fast_hot). The peak comes after the hold, when the preset releases, not before the bias exists.
    * - 4
      - EN low, VOUT decayed below 1 V, SEL low: the NMOS cascode's gate on VMID is off and ELEC floats.
      - blocks sign-off (electrode)

@@ -33,7 +33,7 @@ every corner is `make signoff`; its open rows are listed in `signoff/pending`.
 | Supply current | at most 250 uA | 93.2 uA (68.1 uA VREG, 25.1 uA VDD side) | `regulate` | |
 | Efficiency (stretch) | at least 20% | 29.3% | `regulate` | |
 | Reverse charge, stage-3 PMOS | under 0.055 pC per edge | 0.017 pC | `regulate` | |
-| Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 8.983 and 9.030 V (code 16) | `trim` | 15 min a run |
+| Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 9.001 and 9.007 V (code 16) | `trim` | 13.5 min a run |
 | Untrimmed output at 27 C, 3.3 V | reported | 9.001 V | `trim` | |
 | Start-up to 1% | at most 30 us | 29.6 us | `startup` | 9.1 min |
 | Start-up overshoot | under 2% | 0.03% | `startup` | |
@@ -50,11 +50,11 @@ every corner is `make signoff`; its open rows are listed in `signoff/pending`.
 | Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.43 V | `stress` | |
 
 Elapsed is the time of one ngspice run at tt on an 8-core machine shared by up to 12 runs, so it bounds
-the run's CPU time from above. A whole run has 18 trim runs and three of every other bench, about 425
-CPU-minutes by these figures against the 130 that the plan allows; the trim bench alone takes 15 minutes
-a run instead of 3. At the other corners the whole run leaves output, start-up time, load step, gate oxide
-and the power-up peak open at fast_hot, and the mismatch samples of the trimmed output; each stands with
-its best figure in `signoff/pending`.
+the run's CPU time from above. A whole run has 18 trim runs and three of every other bench, about 395
+CPU-minutes by these figures against the 130 that the plan allows; the trim bench alone takes 13.5
+minutes a run instead of 3. At the other corners the whole run (`.ci/run`, schematic) leaves start-up
+time, load step and the power-up peak open at fast_hot, and the mismatch samples of the trimmed output;
+each stands with its best figure in `signoff/pending`.
 
 ## Ports
 

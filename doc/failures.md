@@ -64,3 +64,16 @@ while VOUT was at 9.99 V, so the comparator tripped at 10.9 V. The 0.8 pF on the
 gate was charged from VMID through the selecting PMOS whenever VMID was above VDD, which loaded the
 divider's middle. Fix: 0.1 pF there; the switch's block bench still holds VMID within 11 mV of VOUT/2.
 Power-up then peaked at 10.30 V with 5.21 V of gate oxide and 10.30 V of junction bias at tt.
+
+## Held trim run not settled at the fast hot corner
+In the whole run (`.ci/run`, schematic, gear), code 16 was trimmed to 9.003 V at 27 C and 3.3 V on the
+fast corner, and the held run at 125 C and 3.6 V then read 9.48 V. A 60 us rerun of that held step from
+the same state read 9.98 V at 23 to 25 us and 9.02 V at 58 to 60 us. The output was still coming down,
+so the circuit wasn't regulating off. The held run started with PG at its 3.3 V value, where the pass
+PMOS at 3.6 V takes VREG to VDD and the overvoltage comparator holds VOUT near 10 V. PG then took about
+25 us to slew up by 0.5 V, and the loop's slow tail came after that. Fix, in the bench: PG starts moved
+by the supply change, the held run lasts 40 us, and it prints its drift over the last 5 us.
+The `regulate`, `loadstep` and `electrode` benches had the same start, with PG at its 3.3 V value. PG
+now starts a fixed drop below VDD, and `regulate` at fast_hot reads 9.029 V instead of 9.148 V. At
+fast_hot the `loadstep` bench still starts on the overvoltage limit at 1 uA and leaves it only after
+about 17 us, so its light-load value is not settled before the step.
