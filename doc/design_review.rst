@@ -26,7 +26,7 @@ First review
      - blocks sign-off (ripple)
      - Complementary plates from one phase split on VREG, each final inverter break-before-make
        (``clk_driver``).
-     - ``regulate``: ripple 3.8 mV and 0.012 pC of reverse charge per edge at tt (limit 0.055 pC); in the whole run 3.3 to 4.9 mV and 0.012 to 0.020 pC over the three corners.
+     - ``regulate`` in the whole run (``.ci/run``, schematic): ripple 4.1 mV and 0.017 pC of reverse charge per edge at tt (limit 0.055 pC), and 3.6 to 5.0 mV and 0.016 to 0.018 pC over the three corners.
    * - R2
      - tt, 10 uA: VREG and VOUT merge into one pole near 20 kHz, leaving 16 to 36 degrees at the
        crossover; load step and start-up ring.
@@ -34,7 +34,7 @@ First review
      - Zero in the amplifier's forward path (nulling resistor XRZ with XCC); divider MIM ladder with its
        capacitive ratio equal to its resistive ratio, so the divider adds no doublet; FB filter; 30 pF
        on VREG.
-     - ``loadstep``, ``startup``, ``ea_loop``: at tt the load step rebounds 3.3% of its 217 mV dip and start-up does not ring (0.03%); the amplifier alone has 69 degrees (64 at slow_cold). At fast_hot the 20 us at 1 uA before the step are too short for the output to come off the overvoltage limit, which stays open. The small VREF step in ``regulate`` is not
+     - ``loadstep``, ``startup``, ``ea_loop`` in the whole run (``.ci/run``, schematic): at tt the load step rebounds 3.3% of its 218 mV dip and start-up does not ring (0.03%); the amplifier alone has 69 degrees (64 at slow_cold). At fast_hot the 20 us at 1 uA before the step are too short for the output to come off the overvoltage limit, which stays open. The small VREF step in ``regulate`` is not
        built yet.
    * - R3
      - fast_hot, 3.6 V, EN high, CLK 200 us late: the wound-up loop lets the pump head for 13 V.
@@ -73,7 +73,7 @@ First review
      - risk (efficiency)
      - Metal3 plate on the driven side, flying-node wiring held to 40 fF, plate drivers sized to the
        stages.
-     - ``regulate`` supply split: 93.7 uA from VDD at tt, of which 68.2 uA is VREG current and 25.4 uA the VDD-side logic and bias; efficiency 29.1%.
+     - ``regulate`` supply split in the whole run (``.ci/run``, schematic): 93.2 uA from VDD at tt, of which 68.1 uA is VREG current and 25.1 uA the VDD-side logic and bias, and efficiency is 29.3%.
 
 Second review
 -------------
