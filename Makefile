@@ -3,7 +3,7 @@ BENCHES  := regulate startup loadstep electrode trim stress ea_loop bias_startup
 BLOCKS   := $(wildcard benches/blocks/*.spice)
 PYTHON   ?= python3
 
-.PHONY: sim check signoff kit blocks clean
+.PHONY: sim check signoff kit blocks layout clean
 
 # whole macro at the typical corner, one bench after another, no mismatch samples
 sim:
@@ -14,6 +14,17 @@ check:
 
 signoff:
 	signoff run $(CONFIG)
+
+# pump core drawn in Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/pump_core.gds
+
+build/layout/pump_core.gds: layout/pump_core.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pump_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || (tail -20 build/layout/magic.log; exit 1)
 
 # kit model headers for the block benches in benches/blocks
 kit: build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice

@@ -40,17 +40,35 @@ XPASS4 VREG PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=
 
 * VREG DECOUPLING
 * 30 pF holds the dip from one plate edge to about 0.1 V and is part of the VREG pole of the loop.
-XDEC1 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XDEC2 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XDEC3 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XDEC4 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XDEC5 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XDEC6 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 24 units of 25 um, because the kit's generator draws at most 30 um a side.
+XDEC1 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC2 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC3 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC4 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC5 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC6 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC7 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC8 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC9 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC10 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC11 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC12 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC13 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC14 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC15 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC16 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC17 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC18 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC19 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC20 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC21 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC22 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC23 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XDEC24 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * DEEP N-WELL
-* Every NMOS of this block has its p-well on VSS inside one DNW tied to VDD.
-XDPW VSS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=100
-XDSUB VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120
+* Every NMOS of this block has its p-well on VSS inside one DNW tied to VDD. The extracted layout carries
+* the DNW's area capacitance; the junction diodes are left out, as Magic does not extract them.
 
 .ends clk_driver
 

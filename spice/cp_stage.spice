@@ -2,13 +2,15 @@
 
 * PUMP CAPACITORS
 * The metal3 plate (c1) faces the driven plate line, so its substrate parasitic loads the driver, not the flying node.
-XC1 F1 PA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2 F2 PB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* PLATE PARASITICS
-* Estimated wire load: metal3 plate to substrate, 2500 um2 at 12 aF/um2 plus 200 um edge at 41 aF/um.
-CPLATE1 PA VSS 38f
-CPLATE2 PB VSS 38f
+* Each 5 pF capacitor is four 25 um units, because the kit's generator draws at most 30 um a side.
+XC1A F1 PA sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1B F1 PA sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1C F1 PA sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1D F1 PA sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2A F2 PB sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2B F2 PB sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2C F2 PB sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2D F2 PB sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * NMOS SWITCHES
 * The p-well sits on IN, so the switch sees no body effect when it conducts.
@@ -23,15 +25,8 @@ XMP2 F2 F1 OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 * DEEP N-WELL
 * One DNW holds the NMOS pair and merges with the PMOS n-well, tied to OUT, so the p-well junction
 * is reverse biased by one plate swing and the DNW sits at most at VOUT above the substrate.
-* The kit's combined pw2dn model scales its series resistance to about 3e-12 ohm, which stalls the
-* transient on a floating anode, so the p-well junction is an estimated load: 120 um2 and 44 um at
-* about 2 V reverse bias. The PMOS n-well junction to a low flying node sees the same OUT - IN.
-CJPW IN OUT 35f
-XDSUB VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
-
-* FLYING-NODE WIRING
-* Estimated wire load from the capacitor top plates to the switches.
-CWIRE1 F1 VSS 40f
-CWIRE2 F2 VSS 40f
+* Wire and plate loads come from the extracted layout, with the DNW's area capacitance to the substrate.
+* Magic extracts no pw2dn diode and no ps2dn outside the photodiode layer, so the junction diodes and the
+* p-well junction estimate are left out to let LVS match. VSS is only the stage's substrate guard ring.
 
 .ends cp_stage

@@ -23,7 +23,8 @@ grounds it. Every device is a g5v0d10v5 transistor, and every NMOS sits in deep 
 ## Results
 
 Figures from `signoff sim signoff/alfhiv.toml BENCH --corner tt` on the schematic (transistors with
-estimated wire loads, no layout), at 3.3 V and 27 C unless the row says otherwise. The whole run over
+estimated wire loads, no layout), at 3.3 V and 27 C unless the row says otherwise. They were taken before
+the pump core was drawn and lost its wire-load estimates (see Layout). The whole run over
 every corner is `make signoff`; its open rows are listed in `signoff/pending`.
 
 | Figure | Specification | tt, schematic | Bench | Elapsed |
@@ -98,9 +99,38 @@ make check    # the tests of the measurement scripts
 `make signoff` runs the whole sign-off over every corner, and `.ci/run` does all of it from a fresh clone.
 `make blocks` runs the block benches.
 
+## Layout
+
+The pump core is drawn by `layout/pump_core.tcl`, a Magic script that places the kit's generated MOS and
+MIM cells and wires them with straight metal. `make layout` runs it in batch and writes
+`build/layout/pump_core.gds`; `signoff run signoff/pump_core.toml` checks it.
+
+![pump core layout](doc/pump_core_layout.png)
+
+The three stages are stacked above the clock driver, and the 30 pF VREG decoupling lies below it. In each
+stage the PA capacitor sits left of the axis and the PB capacitor right of it, as mirror images, with the
+stage's switches between them in a deep n-well on the stage output. The output runs up the axis to the next
+stage. The driver's PA half is the mirror image of its PB half, so the two plate lines are equally long,
+and its NMOS share a fourth deep n-well on VDD. Every deep n-well has an n-well tap ring on its own
+potential and a substrate guard ring on VSS. Each 5 pF capacitor is four 25 um units (the 30 pF are 24),
+because the kit's generator draws at most 30 um a side.
+
+| Figure | Specification | Extracted |
+|---|---|---|
+| DRC errors, KLayout deck and Magic full rules | 0 | 0 and 0 |
+| LVS | match | 114 devices and 8 ports match |
+| Open-loop output at 10 uA, PG at VSS, slow_cold | at least 10.0 V | 11.45 V |
+| Same at tt (reported) | | 12.67 V |
+| Area | reported | 52,505 um2 |
+| Extracted wiring capacitance | reported | 4.20 pF |
+
+The extracted PA and PB lines each carry 856 fF, and every flying node 250 fF, of which 233 fF couple it to
+its own plate line around the MIM edges.
+
 ## Notes
 
-- The kit's combined `diode_pw2dn` model can't be simulated on a floating node, so the p-well junction of
-  each pump stage is an estimated capacitor (see `doc/failures.md`).
+- The kit's combined `diode_pw2dn` model can't be simulated on a floating node (see `doc/failures.md`), and
+  Magic extracts neither it nor `diode_ps2dn` outside the photodiode layer, so the pump core's schematic
+  holds no well junctions and the extracted layout carries only the deep n-well's area capacitance.
 - The clocked benches use gear integration; with the default trapezoidal rule the closed loop stalls.
 - The design review of the plan and what covers each of its faults is in `doc/design_review.rst`.

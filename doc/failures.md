@@ -77,3 +77,18 @@ The `regulate`, `loadstep` and `electrode` benches had the same start, with PG a
 now starts a fixed drop below VDD, and `regulate` at fast_hot reads 9.029 V instead of 9.148 V. At
 fast_hot the `loadstep` bench still starts on the overvoltage limit at 1 uA and leaves it only after
 about 17 us, so its light-load value is not settled before the step.
+
+## MIM generator stops at 30 um
+A first trial asked the kit's generator for the 50 um square pump capacitors and got 30 um squares
+with "Capacitor width must be <= 30.0" in the log. The generator clamps both sides to 30 um. Fix: every
+5 pF capacitor is four 25 um units and the 30 pF decoupling is 24 of them, and the schematic lists the
+same units, so LVS compares like with like. The kit's model widens every side by 0.15 um, so the four
+units give 0.6% more than one square (5.06 pF against 5.03 pF at tt).
+
+## First DRC of the drawn core
+Magic's full rules found three kinds of error in the first complete layout: via3 cuts drawn 0.28 um wide
+(via3.1 asks for 0.32 um with its enclosure), 0.16 um2 metal3 pads at the stacked vias of the flying nodes
+(met3.6 asks for 0.24 um2), and metal2 closer than 0.14 um where the plate line's via had been put among
+the metal2 columns of the driver's output devices. Fix: 0.32 um via3, 0.5 um metal3 pads, and the plate
+via outside the outermost column with a metal3 jog to the plate line.
+
