@@ -341,6 +341,18 @@ set stagein [expr {[lindex $stagey 0] - 11.25 + 10.9}]
 vwire metal2 0 [expr {$dnwtop - 0.75}] $stagein 0.3
 via1 0 $prail
 
+# substrate guard rings of the stages tied to VSS beside the axis
+set ringbottom [expr {[lindex $stagey 0] - 11.25 - 1.9}]
+vwire metal2 -1.0 $nrail $ringbottom 0.3
+via1 -1.0 $ringbottom
+for {set k 0} {$k < 2} {incr k} {
+    set y1 [expr {[lindex $stagey $k] - 11.25 + 22.5 + 1.9}]
+    set y2 [expr {[lindex $stagey [expr {$k + 1}]] - 11.25 - 1.9}]
+    vwire metal2 -1.0 $y1 $y2 0.3
+    via1 -1.0 $y1
+    via1 -1.0 $y2
+}
+
 # plate lines up both sides, touching the metal3 bottom plate of every capacitor
 set platetop [expr {[lindex $stagey 2] + 26.0}]
 foreach sign {-1 1} net {PA PB} {
