@@ -24,7 +24,9 @@ grounds it. Every device is a g5v0d10v5 transistor, and every NMOS sits in deep 
 
 Figures from `signoff sim signoff/alfhiv.toml BENCH --corner tt` on the schematic (transistors with
 estimated wire loads, no layout), at 3.3 V and 27 C unless the row says otherwise. They were taken before
-the pump core was drawn and lost its wire-load estimates (see Layout). The whole run over
+the pump core was drawn and lost its wire-load estimates (see Layout). Without them, `regulate` at tt gives
+9.001 V, 5.2 mV of ripple, 80.2 uA (55.1 uA VREG, 25.2 uA VDD side), 34.0% efficiency and 0.007 pC of
+reverse charge. The whole run over
 every corner is `make signoff`; its open rows are listed in `signoff/pending`.
 
 | Figure | Specification | tt, schematic | Bench | Elapsed |
