@@ -18,14 +18,17 @@ ven ensource 0 pwl(0 {vdd} 16u {vdd} 16.001u 0)
 
 .control
 set num_threads=1
-save v(vout) v(elec) v(sel) v(vsupply)
+save v(vout) v(elec) v(sel) v(vsupply) v(xdut.xamp.hold) v(xdut.xamp.preset)
 tran 0.2n 76u 0 1n
 let vout = v(vout)
 let elec = v(elec)
 let sel = v(sel)
 let vdd_level = v(vsupply)
 let sel_off = time*0 + 69e-6
+let en_off = time*0 + 16e-6
+let hold = v(xdut.xamp.hold)
+let preset = v(xdut.xamp.preset)
 set filetype=binary
-write electrode.raw vout elec sel vdd_level sel_off
+write electrode.raw vout elec sel vdd_level sel_off en_off hold preset
 .endc
 .end

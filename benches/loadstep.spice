@@ -20,12 +20,15 @@ istep vout 0 pwl(0 0 20u 0 20.001u 9u 40u 9u 40.001u 0)
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(vsupply) v(xdut.xamp.hold) v(xdut.xamp.preset)
 tran 0.2n 60u 0 1n
 let vout = v(vout)
+let vdd_level = v(vsupply)
+let hold = v(xdut.xamp.hold)
+let preset = v(xdut.xamp.preset)
 let step_up = time*0 + 20.0005e-6
 let step_down = time*0 + 40.0005e-6
 set filetype=binary
-write loadstep.raw vout step_up step_down
+write loadstep.raw vout step_up step_down vdd_level hold preset
 .endc
 .end

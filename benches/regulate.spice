@@ -17,22 +17,16 @@ rload vout 0 900k
 
 .control
 set num_threads=1
-save v(vout) v(vsupply) i(vsup) v(xdut.xpump.xstage3.f1)
-+ @m.xdut.xpump.xdriver.xpass1.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xpump.xdriver.xpass2.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xpump.xdriver.xpass3.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xpump.xdriver.xpass4.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xpump.xstage3.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(vout) v(vsupply) i(vsup) v(xdut.xamp.hold) v(xdut.xamp.preset)
 tran 0.2n 40u 0 1n
 let vout = v(vout)
 let vsupply = v(vsupply)
+let vdd_level = v(vsupply)
+let hold = v(xdut.xamp.hold)
+let preset = v(xdut.xamp.preset)
 let idd = -i(vsup)
 let iload = v(vout)/900e3
-let ipass = (@m.xdut.xpump.xdriver.xpass1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpump.xdriver.xpass2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpump.xdriver.xpass3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xpump.xdriver.xpass4.msky130_fd_pr__pfet_g5v0d10v5[id])
-* The kit's PMOS reports id as a magnitude in either direction, so the reverse current is the part
-* that flows while VOUT is above the flying node.
-let irev = @m.xdut.xpump.xstage3.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]*(v(vout) gt v(xdut.xpump.xstage3.f1))
 set filetype=binary
-write regulate.raw vout vsupply idd iload ipass irev
+write regulate.raw vout vsupply idd iload vdd_level hold preset
 .endc
 .end

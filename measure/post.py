@@ -44,8 +44,15 @@ def figure(name, value, unit=""):
     print(f"{name} = {value:.6g}")
 
 
+def restarts(vectors, start, stop):
+    """1 when the hold or the preset was asserted between start and stop, else 0."""
+    time, hold, preset = need(vectors, "time", "hold", "preset")
+    level = marker(vectors, "vdd_level") / 2
+    return int(waveform.asserted(time, hold, level, start, stop) or waveform.asserted(time, preset, level, start, stop))
+
+
 def regulate(vectors):
-    time, vout, idd, vsupply, ipass, irev = need(vectors, "time", "vout", "idd", "vsupply", "ipass", "irev")
+    time, vout, idd, vsupply = need(vectors, "time", "vout", "idd", "vsupply")
     iload = need(vectors, "iload")[0]
     stop = time[-1]
     start = stop - 100 * PERIOD
@@ -53,20 +60,13 @@ def regulate(vectors):
     figure("ripple_mv", 1e3 * waveform.ripple(time, vout, PERIOD, stop - 20 * PERIOD, stop))
     supply = waveform.window_mean(time, idd, PERIOD, start, stop)
     figure("supply_ua", 1e6 * supply)
-    pass_current = waveform.window_mean(time, ipass, PERIOD, start, stop)
-    figure("vreg_current_ua", 1e6 * pass_current)
-    figure("vdd_side_current_ua", 1e6 * (supply - pass_current))
     load_power = waveform.window_mean(time, vout * iload, PERIOD, start, stop)
     supply_power = waveform.window_mean(time, vsupply * idd, PERIOD, start, stop)
     if supply_power <= 0:
         raise PostError("supply power is not positive")
     figure("efficiency_pct", 100 * load_power / supply_power)
-    # reverse charge through one stage-3 PMOS, worst half period
-    half = PERIOD / 2
-    reverse = np.maximum(irev, 0.0)
-    worst = max(waveform.integral(time, reverse, start + index * half, start + (index + 1) * half)
-                for index in range(200))
-    figure("reverse_charge_pc", 1e12 * worst)
+    figure("drift_mv", 1e3 * waveform.drift(time, vout, PERIOD, start, stop, 20 * PERIOD))
+    figure("restarts", restarts(vectors, time[0], stop))
 
 
 def startup(vectors):
@@ -76,6 +76,7 @@ def startup(vectors):
     centres, averages = waveform.period_average(time, vout, PERIOD, enabled)
     final = float(np.mean(averages[centres > time[-1] - 50 * PERIOD]))
     figure("final_v", final)
+    figure("drift_mv", 1e3 * waveform.drift(time, vout, PERIOD, time[-1] - 100 * PERIOD, time[-1], 50 * PERIOD))
     figure("settle_us", 1e6 * waveform.settle_time(centres, averages, enabled, final, 0.01))
     figure("overshoot_pct", waveform.overshoot_pct(averages, final))
 
@@ -88,6 +89,9 @@ def loadstep(vectors):
     final = float(np.mean(averages[centres > step_down - 50 * PERIOD]))
     before = waveform.window_mean(time, vout, PERIOD, step_up - 50 * PERIOD, step_up)
     figure("vout_light_v", before)
+    figure("light_drift_mv", 1e3 * waveform.drift(time, vout, PERIOD, step_up - 100 * PERIOD, step_up, 20 * PERIOD))
+    figure("heavy_drift_mv", 1e3 * waveform.drift(time, vout, PERIOD, step_down - 100 * PERIOD, step_down, 20 * PERIOD))
+    figure("restarts", restarts(vectors, time[0], time[-1]))
     figure("vout_heavy_v", final)
     figure("dip_mv", 1e3 * (final - float(np.min(averages))))
     figure("overshoot_pct", waveform.step_rebound_pct(averages, final, -1))
@@ -102,6 +106,7 @@ def electrode(vectors):
     target = 0.9 * float(np.interp(rise, time, vout))
     figure("charge_us", 1e6 * (waveform.crossing(time, elec, target, rising=True, after=rise) - rise))
     fall = waveform.crossing(time, select, vdd / 2, rising=False, after=rise)
+    figure("restarts", restarts(vectors, time[0], marker(vectors, "en_off")))
     figure("discharge_us", 1e6 * (waveform.crossing(time, elec, 0.5, rising=False, after=fall) - fall))
     if lookup(vectors, "sel_off") is not None:
         # second discharge, with the pump disabled and VOUT decayed

@@ -135,3 +135,22 @@ def step_rebound_pct(averages, final, sense):
         raise MeasureError("no deviation after the step")
     rebound = np.max(-away[peak_index:])
     return float(max(0.0, rebound) / deviation * 100)
+
+
+def drift(time, value, period, start, stop, span):
+    """Mean over the last span of the window less the mean over its first span, whole periods each."""
+    if span <= 0 or 2 * span > stop - start * (1 + 1e-12) + 1e-15:
+        raise MeasureError(f"two spans of {span:g} do not fit in {start:g} to {stop:g}")
+    early = window_mean(time, value, period, start, start + span)
+    late = window_mean(time, value, period, stop - span, stop)
+    return late - early
+
+
+def asserted(time, value, level, start, stop):
+    """True when the signal lies above level anywhere from start to stop."""
+    time, value = _check(time, value)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside {time[0]:g} to {time[-1]:g}")
+    inside = (time >= start) & (time <= stop)
+    samples = np.concatenate((value[inside], np.interp([start, stop], time, value)))
+    return bool(np.any(samples > level))

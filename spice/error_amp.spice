@@ -64,14 +64,34 @@ XCSS SS VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XMSSFB SS PRESET FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * INPUT STAGE
-* XRDEG sets the transconductance (about 0.6 uS), so the crossover hardly moves with the corner.
-XMT1 SA VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2 SB VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRDEG SA SB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=370
-XM1 D1 SS SA SA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 V1 FB SB SB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 V1 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* An undegenerated pair of long devices, each side two 2/20 in series for matching area. At 0.6 uA
+* of tail they sit in moderate inversion near 1.4 uS, and tail or mirror current mismatch adds
+* no offset beyond the mirror's own threshold spread.
+XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM1A M1S SS TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1B D1 SS M1S TAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2A M2S FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2B V1 FB M2S TAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3A M3S D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3B D1 D1 M3S VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4A M4S D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4B V1 D1 M4S VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SLEW BOOST
+* A second pair at 1 uA senses FB - SS. Each side's current beyond what XMTHU or XMTHD sinks (about
+* 60 mV of error) is mirrored four times into V1. The boost enters ahead of XRZ so it sees the same
+* zero as the input stage: fed into CZ it bypassed the zero and the loop limit-cycled at 240 kHz.
+XMAT ATAIL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAS UPX SS ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAF DNX FB ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTHU UPX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=6.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTHD DNX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=6.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDU UPX UPX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDD DNX DNX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUZ V1 UPX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDM DNM DNX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDD2 DNM DNM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDZ V1 DNM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT STAGE
 * XM6L limits the pull-down to about 8 uA, so the clamp never fights more than that.
@@ -109,6 +129,9 @@ XMG6P VG6 VBP PG6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.
 XMG6 VG6 VG6 SG6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG6L SG6 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMV1 V1 PRESET VG6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* XRZ and XCC take 5 us to settle, longer than the preset, so CZ is tied to VG6 as well. Left
+* on XRZ alone, CZ started 0.9 V low and its recovery was the 5 us tail of every start-up.
+XMCZ CZ PRESET VG6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OVERVOLTAGE COMPARATOR
 XMCT CS VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -18,6 +18,9 @@ def regulate_vectors(level=9.0, supply_ua=100.0, pass_ua=60.0, stop=12e-6, point
         "iload": vout / 900e3,
         "i(ipass)": np.full_like(time, pass_ua * 1e-6),
         "i(irev)": np.zeros_like(time),
+        "vdd_level": np.full_like(time, 3.3),
+        "hold": np.zeros_like(time),
+        "preset": np.zeros_like(time),
     }
 
 
@@ -41,13 +44,77 @@ def test_regulate_figures_of_a_known_waveform(capsys):
     assert values["vout_v"] == pytest.approx(9.0, abs=1e-3)
     assert values["ripple_mv"] == pytest.approx(30.0, rel=0.02)
     assert values["supply_ua"] == pytest.approx(100.0, rel=1e-3)
-    assert values["vreg_current_ua"] == pytest.approx(60.0, rel=1e-3)
-    assert values["vdd_side_current_ua"] == pytest.approx(40.0, rel=1e-3)
     # 9 V at 10 uA against 3.3 V at 100 uA
     assert values["efficiency_pct"] == pytest.approx(100 * 90 / 330, rel=1e-3)
+    assert abs(values["drift_mv"]) < 0.1
+    assert values["restarts"] == 0
+
+
+def test_regulate_drift_and_restart(capsys):
+    vectors = regulate_vectors()
+    time = vectors["time"]
+    # 1 mV/us upwards in the last 10 us: 8 mV between the first and last 2 us
+    vectors["v(vout)"] = vectors["v(vout)"] + 1e3 * np.clip(time - 2e-6, 0, None)
+    vectors["preset"] = np.where((time > 1e-6) & (time < 1.5e-6), 3.3, 0.0)
+    post.regulate(vectors)
+    values = figures(capsys)
+    assert values["drift_mv"] == pytest.approx(8.0, rel=0.01)
+    assert values["restarts"] == 1
+
+
+def test_regulate_without_hold_vector_fails():
+    vectors = regulate_vectors()
+    del vectors["hold"]
+    with pytest.raises(post.PostError):
+        post.regulate(vectors)
 
 
 def test_regulate_refuses_negative_supply_power():
     vectors = regulate_vectors(supply_ua=-100.0)
     with pytest.raises(post.PostError):
         post.regulate(vectors)
+
+
+def startup_vectors(tau, stop=50e-6, enable=2e-6):
+    time = np.linspace(0, stop, int(stop / PERIOD) * 20 + 1)
+    rise = np.clip(time - enable, 0, None)
+    vout = np.where(time < enable, 0.0, 9.0 * (1 - np.exp(-rise / tau)))
+    return {"time": time, "v(vout)": vout, "v(en)": np.where(time < enable, 0.0, 3.3),
+            "vdd_level": np.full_like(time, 3.3)}
+
+
+def test_startup_drift_shows_an_unsettled_end(capsys):
+    post.startup(startup_vectors(3e-6))
+    settled = figures(capsys)
+    assert abs(settled["drift_mv"]) < 0.05
+    assert settled["settle_us"] == pytest.approx(3 * np.log(100), rel=0.02)
+    # a 12 us time constant is still rising by a few mV in the last 10 us
+    post.startup(startup_vectors(12e-6, stop=80e-6))
+    slow = figures(capsys)
+    def mean(low, high):
+        return 9.0 - 9.0 * 12 / (high - low) * (np.exp(-(low - 2) / 12) - np.exp(-(high - 2) / 12))
+    expected = 1e3 * (mean(75, 80) - mean(70, 75))
+    assert slow["drift_mv"] == pytest.approx(expected, rel=0.05)
+    assert slow["drift_mv"] > 0
+
+
+def loadstep_vectors(light_slope=0.0):
+    time = np.linspace(0, 60e-6, 60 * 200 + 1)
+    vout = np.full_like(time, 9.0) + light_slope * time
+    dip = (time > 20e-6) & (time < 40e-6)
+    vout = np.where(dip, 9.0 - 0.2 * np.exp(-(time - 20e-6) / 2e-6) * np.cos((time - 20e-6) / 2e-6), vout)
+    vout = np.where(time >= 40e-6, 9.0 + 0.2 * np.exp(-(time - 40e-6) / 2e-6) * np.cos((time - 40e-6) / 2e-6), vout)
+    zero = np.zeros_like(time)
+    return {"time": time, "v(vout)": vout, "step_up": zero + 20e-6, "step_down": zero + 40e-6,
+            "vdd_level": zero + 3.3, "hold": zero, "preset": zero}
+
+
+def test_loadstep_light_drift_before_the_step(capsys):
+    post.loadstep(loadstep_vectors())
+    flat = figures(capsys)
+    assert abs(flat["light_drift_mv"]) < 0.01
+    assert flat["restarts"] == 0
+    # 1 mV/us falling at light load: 8 mV between the first and last 2 us before the step
+    post.loadstep(loadstep_vectors(light_slope=-1e3))
+    falling = figures(capsys)
+    assert falling["light_drift_mv"] == pytest.approx(-8.0, rel=0.01)

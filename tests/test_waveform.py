@@ -103,3 +103,33 @@ def test_garbled_input_fails():
         waveform.period_average([0, 1, 2], [0, float("nan"), 2], 0.5)
     with pytest.raises(waveform.MeasureError):
         waveform.period_average([0, 1e-9], [0, 1], PERIOD)
+
+
+def test_drift_of_a_ramp_and_its_sign():
+    # 10 mV/us over a 10 us window: the last 2 us sit 80 mV above the first 2 us
+    time = np.linspace(0, 10e-6, 20001)
+    rising = 9.0 + 1e4 * time
+    assert waveform.drift(time, rising, PERIOD, 0, 10e-6, 2e-6) == pytest.approx(0.08, rel=1e-3)
+    falling = 9.0 - 1e4 * time
+    assert waveform.drift(time, falling, PERIOD, 0, 10e-6, 2e-6) == pytest.approx(-0.08, rel=1e-3)
+
+
+def test_drift_ignores_ripple_over_whole_periods():
+    time, value = sawtooth(stop=10e-6)
+    assert abs(waveform.drift(time, value, PERIOD, 0, 10e-6, 2e-6)) < 1e-4
+
+
+def test_drift_refuses_spans_that_overlap():
+    time, value = sawtooth(stop=10e-6)
+    with pytest.raises(waveform.MeasureError):
+        waveform.drift(time, value, PERIOD, 0, 10e-6, 6e-6)
+
+
+def test_asserted_finds_a_short_pulse_only_inside_the_window():
+    time = np.linspace(0, 10e-6, 10001)
+    pulse = np.where((time > 3e-6) & (time < 3.2e-6), 3.3, 0.0)
+    assert waveform.asserted(time, pulse, 1.65, 0, 10e-6)
+    assert not waveform.asserted(time, pulse, 1.65, 4e-6, 10e-6)
+    assert not waveform.asserted(time, pulse, 3.5, 0, 10e-6)
+    with pytest.raises(waveform.MeasureError):
+        waveform.asserted(time, pulse, 1.65, 5e-6, 11e-6)
