@@ -13,7 +13,7 @@ rload vout 0 900k
 
 * near the operating point
 * PG starts a fixed drop below VDD, so a 3.6 V corner doesn't start on the overvoltage limit.
-.ic v(vout)=9.0 v(xdut.xpump.n2)=7.09 v(xdut.xpump.n1)=5.19 v(xdut.vreg)=2.05 v(xdut.pg)={vdd-1.09} v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
+.ic v(vout)=9.0 v(xdut.xpump.n2)=7.09 v(xdut.xpump.n1)=5.19 v(xdut.vreg)=2.05 v(xdut.pg)={vdd-1.09} v(xdut.xamp.v1)=0.94 v(xdut.xamp.cz)=0.94 v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
 
 .control
 set num_threads=1

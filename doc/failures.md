@@ -92,3 +92,34 @@ Magic's full rules found three kinds of error in the first complete layout: via3
 the metal2 columns of the driver's output devices. Fix: 0.32 um via3, 0.5 um metal3 pads, and the plate
 via outside the outermost column with a metal3 jog to the plate line.
 
+
+## Degenerated input pair set the untrimmed spread
+The amplifier's input pair had split tails joined by a 2.7 Mohm res_xhigh_po to set 0.6 uS. On 30
+fixed-seed mismatch samples of the `amplifier` bench (tt, schematic) its offset at FB had a sigma of
+63 mV, because every tail and mirror current mismatch appears as that current times the resistor.
+Fix: an undegenerated pair of long devices (each side two 2/20 PMOS in series) on a long NMOS mirror,
+with 0.6 uA of tail for about 1.4 uS. The same bench then gave a sigma of 2.6 mV (tail of 0.2 uA).
+
+## Slew boost into CZ limit-cycled
+The first slew boost mirrored eight times each side's current of a sense pair beyond a 25 mV threshold
+into CZ, between the nulling resistor and the Miller capacitor. `regulate` at tt then swung ±1 V at
+about 240 kHz (ripple figure 181 mV) and `loadstep` dipped 1.5 V. Current fed into CZ bypasses XRZ, so
+the boost path is a pure integrator in front of the 20 kHz plant pole. Fed into V1 the boost sees the
+same zero as the input stage. With the 25 mV threshold the start-up then fell into a relaxation
+oscillation of ±0.4 V: the proportional kick through XRZ threw PG from one threshold to the other.
+Fix: the boost enters V1, the sense pair is 2/4 so the threshold is about 60 mV at FB (450 mV at VOUT,
+beyond the load step's dip), and the mirrors are four times, up to about 1.3 uA.
+
+## Start-up tail was the Miller capacitor's own time constant
+With the new amplifier, `startup` at tt still took 29.6 us, with the output 0.5 V short at 18 us and a
+5 us exponential tail after it. The run's CZ node sat at 0.02 V when the preset released while V1 sat
+at 0.9 V: during the preset V1 was tied to the copy of the output stage but CZ reached it only through
+XRZ, whose time constant with XCC (5 us) is longer than the preset. The recovery of CZ was the tail.
+Fix: XMCZ ties CZ to the same node during the preset. Start-up at tt then settled in 12.7 us with
+0.24% overshoot and a final drift of -0.44 mV (schematic pump core).
+
+## Extracted pump core has no named devices
+`regulate` on the extracted pump core stopped on its `save` line: the pass PMOS and the stage-3 PMOS are
+fingers X0 to X149 of Magic's flat netlist, so `@m.xdut.xpump.xdriver.xpass1...` no longer exists.
+Fix: the macro benches probe nets only. The supply split and the reverse charge per edge, which
+needed device currents, are no longer printed by `regulate`.
