@@ -64,14 +64,13 @@ XCSS SS VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XMSSFB SS PRESET FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * INPUT STAGE
-* An undegenerated pair of long devices, each side two 2/20 in series for matching area. At 0.6 uA
-* of tail they sit in moderate inversion near 1.4 uS, and tail or mirror current mismatch adds
-* no offset beyond the mirror's own threshold spread.
-XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM1A M1S SS TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1B D1 SS M1S TAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2A M2S FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2B V1 FB M2S TAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* An undegenerated pair of long single devices in moderate inversion, about 0.9 uS at 0.3 uA of tail.
+* Tail and mirror current mismatch then add no offset beyond the mirror's own threshold spread. A
+* pair of two devices in series each side matched better, but its middle node floated while VDD
+* rose and the run took it to -5.6 V.
+XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM1 D1 SS TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 V1 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3A M3S D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM3B D1 D1 M3S VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4A M4S D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
