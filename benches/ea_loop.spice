@@ -1,58 +1,99 @@
-Alfhiv error amplifier open-loop gain, loaded by the pass device
+Alfhiv loop gain by injected tones at code 16 and 10 uA, then a VREF step
+* The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
+.option method=gear
+.param code=16
 .include ../spice/alfhiv.spice
-.param vregset=2.2
 
-* SUPPLY AND INPUTS
+* TONES AND TIMING
+* The tones are odd multiples of fbase, so the window of one base period holds whole periods of
+* every tone and no tone sits on a harmonic, sum or difference of the others. fbase must divide the
+* 10 MHz clock, so the clock's ripple also fills the window with whole periods. Move fbase with the
+* crossover and keep the tones around it.
+.param fbase=20k
+.param tauslow=7u ; 5.6 us at tt from the start off the operating point, RZ and CC higher at fast_hot
+.param window={1/fbase}
+.param tonestart={5*tauslow}
+.param tonestop={tonestart + window}
+.param steptime={tonestop + 3u}
+.param stoptime={steptime + 15u}
+.param vrefstep=10m
+.csparam fbase={fbase}
+.csparam tauslow={tauslow}
+.csparam tonestop={tonestop}
+.csparam steptime={steptime}
+.csparam stoptime={stoptime}
+.csparam vrefstep={vrefstep}
+.csparam vref_run={vref}
+
+* SUPPLY AND REFERENCE
+* The reference steps by vrefstep once the tones have stopped.
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
-ven en 0 {vdd}
-vclk clk 0 0
-vrefsource vrefsource 0 {vref}
+vrefsource vrefsource 0 pwl(0 {vref} {steptime} {vref} {steptime + 10n} {vref + vrefstep})
 rref vrefsource vref 10k
-vovtap ovtap 0 1.0
 
-xamp vdd 0 en clk vref fb ovtap pg ov error_amp
+* TRIM CODE
+vtrim4 trim4source 0 {vdd*floor(code/16)}
+vtrim3 trim3source 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim2 trim2source 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim1 trim1source 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 trim0source 0 {vdd*(code-2*floor(code/2))}
+rtrim4 trim4source trim4 1k
+rtrim3 trim3source trim3 1k
+rtrim2 trim2source trim2 1k
+rtrim1 trim1source trim1 1k
+rtrim0 trim0source trim0 1k
 
-* CLOCK WATCH
-* CLK is static here, so the watch's two nodes are held where a running clock keeps them.
-vwatcha xamp.idlea 0 0
-vwatchb xamp.idleb 0 0
+* CONTROL INPUTS
+vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+ven ensource 0 {vdd}
+vsel selsource 0 0
+rclk clksource clk 1k
+ren ensource en 1k
+rsel selsource sel 1k
 
-* PASS DEVICE AND VREG LOAD
-* The load resistor draws about 60 uA at the set VREG, the pump's current at 10 uA.
-xpass1 vreg pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpass2 vreg pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpass3 vreg pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpass4 vreg pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-cvreg vreg 0 30p
-rload vreg 0 {vregset/60u}
+* OUTPUT AND ELECTRODE LOADS
+cout vout 0 20p
+celec elec 0 1p
+rload vout 0 900k
 
-* DC LOOP
-* FB follows VREG with the plant's DC slope through a 1 GH choke, so the loop sets the operating
-* point and is open for AC. The test signal enters FB through a 1 F capacitor.
-eplant fbdc 0 value={vref + 0.38*(v(vreg) - vregset)}
-ldc fbdc fb 1G
-cac fb fbac 1
-vac fbac 0 dc 0 ac 1
+* MACRO, LOOP BROKEN AT THE AMPLIFIER'S INPUT
+* The top level is repeated here so that the injection can sit between the divider's FB (with its
+* filter capacitor) and the amplifier's gate. Every tone is zero at tonestop, so the injection ends
+* without a step. It starts with a small one, which settles with the start from the .ic.
+xpump vdd 0 clk en ov pg vreg vout pump_core
+xamp vdd 0 en clk vref fbamp ovtap pg ov error_amp
+xdiv vdd 0 vout trim4 trim3 trim2 trim1 trim0 fbdiv ovtap vmid fb_divider
+xsw vdd 0 sel vout vmid elec out_switch
+binj fbamp fbdiv v = u({tonestop} - time)*(
++ 4m*sin(6.283185307*3*{fbase}*(time - {tonestop})) +
++ 3m*sin(6.283185307*5*{fbase}*(time - {tonestop})) +
++ 3m*sin(6.283185307*7*{fbase}*(time - {tonestop})) +
++ 2m*sin(6.283185307*11*{fbase}*(time - {tonestop})) +
++ 2m*sin(6.283185307*13*{fbase}*(time - {tonestop})))
+
+* NEAR THE OPERATING POINT
+.ic v(vout)=9.0 v(xpump.n2)=7.09 v(xpump.n1)=5.19 v(vreg)=2.05 v(pg)={vdd-1.09} v(xamp.idlea)=0 v(xamp.idleb)=0
 
 .control
 set num_threads=1
-save v(pg) v(fb) v(vreg)
-op
-print v(pg) v(vreg) v(fb)
-ac dec 40 10 100e6
-let gain = v(pg)/v(fb)
-let gdb = db(gain)
-let gph = 180/pi*cph(gain)
-let ugf_hz = -1
-meas ac ugf_hz when gdb=0 fall=1
-if ugf_hz lt 0
-  echo "error: no unity-gain crossing"
-  quit 1
-end
-meas ac ph_ugf find gph at=ugf_hz
-meas ac gain_dc_db find gdb at=10
-let pm_deg = 180 + ph_ugf
-print ugf_hz gain_dc_db pm_deg
+save v(fbdiv) v(fbamp) v(vout)
+tran 0.2n $&stoptime 0 1n
+let vdiv = v(fbdiv)
+let vamp = v(fbamp)
+let vout = v(vout)
+let zero = time*0
+let tone1_hz = zero + 3*fbase
+let tone2_hz = zero + 5*fbase
+let tone3_hz = zero + 7*fbase
+let tone4_hz = zero + 11*fbase
+let tone5_hz = zero + 13*fbase
+let slow_tau = zero + tauslow
+let tones_off = zero + tonestop
+let step_time = zero + steptime
+let vref_before = zero + vref_run
+let vref_after = zero + vref_run + vrefstep
+set filetype=binary
+write ea_loop.raw vdiv vamp vout tone1_hz tone2_hz tone3_hz tone4_hz tone5_hz slow_tau tones_off step_time vref_before vref_after
 .endc
 .end

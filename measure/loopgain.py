@@ -1,0 +1,183 @@
+import math
+import re
+import sys
+
+import numpy as np
+
+from measure import post, rawfile, waveform
+
+BENCH = "ea_loop"
+PERIOD = post.PERIOD
+SETTLING = 5                # slowest time constants before the window
+INJECTION_FLOOR = 0.2e-3    # V at a tone, below which the tone is taken as absent
+STEP_BAND = 0.05            # settling band, share of the step
+
+
+class LoopGainError(ValueError):
+    pass
+
+
+def tone_frequencies(vectors):
+    names = sorted(name for name in vectors if re.fullmatch(r"tone\d+_hz", name))
+    if len(names) < 2:
+        raise LoopGainError("fewer than two tone_N_hz vectors in the waveform file")
+    frequencies = np.array(sorted(post.marker(vectors, name) for name in names))
+    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise LoopGainError(f"tone frequencies must be positive and distinct: {frequencies}")
+    return frequencies
+
+
+def base_frequency(frequencies):
+    """Largest frequency of which every tone is a whole multiple, checked against overlap."""
+    millihertz = [round(frequency * 1e3) for frequency in frequencies]
+    if any(abs(frequency * 1e3 - whole) > 1e-3 * whole for frequency, whole in zip(frequencies, millihertz)):
+        raise LoopGainError("tone frequencies are not whole millihertz")
+    base = math.gcd(*millihertz)
+    multiples = [whole // base for whole in millihertz]
+    for index, multiple in enumerate(multiples):
+        lower = multiples[:index]
+        if any(multiple % other == 0 for other in lower):
+            raise LoopGainError(f"tone {frequencies[index]:g} Hz is a harmonic of a lower tone")
+        if any(multiple == first + second for first in lower for second in lower if first <= second):
+            raise LoopGainError(f"tone {frequencies[index]:g} Hz is the sum of two lower tones")
+    return base * 1e-3
+
+
+def window_samples(time, values, start, stop):
+    """The simulator's own points inside the window, with both ends interpolated, and trapezoid weights."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = [np.interp(grid, time, value) for value in values]
+    steps = np.diff(grid)
+    weights = np.zeros_like(grid)
+    weights[:-1] += steps / 2
+    weights[1:] += steps / 2
+    return grid, samples, weights
+
+
+def tone_components(grid, value, weights, frequencies):
+    """Complex amplitude of each tone after the straight-line trend is removed; also the trend's slope.
+
+    The line is fitted together with the tones. A line fitted alone takes up part of every tone over
+    a window of one base period, and moves the phase at the crossing by several degrees.
+    """
+    middle = (grid[0] + grid[-1]) / 2
+    span = grid[-1] - grid[0]
+    columns = [np.ones_like(grid), (grid - middle) / span]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * grid
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.array(columns).T
+    root = np.sqrt(weights)
+    solution, *_ = np.linalg.lstsq(basis * root[:, None], value * root, rcond=None)
+    slope = solution[1] / span
+    residual = value - solution[0] - solution[1] * (grid - middle) / span
+    components = np.array([2 / span * np.sum(weights * residual * np.exp(-2j * np.pi * frequency * grid))
+                           for frequency in frequencies])
+    return components, slope
+
+
+def falling_crossing(frequencies, gain):
+    """Crossover frequency and phase in degrees, interpolated on log f between the tones around it."""
+    magnitude = np.log(np.abs(gain))
+    phase = np.unwrap(np.angle(gain))
+    logf = np.log(frequencies)
+    crossings = [index for index in range(len(gain) - 1) if magnitude[index] >= 0 > magnitude[index + 1]]
+    if not crossings:
+        listed = ", ".join(f"{f / 1e3:.4g} kHz {20 * m / np.log(10):+.1f} dB" for f, m in zip(frequencies, magnitude))
+        raise LoopGainError(f"no falling 0 dB crossing of T between the tones ({listed})")
+    index = crossings[0]
+    share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    crossover = math.exp(logf[index] + share * (logf[index + 1] - logf[index]))
+    angle = phase[index] + share * (phase[index + 1] - phase[index])
+    return crossover, math.degrees(angle), len(crossings)
+
+
+def loop_gain(vectors):
+    time, divider, amplifier, vout = post.need(vectors, "time", "vdiv", "vamp", "vout")
+    if np.any(np.diff(time) <= 0):
+        raise LoopGainError("time is not strictly increasing")
+    frequencies = tone_frequencies(vectors)
+    base = base_frequency(frequencies)
+    slow = post.marker(vectors, "slow_tau")
+    tones_off = post.marker(vectors, "tones_off")
+    if slow <= 0:
+        raise LoopGainError("slow_tau must be positive")
+
+    # whole base periods ending where the tones stop
+    earliest = SETTLING * slow
+    stop = min(tones_off, time[-1])
+    periods = math.floor((stop - earliest) * base * (1 + 1e-9))
+    if tones_off > time[-1] + 1e-12:
+        raise LoopGainError(f"the run ends at {time[-1] * 1e6:.3f} us, before the tones stop at {tones_off * 1e6:.3f} us")
+    if periods < 1:
+        raise LoopGainError(f"window too short: one base period of {1e6 / base:.3f} us does not fit between "
+                            f"{earliest * 1e6:.3f} us ({SETTLING} slowest time constants) and {stop * 1e6:.3f} us")
+    start = stop - periods / base
+
+    grid, (div_window, amp_window, vout_window), weights = window_samples(time, (divider, amplifier, vout), start, stop)
+    div_tones, _ = tone_components(grid, div_window, weights, frequencies)
+    amp_tones, _ = tone_components(grid, amp_window, weights, frequencies)
+    _, vout_slope = tone_components(grid, vout_window, weights, frequencies)
+    injected = np.abs(amp_tones - div_tones)
+    absent = frequencies[injected < INJECTION_FLOOR]
+    if absent.size:
+        raise LoopGainError(f"no injected tone at {', '.join(f'{f / 1e3:.4g}' for f in absent)} kHz")
+
+    # the amplifier's gate sees v(div) + v(inj) and the loop returns v(div) = -T v(amp)
+    gain = -div_tones / amp_tones
+    crossover, angle, count = falling_crossing(frequencies, gain)
+    margin = (180 + angle + 180) % 360 - 180
+
+    print(f"window {start * 1e6:.3f} to {stop * 1e6:.3f} us, {periods} base period(s) of {1e6 / base:.3f} us")
+    for frequency, value, injection in zip(frequencies, gain, injected):
+        print(f"tone {frequency / 1e3:8.3f} kHz  |T| {20 * np.log10(abs(value)):+7.2f} dB  "
+              f"phase {np.degrees(np.angle(value)):+8.2f} deg  injected {injection * 1e3:.3f} mV")
+    if count > 1:
+        print(f"note: {count} falling crossings, the lowest is taken")
+    post.figure("pm_deg", margin)
+    post.figure("crossover_khz", crossover / 1e3)
+    post.figure("drift_mv", 1e3 * vout_slope * (stop - start))
+
+
+def vref_step(vectors):
+    time, vout = post.need(vectors, "time", "vout")
+    step = post.marker(vectors, "step_time")
+    before_ref = post.marker(vectors, "vref_before")
+    after_ref = post.marker(vectors, "vref_after")
+    if time[-1] < step + 20 * PERIOD or step < 20 * PERIOD or before_ref <= 0:
+        raise LoopGainError("no room for the VREF step in the run")
+
+    # the loop holds VOUT in the reference's ratio
+    before = waveform.window_mean(time, vout, PERIOD, step - 20 * PERIOD, step)
+    final = before * after_ref / before_ref
+    size = final - before
+    if size == 0:
+        raise LoopGainError("the VREF step is zero")
+    centres, averages = waveform.period_average(time, vout, PERIOD, step, time[-1])
+    end = float(np.mean(averages[-10:]))
+    sense = 1 if size > 0 else -1
+    overshoot = max(0.0, float(np.max(sense * (averages - final)))) / abs(size) * 100
+    settle = waveform.settle_time(centres, averages, step, final, STEP_BAND * abs(size) / abs(final))
+    post.figure("step_mv", 1e3 * size)
+    post.figure("step_overshoot_pct", overshoot)
+    post.figure("step_settle_us", 1e6 * settle)
+    post.figure("step_error_mv", 1e3 * (end - final))
+
+
+def main(arguments):
+    if arguments:
+        print("usage: python3 -m measure.loopgain", file=sys.stderr)
+        return 2
+    try:
+        vectors = post.load(BENCH)
+        loop_gain(vectors)
+        vref_step(vectors)
+    except (OSError, rawfile.RawError, post.PostError, waveform.MeasureError, LoopGainError) as error:
+        print(f"{BENCH}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

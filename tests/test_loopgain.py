@@ -1,0 +1,209 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import loopgain, post
+
+BASE = 20e3
+MULTIPLES = (3, 5, 7, 11, 13)
+SLOW_TAU = 1e-6
+TONES_OFF = 5 * SLOW_TAU + 1 / BASE
+STEP = TONES_OFF + 4e-6
+STOP = STEP + 16e-6
+
+
+def integrator_with_pole(crossover, margin):
+    """T(f) = fu / (j f (1 + j f / fp)) with its 0 dB crossing at crossover and the given phase margin."""
+    pole = crossover / math.tan(math.radians(90 - margin))
+    unity = crossover * math.hypot(1, crossover / pole)
+    return lambda f: unity / (1j * f * (1 + 1j * f / pole))
+
+
+def time_grid(stop, seed=1):
+    # uneven steps of 0.2 to 1.8 ns, as a variable-step simulator leaves them
+    steps = np.random.default_rng(seed).uniform(0.2e-9, 1.8e-9, int(stop / 1e-9) + 2000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def sawtooth(time, swing):
+    return swing * (0.5 - (time / post.PERIOD) % 1.0)
+
+
+def loop_vectors(gain, amplitudes=(3e-3, 3e-3, 2e-3, 2e-3, 2e-3), sign=1, drift=0.0, ripple=0.0,
+                 step_response=None):
+    """Steady-state FB on both sides of the injection for a linear loop, then a VREF step on VOUT."""
+    time = time_grid(STOP)
+    frequencies = BASE * np.array(MULTIPLES)
+    divider = 1.2 + drift * (time - TONES_OFF) * BASE + sawtooth(time, ripple)
+    amplifier = divider.copy()
+    for frequency, amplitude in zip(frequencies, amplitudes):
+        # v(amp) = v(div) + v(inj) and v(div) = -T v(amp)
+        injection = sign * amplitude * np.exp(-2j * np.pi * frequency * TONES_OFF) / 1j
+        loop = gain(frequency)
+        phasor = np.exp(2j * np.pi * frequency * time)
+        amplifier += np.real(injection / (1 + loop) * phasor)
+        divider += np.real(-loop * injection / (1 + loop) * phasor)
+    on = time < TONES_OFF
+    vout = 9.0 + 7.5 * (divider - 1.2) * on + sawtooth(time, 4e-3)
+    if step_response is not None:
+        vout += 0.075 * step_response(np.maximum(time - STEP, 0.0)) * (time >= STEP)
+    else:
+        vout += 0.075 * (1 - np.exp(-np.maximum(time - STEP, 0.0) / 1e-6)) * (time >= STEP)
+    vectors = {"time": time, "v(vdiv)": divider, "v(vamp)": amplifier, "v(vout)": vout}
+    constants = {f"tone{index + 1}_hz": frequency for index, frequency in enumerate(frequencies)}
+    constants.update(slow_tau=SLOW_TAU, tones_off=TONES_OFF, step_time=STEP, vref_before=1.2, vref_after=1.21)
+    for name, value in constants.items():
+        vectors[name] = np.full_like(time, value)
+    return vectors
+
+
+def figures(capsys):
+    lines = capsys.readouterr().out.splitlines()
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
+
+
+def measure(capsys, vectors):
+    loopgain.loop_gain(vectors)
+    return figures(capsys)
+
+
+@pytest.mark.parametrize("crossover, margin", [(120e3, 65.0), (120e3, 45.0)])
+def test_known_margin_and_crossover(capsys, crossover, margin):
+    values = measure(capsys, loop_vectors(integrator_with_pole(crossover, margin)))
+    assert values["pm_deg"] == pytest.approx(margin, abs=1.5)
+    assert values["crossover_khz"] == pytest.approx(crossover / 1e3, rel=0.03)
+
+
+def test_injection_polarity_does_not_matter(capsys):
+    gain = integrator_with_pole(120e3, 60.0)
+    forward = measure(capsys, loop_vectors(gain, sign=1))
+    reverse = measure(capsys, loop_vectors(gain, sign=-1))
+    assert reverse["pm_deg"] == pytest.approx(forward["pm_deg"], abs=1e-6)
+    assert reverse["crossover_khz"] == pytest.approx(forward["crossover_khz"], rel=1e-9)
+
+
+@pytest.mark.parametrize("crossover, margin", [(78e3, 70.0), (180e3, 55.0), (240e3, 50.0)])
+def test_crossing_between_other_tones(capsys, crossover, margin):
+    values = measure(capsys, loop_vectors(integrator_with_pole(crossover, margin)))
+    assert values["pm_deg"] == pytest.approx(margin, abs=2.0)
+    assert values["crossover_khz"] == pytest.approx(crossover / 1e3, rel=0.04)
+
+
+@pytest.mark.parametrize("amplitudes", [(5e-3, 2e-3, 4e-3, 2e-3, 3e-3), (3e-3, 2e-3, 4e-3, 2e-3, 5e-3)])
+def test_unequal_tone_amplitudes(capsys, amplitudes):
+    values = measure(capsys, loop_vectors(integrator_with_pole(150e3, 60.0), amplitudes=amplitudes))
+    assert values["pm_deg"] == pytest.approx(60.0, abs=1.5)
+    assert values["crossover_khz"] == pytest.approx(150.0, rel=0.03)
+
+
+def test_drift_and_ripple_are_removed(capsys):
+    # 10 mV of drift at FB over the window and 20 mV of clock ripple
+    values = measure(capsys, loop_vectors(integrator_with_pole(120e3, 65.0), drift=10e-3, ripple=20e-3))
+    assert values["pm_deg"] == pytest.approx(65.0, abs=1.5)
+    assert values["crossover_khz"] == pytest.approx(120.0, rel=0.03)
+    assert values["drift_mv"] == pytest.approx(75.0, rel=0.02)
+
+
+def test_swapped_fb_sides_fail():
+    vectors = loop_vectors(integrator_with_pole(120e3, 65.0))
+    vectors["v(vdiv)"], vectors["v(vamp)"] = vectors["v(vamp)"], vectors["v(vdiv)"]
+    with pytest.raises(loopgain.LoopGainError, match="no falling"):
+        loopgain.loop_gain(vectors)
+
+
+@pytest.mark.parametrize("crossover", [20e3, 1e6])
+def test_crossing_outside_the_tones_fails(crossover):
+    with pytest.raises(loopgain.LoopGainError, match="no falling"):
+        loopgain.loop_gain(loop_vectors(integrator_with_pole(crossover, 60.0)))
+
+
+def test_missing_vector_fails():
+    vectors = loop_vectors(integrator_with_pole(120e3, 65.0))
+    del vectors["v(vamp)"]
+    with pytest.raises(post.PostError, match="vamp"):
+        loopgain.loop_gain(vectors)
+
+
+def test_window_too_short_fails():
+    vectors = loop_vectors(integrator_with_pole(120e3, 65.0))
+    vectors["slow_tau"][:] = 2 * SLOW_TAU
+    with pytest.raises(loopgain.LoopGainError, match="too short"):
+        loopgain.loop_gain(vectors)
+
+
+def test_octave_tones_fail():
+    vectors = loop_vectors(integrator_with_pole(120e3, 65.0))
+    vectors["tone2_hz"][:] = 2 * vectors["tone1_hz"][0]
+    with pytest.raises(loopgain.LoopGainError, match="harmonic"):
+        loopgain.loop_gain(vectors)
+
+
+def test_absent_tone_fails():
+    vectors = loop_vectors(integrator_with_pole(120e3, 65.0))
+    vectors["tone5_hz"][:] = 17 * BASE
+    with pytest.raises(loopgain.LoopGainError, match="no injected tone"):
+        loopgain.loop_gain(vectors)
+
+
+def second_order(damping, natural):
+    def response(t):
+        decay = damping * natural
+        ringing = natural * math.sqrt(1 - damping ** 2)
+        return 1 - np.exp(-decay * t) * (np.cos(ringing * t) + decay / ringing * np.sin(ringing * t))
+    return response
+
+
+def expected_settle(response, band):
+    t = np.linspace(0, 16e-6, 160001)
+    outside = np.nonzero(np.abs(response(t) - 1) > band)[0]
+    return t[outside[-1]]
+
+
+def test_step_overshoot_and_settling(capsys):
+    response = second_order(0.5, 2 * math.pi * 150e3)
+    loopgain.vref_step(loop_vectors(integrator_with_pole(120e3, 65.0), step_response=response))
+    values = figures(capsys)
+    assert values["step_mv"] == pytest.approx(75.0, rel=1e-3)
+    assert values["step_overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75)), abs=0.5)
+    assert values["step_settle_us"] == pytest.approx(1e6 * expected_settle(response, 0.05), abs=0.15)
+
+
+def test_step_without_overshoot(capsys):
+    loopgain.vref_step(loop_vectors(integrator_with_pole(120e3, 65.0)))
+    values = figures(capsys)
+    assert values["step_overshoot_pct"] == pytest.approx(0.0, abs=0.1)
+    assert values["step_settle_us"] == pytest.approx(math.log(20), abs=0.1)
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    table = np.array([vectors[name] for name in names]).T
+    header = ["Title: case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    header.append("Binary:")
+    path.write_bytes(("\n".join(header) + "\n").encode() + table.astype("<f8").tobytes())
+
+
+def test_main_reads_the_raw_file(tmp_path, monkeypatch, capsys):
+    write_raw(tmp_path / "ea_loop.raw", loop_vectors(integrator_with_pole(120e3, 65.0)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert loopgain.main([]) == 0
+    values = figures(capsys)
+    assert values["pm_deg"] == pytest.approx(65.0, abs=1.5)
+    assert "step_settle_us" in values
+
+
+def test_main_fails_on_a_garbled_raw_file(tmp_path, monkeypatch, capsys):
+    (tmp_path / "ea_loop.raw").write_bytes(b"Title: case\nNo. Variables: 3\nVariables:\n\t0\ttime\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert loopgain.main([]) == 1
+    assert "ea_loop:" in capsys.readouterr().err
+
+
+def test_main_fails_without_a_raw_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert loopgain.main([]) == 1
+    assert "ea_loop.raw" in capsys.readouterr().err
