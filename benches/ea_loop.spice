@@ -1,4 +1,4 @@
-Alfhiv loop gain by injected tones at code 16 and 10 uA, then a VREF step
+Alfhiv loop gain by injected tones at code 16 and 10 uA
 * The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
 .option method=gear
 .param code=16
@@ -10,26 +10,16 @@ Alfhiv loop gain by injected tones at code 16 and 10 uA, then a VREF step
 * 10 MHz clock, so the clock's ripple also fills the window with whole periods. Move fbase with the
 * crossover and keep the tones around it.
 .param fbase=20k
-.param tauslow=7u ; 5.6 us at tt from the start off the operating point, RZ and CC higher at fast_hot
-.param window={1/fbase}
-.param tonestart={5*tauslow}
-.param tonestop={tonestart + window}
-.param steptime={tonestop + 3u}
-.param stoptime={steptime + 15u}
-.param vrefstep=10m
+.param tauslow=8u ; output settling from the start, 5.6 us at tt and 7.9 us at fast_hot
+.param tonestop={5*tauslow + 1/fbase} ; the run ends with the window
 .csparam fbase={fbase}
 .csparam tauslow={tauslow}
 .csparam tonestop={tonestop}
-.csparam steptime={steptime}
-.csparam stoptime={stoptime}
-.csparam vrefstep={vrefstep}
-.csparam vref_run={vref}
 
 * SUPPLY AND REFERENCE
-* The reference steps by vrefstep once the tones have stopped.
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
-vrefsource vrefsource 0 pwl(0 {vref} {steptime} {vref} {steptime + 10n} {vref + vrefstep})
+vrefsource vrefsource 0 {vref}
 rref vrefsource vref 10k
 
 * TRIM CODE
@@ -59,18 +49,18 @@ rload vout 0 900k
 
 * MACRO, LOOP BROKEN AT THE AMPLIFIER'S INPUT
 * The top level is repeated here so that the injection can sit between the divider's FB (with its
-* filter capacitor) and the amplifier's gate. Every tone is zero at tonestop, so the injection ends
-* without a step. It starts with a small one, which settles with the start from the .ic.
+* filter capacitor) and the amplifier's gate. The low tones are the larger ones because the loop
+* leaves the least of them at the gate.
 xpump vdd 0 clk en ov pg vreg vout pump_core
 xamp vdd 0 en clk vref fbamp ovtap pg ov error_amp
 xdiv vdd 0 vout trim4 trim3 trim2 trim1 trim0 fbdiv ovtap vmid fb_divider
 xsw vdd 0 sel vout vmid elec out_switch
-binj fbamp fbdiv v = u({tonestop} - time)*(
-+ 4m*sin(6.283185307*3*{fbase}*(time - {tonestop})) +
-+ 3m*sin(6.283185307*5*{fbase}*(time - {tonestop})) +
-+ 3m*sin(6.283185307*7*{fbase}*(time - {tonestop})) +
-+ 2m*sin(6.283185307*11*{fbase}*(time - {tonestop})) +
-+ 2m*sin(6.283185307*13*{fbase}*(time - {tonestop})))
+binj fbamp fbdiv v =
++ 4m*sin(6.283185307*3*{fbase}*time) +
++ 3m*sin(6.283185307*5*{fbase}*time) +
++ 3m*sin(6.283185307*7*{fbase}*time) +
++ 2m*sin(6.283185307*11*{fbase}*time) +
++ 2m*sin(6.283185307*13*{fbase}*time)
 
 * NEAR THE OPERATING POINT
 .ic v(vout)=9.0 v(xpump.n2)=7.09 v(xpump.n1)=5.19 v(vreg)=2.05 v(pg)={vdd-1.09} v(xamp.idlea)=0 v(xamp.idleb)=0
@@ -78,7 +68,7 @@ binj fbamp fbdiv v = u({tonestop} - time)*(
 .control
 set num_threads=1
 save v(fbdiv) v(fbamp) v(vout)
-tran 0.2n $&stoptime 0 1n
+tran 0.2n $&tonestop 0 1n
 let vdiv = v(fbdiv)
 let vamp = v(fbamp)
 let vout = v(vout)
@@ -90,10 +80,7 @@ let tone4_hz = zero + 11*fbase
 let tone5_hz = zero + 13*fbase
 let slow_tau = zero + tauslow
 let tones_off = zero + tonestop
-let step_time = zero + steptime
-let vref_before = zero + vref_run
-let vref_after = zero + vref_run + vrefstep
 set filetype=binary
-write ea_loop.raw vdiv vamp vout tone1_hz tone2_hz tone3_hz tone4_hz tone5_hz slow_tau tones_off step_time vref_before vref_after
+write ea_loop.raw vdiv vamp vout tone1_hz tone2_hz tone3_hz tone4_hz tone5_hz slow_tau tones_off
 .endc
 .end

@@ -1,7 +1,12 @@
-Alfhiv regulation at code 16 and 10 uA
+Alfhiv regulation at code 16 and 10 uA, then a 10 mV VREF step
 * The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
 .option method=gear
 .param code=16
+.param steptime=40u stoptime={steptime + 20u} vrefstep=10m
+.csparam steptime={steptime}
+.csparam stoptime={stoptime}
+.csparam vrefstep={vrefstep}
+.csparam vref_run={vref}
 .include macro.spice
 vsup vsupply 0 {vdd}
 .include ../spice/alfhiv.spice
@@ -10,6 +15,10 @@ vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 ven ensource 0 {vdd}
 vsel selsource 0 0
 rload vout 0 900k
+
+* VREF STEP
+* A current into VREF steps it through the 10 kohm source once the measuring window has ended.
+ivrefstep 0 vref pwl(0 0 {steptime} 0 {steptime + 10n} {vrefstep/1e4})
 
 * near the operating point
 * PG starts a fixed drop below VDD, so a 3.6 V corner doesn't start on the overvoltage limit.
@@ -23,7 +32,7 @@ save v(vout) v(vsupply) i(vsup) v(xdut.xpump.xstage3.f1)
 + @m.xdut.xpump.xdriver.xpass3.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xpump.xdriver.xpass4.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xpump.xstage3.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 0.2n 40u 0 1n
+tran 0.2n $&stoptime 0 1n
 let vout = v(vout)
 let vsupply = v(vsupply)
 let idd = -i(vsup)
@@ -32,7 +41,10 @@ let ipass = (@m.xdut.xpump.xdriver.xpass1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m
 * The kit's PMOS reports id as a magnitude in either direction, so the reverse current is the part
 * that flows while VOUT is above the flying node.
 let irev = @m.xdut.xpump.xstage3.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]*(v(vout) gt v(xdut.xpump.xstage3.f1))
+let step_time = time*0 + steptime
+let vref_before = time*0 + vref_run
+let vref_after = time*0 + vref_run + vrefstep
 set filetype=binary
-write regulate.raw vout vsupply idd iload ipass irev
+write regulate.raw vout vsupply idd iload ipass irev step_time vref_before vref_after
 .endc
 .end

@@ -7,10 +7,8 @@ import numpy as np
 from measure import post, rawfile, waveform
 
 BENCH = "ea_loop"
-PERIOD = post.PERIOD
 SETTLING = 5                # slowest time constants before the window
 INJECTION_FLOOR = 0.2e-3    # V at a tone, below which the tone is taken as absent
-STEP_BAND = 0.05            # settling band, share of the step
 
 
 class LoopGainError(ValueError):
@@ -95,8 +93,8 @@ def falling_crossing(frequencies, gain):
 
 def loop_gain(vectors):
     time, divider, amplifier, vout = post.need(vectors, "time", "vdiv", "vamp", "vout")
-    if np.any(np.diff(time) <= 0):
-        raise LoopGainError("time is not strictly increasing")
+    if np.any(np.diff(time) < 0):
+        raise LoopGainError("time is not monotonic")
     frequencies = tone_frequencies(vectors)
     base = base_frequency(frequencies)
     slow = post.marker(vectors, "slow_tau")
@@ -105,11 +103,11 @@ def loop_gain(vectors):
         raise LoopGainError("slow_tau must be positive")
 
     # whole base periods ending where the tones stop
-    earliest = SETTLING * slow
-    stop = min(tones_off, time[-1])
-    periods = math.floor((stop - earliest) * base * (1 + 1e-9))
     if tones_off > time[-1] + 1e-12:
         raise LoopGainError(f"the run ends at {time[-1] * 1e6:.3f} us, before the tones stop at {tones_off * 1e6:.3f} us")
+    earliest = SETTLING * slow
+    stop = tones_off
+    periods = math.floor((stop - earliest) * base * (1 + 1e-9))
     if periods < 1:
         raise LoopGainError(f"window too short: one base period of {1e6 / base:.3f} us does not fit between "
                             f"{earliest * 1e6:.3f} us ({SETTLING} slowest time constants) and {stop * 1e6:.3f} us")
@@ -140,31 +138,6 @@ def loop_gain(vectors):
     post.figure("drift_mv", 1e3 * vout_slope * (stop - start))
 
 
-def vref_step(vectors):
-    time, vout = post.need(vectors, "time", "vout")
-    step = post.marker(vectors, "step_time")
-    before_ref = post.marker(vectors, "vref_before")
-    after_ref = post.marker(vectors, "vref_after")
-    if time[-1] < step + 20 * PERIOD or step < 20 * PERIOD or before_ref <= 0:
-        raise LoopGainError("no room for the VREF step in the run")
-
-    # the loop holds VOUT in the reference's ratio
-    before = waveform.window_mean(time, vout, PERIOD, step - 20 * PERIOD, step)
-    final = before * after_ref / before_ref
-    size = final - before
-    if size == 0:
-        raise LoopGainError("the VREF step is zero")
-    centres, averages = waveform.period_average(time, vout, PERIOD, step, time[-1])
-    end = float(np.mean(averages[-10:]))
-    sense = 1 if size > 0 else -1
-    overshoot = max(0.0, float(np.max(sense * (averages - final)))) / abs(size) * 100
-    settle = waveform.settle_time(centres, averages, step, final, STEP_BAND * abs(size) / abs(final))
-    post.figure("step_mv", 1e3 * size)
-    post.figure("step_overshoot_pct", overshoot)
-    post.figure("step_settle_us", 1e6 * settle)
-    post.figure("step_error_mv", 1e3 * (end - final))
-
-
 def main(arguments):
     if arguments:
         print("usage: python3 -m measure.loopgain", file=sys.stderr)
@@ -172,7 +145,6 @@ def main(arguments):
     try:
         vectors = post.load(BENCH)
         loop_gain(vectors)
-        vref_step(vectors)
     except (OSError, rawfile.RawError, post.PostError, waveform.MeasureError, LoopGainError) as error:
         print(f"{BENCH}: {error}", file=sys.stderr)
         return 1

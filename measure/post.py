@@ -6,6 +6,7 @@ import numpy as np
 from measure import netlist, rawfile, stress, waveform
 
 PERIOD = 100e-9
+STEP_BAND = 0.05    # settling band of the VREF step, share of the step
 
 
 class PostError(ValueError):
@@ -47,7 +48,7 @@ def figure(name, value, unit=""):
 def regulate(vectors):
     time, vout, idd, vsupply, ipass, irev = need(vectors, "time", "vout", "idd", "vsupply", "ipass", "irev")
     iload = need(vectors, "iload")[0]
-    stop = time[-1]
+    stop = marker(vectors, "step_time")
     start = stop - 100 * PERIOD
     figure("vout_v", waveform.window_mean(time, vout, PERIOD, start, stop))
     figure("ripple_mv", 1e3 * waveform.ripple(time, vout, PERIOD, stop - 20 * PERIOD, stop))
@@ -67,6 +68,30 @@ def regulate(vectors):
     worst = max(waveform.integral(time, reverse, start + index * half, start + (index + 1) * half)
                 for index in range(200))
     figure("reverse_charge_pc", 1e12 * worst)
+    vref_step(vectors)
+
+
+def vref_step(vectors):
+    """Overshoot and settling of the period-averaged output after a small step on VREF."""
+    time, vout = need(vectors, "time", "vout")
+    step = marker(vectors, "step_time")
+    ratio = marker(vectors, "vref_after") / marker(vectors, "vref_before")
+    if step < 20 * PERIOD or time[-1] < step + 20 * PERIOD:
+        raise PostError("no room around the VREF step")
+
+    # the loop holds VOUT in the reference's ratio
+    before = waveform.window_mean(time, vout, PERIOD, step - 20 * PERIOD, step)
+    final = before * ratio
+    size = final - before
+    if size == 0:
+        raise PostError("the VREF step is zero")
+    centres, averages = waveform.period_average(time, vout, PERIOD, step, time[-1])
+    sense = 1 if size > 0 else -1
+    figure("step_mv", 1e3 * size)
+    figure("step_overshoot_pct", 100 * max(0.0, float(np.max(sense * (averages - final)))) / abs(size))
+    band = STEP_BAND * abs(size) / abs(final)
+    figure("step_settle_us", 1e6 * waveform.settle_time(centres, averages, step, final, band))
+    figure("step_error_mv", 1e3 * (float(np.mean(averages[-10:])) - final))
 
 
 def startup(vectors):

@@ -9,8 +9,7 @@ BASE = 20e3
 MULTIPLES = (3, 5, 7, 11, 13)
 SLOW_TAU = 1e-6
 TONES_OFF = 5 * SLOW_TAU + 1 / BASE
-STEP = TONES_OFF + 4e-6
-STOP = STEP + 16e-6
+STOP = TONES_OFF
 
 
 def integrator_with_pole(crossover, margin):
@@ -24,36 +23,30 @@ def time_grid(stop, seed=1):
     # uneven steps of 0.2 to 1.8 ns, as a variable-step simulator leaves them
     steps = np.random.default_rng(seed).uniform(0.2e-9, 1.8e-9, int(stop / 1e-9) + 2000)
     time = np.concatenate(([0.0], np.cumsum(steps)))
-    return time[time <= stop]
+    return np.append(time[time < stop], stop)
 
 
 def sawtooth(time, swing):
     return swing * (0.5 - (time / post.PERIOD) % 1.0)
 
 
-def loop_vectors(gain, amplitudes=(3e-3, 3e-3, 2e-3, 2e-3, 2e-3), sign=1, drift=0.0, ripple=0.0,
-                 step_response=None):
-    """Steady-state FB on both sides of the injection for a linear loop, then a VREF step on VOUT."""
+def loop_vectors(gain, amplitudes=(4e-3, 3e-3, 3e-3, 2e-3, 2e-3), sign=1, drift=0.0, ripple=0.0):
+    """Steady-state FB on both sides of the injection for a linear loop, and VOUT."""
     time = time_grid(STOP)
     frequencies = BASE * np.array(MULTIPLES)
     divider = 1.2 + drift * (time - TONES_OFF) * BASE + sawtooth(time, ripple)
     amplifier = divider.copy()
     for frequency, amplitude in zip(frequencies, amplitudes):
         # v(amp) = v(div) + v(inj) and v(div) = -T v(amp)
-        injection = sign * amplitude * np.exp(-2j * np.pi * frequency * TONES_OFF) / 1j
+        injection = sign * amplitude / 1j
         loop = gain(frequency)
         phasor = np.exp(2j * np.pi * frequency * time)
         amplifier += np.real(injection / (1 + loop) * phasor)
         divider += np.real(-loop * injection / (1 + loop) * phasor)
-    on = time < TONES_OFF
-    vout = 9.0 + 7.5 * (divider - 1.2) * on + sawtooth(time, 4e-3)
-    if step_response is not None:
-        vout += 0.075 * step_response(np.maximum(time - STEP, 0.0)) * (time >= STEP)
-    else:
-        vout += 0.075 * (1 - np.exp(-np.maximum(time - STEP, 0.0) / 1e-6)) * (time >= STEP)
+    vout = 9.0 + 7.5 * (divider - 1.2) + sawtooth(time, 4e-3)
     vectors = {"time": time, "v(vdiv)": divider, "v(vamp)": amplifier, "v(vout)": vout}
     constants = {f"tone{index + 1}_hz": frequency for index, frequency in enumerate(frequencies)}
-    constants.update(slow_tau=SLOW_TAU, tones_off=TONES_OFF, step_time=STEP, vref_before=1.2, vref_after=1.21)
+    constants.update(slow_tau=SLOW_TAU, tones_off=TONES_OFF)
     for name, value in constants.items():
         vectors[name] = np.full_like(time, value)
     return vectors
@@ -133,6 +126,13 @@ def test_window_too_short_fails():
         loopgain.loop_gain(vectors)
 
 
+def test_run_ending_before_the_tones_stop_fails():
+    vectors = loop_vectors(integrator_with_pole(120e3, 65.0))
+    vectors["tones_off"][:] = STOP + 1e-6
+    with pytest.raises(loopgain.LoopGainError, match="before the tones stop"):
+        loopgain.loop_gain(vectors)
+
+
 def test_octave_tones_fail():
     vectors = loop_vectors(integrator_with_pole(120e3, 65.0))
     vectors["tone2_hz"][:] = 2 * vectors["tone1_hz"][0]
@@ -145,36 +145,6 @@ def test_absent_tone_fails():
     vectors["tone5_hz"][:] = 17 * BASE
     with pytest.raises(loopgain.LoopGainError, match="no injected tone"):
         loopgain.loop_gain(vectors)
-
-
-def second_order(damping, natural):
-    def response(t):
-        decay = damping * natural
-        ringing = natural * math.sqrt(1 - damping ** 2)
-        return 1 - np.exp(-decay * t) * (np.cos(ringing * t) + decay / ringing * np.sin(ringing * t))
-    return response
-
-
-def expected_settle(response, band):
-    t = np.linspace(0, 16e-6, 160001)
-    outside = np.nonzero(np.abs(response(t) - 1) > band)[0]
-    return t[outside[-1]]
-
-
-def test_step_overshoot_and_settling(capsys):
-    response = second_order(0.5, 2 * math.pi * 150e3)
-    loopgain.vref_step(loop_vectors(integrator_with_pole(120e3, 65.0), step_response=response))
-    values = figures(capsys)
-    assert values["step_mv"] == pytest.approx(75.0, rel=1e-3)
-    assert values["step_overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75)), abs=0.5)
-    assert values["step_settle_us"] == pytest.approx(1e6 * expected_settle(response, 0.05), abs=0.15)
-
-
-def test_step_without_overshoot(capsys):
-    loopgain.vref_step(loop_vectors(integrator_with_pole(120e3, 65.0)))
-    values = figures(capsys)
-    assert values["step_overshoot_pct"] == pytest.approx(0.0, abs=0.1)
-    assert values["step_settle_us"] == pytest.approx(math.log(20), abs=0.1)
 
 
 def write_raw(path, vectors):
@@ -193,7 +163,7 @@ def test_main_reads_the_raw_file(tmp_path, monkeypatch, capsys):
     assert loopgain.main([]) == 0
     values = figures(capsys)
     assert values["pm_deg"] == pytest.approx(65.0, abs=1.5)
-    assert "step_settle_us" in values
+    assert values["crossover_khz"] == pytest.approx(120.0, rel=0.03)
 
 
 def test_main_fails_on_a_garbled_raw_file(tmp_path, monkeypatch, capsys):

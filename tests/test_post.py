@@ -1,15 +1,30 @@
+import math
+
 import numpy as np
 import pytest
 
-from measure import post
+from measure import post, waveform
 
 PERIOD = post.PERIOD
+STEP = 12e-6
 
 
-def regulate_vectors(level=9.0, supply_ua=100.0, pass_ua=60.0, stop=12e-6, points=200):
+def first_order(tau=1e-6):
+    return lambda t: 1 - np.exp(-t / tau)
+
+
+def second_order(damping, natural):
+    decay = damping * natural
+    ringing = natural * math.sqrt(1 - damping ** 2)
+    return lambda t: 1 - np.exp(-decay * t) * (np.cos(ringing * t) + decay / ringing * np.sin(ringing * t))
+
+
+def regulate_vectors(level=9.0, supply_ua=100.0, pass_ua=60.0, stop=28e-6, points=200, response=first_order(),
+                     vref_after=1.21):
     time = np.linspace(0, stop, int(stop / PERIOD) * points + 1)
     phase = (time / PERIOD) % 1.0
     vout = level + 0.03 * (0.5 - phase)
+    vout += level * (vref_after / 1.2 - 1) * response(np.maximum(time - STEP, 0.0)) * (time >= STEP)
     return {
         "time": time,
         "v(vout)": vout,
@@ -18,6 +33,9 @@ def regulate_vectors(level=9.0, supply_ua=100.0, pass_ua=60.0, stop=12e-6, point
         "iload": vout / 900e3,
         "i(ipass)": np.full_like(time, pass_ua * 1e-6),
         "i(irev)": np.zeros_like(time),
+        "step_time": np.full_like(time, STEP),
+        "vref_before": np.full_like(time, 1.2),
+        "vref_after": np.full_like(time, vref_after),
     }
 
 
@@ -51,3 +69,44 @@ def test_regulate_refuses_negative_supply_power():
     vectors = regulate_vectors(supply_ua=-100.0)
     with pytest.raises(post.PostError):
         post.regulate(vectors)
+
+
+def test_regulate_measures_before_the_vref_step(capsys):
+    post.regulate(regulate_vectors(vref_after=1.5))
+    assert figures(capsys)["vout_v"] == pytest.approx(9.0, abs=1e-3)
+
+
+def expected_settle(response, band):
+    time = np.linspace(0, 16e-6, 160001)
+    return time[np.nonzero(np.abs(response(time) - 1) > band)[0][-1]]
+
+
+@pytest.mark.parametrize("vref_after", [1.21, 1.19])
+def test_vref_step_overshoot_and_settling(capsys, vref_after):
+    response = second_order(0.5, 2 * math.pi * 150e3)
+    post.vref_step(regulate_vectors(response=response, vref_after=vref_after))
+    values = figures(capsys)
+    assert values["step_mv"] == pytest.approx(9000 * (vref_after / 1.2 - 1), rel=1e-3)
+    assert values["step_overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75)), abs=0.5)
+    assert values["step_settle_us"] == pytest.approx(1e6 * expected_settle(response, post.STEP_BAND), abs=0.15)
+    assert values["step_error_mv"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_vref_step_without_overshoot(capsys):
+    post.vref_step(regulate_vectors(response=first_order(2e-6)))
+    values = figures(capsys)
+    assert values["step_overshoot_pct"] == pytest.approx(0.0, abs=0.1)
+    assert values["step_settle_us"] == pytest.approx(2 * math.log(1 / post.STEP_BAND), abs=0.1)
+
+
+def test_vref_step_short_of_its_final_value(capsys):
+    # the output stops at half the step, so it never enters the band
+    with pytest.raises(waveform.MeasureError, match="band"):
+        post.vref_step(regulate_vectors(response=lambda t: 0.5 * (1 - np.exp(-t / 1e-6))))
+
+
+def test_vref_step_needs_its_markers():
+    vectors = regulate_vectors()
+    del vectors["vref_after"]
+    with pytest.raises(post.PostError, match="vref_after"):
+        post.vref_step(vectors)

@@ -28,17 +28,19 @@ every corner is `make signoff`; its open rows are listed in `signoff/pending`.
 
 | Figure | Specification | tt, schematic | Bench | Elapsed |
 |---|---|---|---|---|
-| Output at code 16, 10 uA | 8.865 to 9.135 V | 9.001 V | `regulate` | 8.4 min |
+| Output at code 16, 10 uA | 8.865 to 9.135 V | 9.001 V | `regulate` | 8.1 min |
 | Ripple, peak to peak | at most 60 mV | 4.1 mV | `regulate` | |
 | Supply current | at most 250 uA | 93.2 uA (68.1 uA VREG, 25.1 uA VDD side) | `regulate` | |
 | Efficiency (stretch) | at least 20% | 29.3% | `regulate` | |
 | Reverse charge, stage-3 PMOS | under 0.055 pC per edge | 0.017 pC | `regulate` | |
+| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0%, 8.2 us | `regulate` | |
 | Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 9.001 and 9.007 V (code 16) | `trim` | 13.5 min a run |
 | Untrimmed output at 27 C, 3.3 V | reported | 9.001 V | `trim` | |
 | Start-up to 1% | at most 30 us | 29.6 us | `startup` | 9.1 min |
 | Start-up overshoot | under 2% | 0.03% | `startup` | |
 | Load step 1 to 10 uA, rebound | at most 15% | 3.3% of a 218 mV dip | `loadstep` | 11 min |
-| Amplifier phase margin | at least 60 deg | 69 deg | `ea_loop` | 1 s |
+| Loop phase margin, loop broken at the amplifier's input | at least 60 deg | 87.7 deg | `ea_loop` | 11.6 min |
+| Loop crossover (reported) | | 165 kHz | `ea_loop` | |
 | Bias after a slow supply ramp | at least 0.5 uA | 1.10 uA | `bias_startup` | 8 s |
 | Electrode charge to 90% | at most 2 us | 11 ns | `electrode` | 9.0 min |
 | Electrode discharge below 0.5 V | at most 2 us | 20 ns, 10 ns with EN low | `electrode` | |
@@ -49,8 +51,15 @@ every corner is `make signoff`; its open rows are listed in `signoff/pending`.
 | Power-up peak of VOUT (own row) | at most 10.3 V | 10.30 V | `stress` | |
 | Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.43 V | `stress` | |
 
+`ea_loop` breaks the loop at the amplifier's input with the pump in transistors. A source between the
+divider's FB and the amplifier's gate injects five tones at 3, 5, 7, 11 and 13 times `fbase` (20 kHz),
+and `measure.loopgain` reads T = -v(div)/v(amp) at each tone over one base period that begins after five
+of the loop's slowest time constants (`tauslow`), with the output's trend fitted out. When the
+amplifier moves the crossover, `fbase` must move with it so that the tones still bracket it; the script
+fails when no falling crossing lies between them.
+
 Elapsed is the time of one ngspice run at tt on an 8-core machine shared by up to 12 runs, so it bounds
-the run's CPU time from above. A whole run has 18 trim runs and three of every other bench, about 395
+the run's CPU time from above. A whole run has 18 trim runs and three of every other bench, about 430
 CPU-minutes by these figures against the 130 that the plan allows; the trim bench alone takes 13.5
 minutes a run instead of 3. At the other corners the whole run (`.ci/run`, schematic) leaves start-up
 time, load step and the power-up peak open at fast_hot, and the mismatch samples of the trimmed output;
