@@ -34,8 +34,13 @@ First review
      - Zero in the amplifier's forward path (nulling resistor XRZ with XCC); divider MIM ladder with its
        capacitive ratio equal to its resistive ratio, so the divider adds no doublet; FB filter; 30 pF
        on VREG.
-     - ``loadstep``, ``startup``, ``ea_loop`` in the whole run (``.ci/run``, schematic): at tt the load step rebounds 3.3% of its 218 mV dip and start-up does not ring (0.03%); the amplifier alone has 69 degrees (64 at slow_cold). At fast_hot the 20 us at 1 uA before the step are too short for the output to come off the overvoltage limit, which stays open. The small VREF step in ``regulate`` is not
-       built yet.
+     - ``loadstep``, ``startup`` in the whole run (``.ci/run``, schematic): at tt the load step rebounds 3.3% of its 218 mV dip and start-up does not ring (0.03%). At fast_hot the 20 us at 1 uA before the step are too short for the output to come off the overvoltage limit, which stays open.
+       ``ea_loop`` breaks the loop at the amplifier's input with the pump in transistors and reads T from
+       injected tones: 87.7 degrees at a 165 kHz crossover at tt, 89.6 degrees at 144 kHz at fast_hot
+       and 85.5 degrees at 189 kHz at slow_cold (``signoff sim``, schematic). At fast_hot the output is
+       still settling from its start in the window (6.2 mV of drift), and fitting that tail as well moves
+       the figures by 0.4 degrees and 2%. The 10 mV VREF step in ``regulate`` settles to 5% in 8.2 us at
+       tt with no overshoot.
    * - R3
      - fast_hot, 3.6 V, EN high, CLK 200 us late: the wound-up loop lets the pump head for 13 V.
      - blocks sign-off (device limits)

@@ -9,7 +9,6 @@ BASE = 20e3
 MULTIPLES = (3, 5, 7, 11, 13)
 SLOW_TAU = 1e-6
 TONES_OFF = 5 * SLOW_TAU + 1 / BASE
-STOP = TONES_OFF
 
 
 def integrator_with_pole(crossover, margin):
@@ -32,7 +31,7 @@ def sawtooth(time, swing):
 
 def loop_vectors(gain, amplitudes=(4e-3, 3e-3, 3e-3, 2e-3, 2e-3), sign=1, drift=0.0, ripple=0.0):
     """Steady-state FB on both sides of the injection for a linear loop, and VOUT."""
-    time = time_grid(STOP)
+    time = time_grid(TONES_OFF)
     frequencies = BASE * np.array(MULTIPLES)
     divider = 1.2 + drift * (time - TONES_OFF) * BASE + sawtooth(time, ripple)
     amplifier = divider.copy()
@@ -128,7 +127,7 @@ def test_window_too_short_fails():
 
 def test_run_ending_before_the_tones_stop_fails():
     vectors = loop_vectors(integrator_with_pole(120e3, 65.0))
-    vectors["tones_off"][:] = STOP + 1e-6
+    vectors["tones_off"][:] = TONES_OFF + 1e-6
     with pytest.raises(loopgain.LoopGainError, match="before the tones stop"):
         loopgain.loop_gain(vectors)
 

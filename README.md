@@ -54,9 +54,9 @@ every corner is `make signoff`; its open rows are listed in `signoff/pending`.
 `ea_loop` breaks the loop at the amplifier's input with the pump in transistors. A source between the
 divider's FB and the amplifier's gate injects five tones at 3, 5, 7, 11 and 13 times `fbase` (20 kHz),
 and `measure.loopgain` reads T = -v(div)/v(amp) at each tone over one base period that begins after five
-of the loop's slowest time constants (`tauslow`), with the output's trend fitted out. When the
-amplifier moves the crossover, `fbase` must move with it so that the tones still bracket it; the script
-fails when no falling crossing lies between them.
+of the loop's slowest time constants (`tauslow`), with a straight-line trend fitted out of both. When the
+amplifier is changed, `fbase` must follow the crossover so that the tones still bracket it, and `tauslow`
+the slowest settling. The script fails when no falling crossing lies between the tones.
 
 Elapsed is the time of one ngspice run at tt on an 8-core machine shared by up to 12 runs, so it bounds
 the run's CPU time from above. A whole run has 18 trim runs and three of every other bench, about 430
