@@ -51,6 +51,8 @@ def regulate(vectors):
     stop = marker(vectors, "step_time")
     start = stop - 100 * PERIOD
     figure("vout_v", waveform.window_mean(time, vout, PERIOD, start, stop))
+    figure("drift_mv", 1e3 * (waveform.window_mean(time, vout, PERIOD, stop - 10 * PERIOD, stop)
+                              - waveform.window_mean(time, vout, PERIOD, start, start + 10 * PERIOD)))
     figure("ripple_mv", 1e3 * waveform.ripple(time, vout, PERIOD, stop - 20 * PERIOD, stop))
     supply = waveform.window_mean(time, idd, PERIOD, start, stop)
     figure("supply_ua", 1e6 * supply)
@@ -72,26 +74,32 @@ def regulate(vectors):
 
 
 def vref_step(vectors):
-    """Overshoot and settling of the period-averaged output after a small step on VREF."""
+    """Overshoot and settling of the period-averaged output after a small step on VREF.
+
+    The output's own end level is the final value, because a corner that starts far from its
+    operating point is still drifting at the step. The end's distance from the reference's ratio
+    is printed as the error.
+    """
     time, vout = need(vectors, "time", "vout")
     step = marker(vectors, "step_time")
     ratio = marker(vectors, "vref_after") / marker(vectors, "vref_before")
-    if step < 20 * PERIOD or time[-1] < step + 20 * PERIOD:
+    if step < 20 * PERIOD or time[-1] < step + 40 * PERIOD:
         raise PostError("no room around the VREF step")
 
-    # the loop holds VOUT in the reference's ratio
     before = waveform.window_mean(time, vout, PERIOD, step - 20 * PERIOD, step)
-    final = before * ratio
-    size = final - before
-    if size == 0:
-        raise PostError("the VREF step is zero")
+    predicted = before * ratio
     centres, averages = waveform.period_average(time, vout, PERIOD, step, time[-1])
+    final = float(np.mean(averages[-10:]))
+    size = final - before
+    if predicted == before or size / (predicted - before) < 0.2:
+        raise PostError(f"the output moved {1e3 * size:.2g} mV of the {1e3 * (predicted - before):.3g} mV "
+                        "that the VREF step asks")
     sense = 1 if size > 0 else -1
     figure("step_mv", 1e3 * size)
     figure("step_overshoot_pct", 100 * max(0.0, float(np.max(sense * (averages - final)))) / abs(size))
     band = STEP_BAND * abs(size) / abs(final)
     figure("step_settle_us", 1e6 * waveform.settle_time(centres, averages, step, final, band))
-    figure("step_error_mv", 1e3 * (float(np.mean(averages[-10:])) - final))
+    figure("step_error_mv", 1e3 * (final - predicted))
 
 
 def startup(vectors):

@@ -73,7 +73,17 @@ def test_regulate_refuses_negative_supply_power():
 
 def test_regulate_measures_before_the_vref_step(capsys):
     post.regulate(regulate_vectors(vref_after=1.5))
-    assert figures(capsys)["vout_v"] == pytest.approx(9.0, abs=1e-3)
+    values = figures(capsys)
+    assert values["vout_v"] == pytest.approx(9.0, abs=1e-3)
+    assert values["drift_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_regulate_drift_has_its_sign(capsys):
+    vectors = regulate_vectors()
+    vectors["v(vout)"] = vectors["v(vout)"] - 1e3 * vectors["time"] * (vectors["time"] < STEP)
+    post.regulate(vectors)
+    # 1 mV/us over the 9 us between the centres of the first and last microsecond of the window
+    assert figures(capsys)["drift_mv"] == pytest.approx(-9.0, rel=0.02)
 
 
 def expected_settle(response, band):
@@ -99,10 +109,28 @@ def test_vref_step_without_overshoot(capsys):
     assert values["step_settle_us"] == pytest.approx(2 * math.log(1 / post.STEP_BAND), abs=0.1)
 
 
-def test_vref_step_short_of_its_final_value(capsys):
-    # the output stops at half the step, so it never enters the band
-    with pytest.raises(waveform.MeasureError, match="band"):
-        post.vref_step(regulate_vectors(response=lambda t: 0.5 * (1 - np.exp(-t / 1e-6))))
+def test_vref_step_on_a_drifting_output(capsys):
+    # the output is still falling by 10 mV with a 5 us time constant at the step
+    vectors = regulate_vectors()
+    time = vectors["time"]
+    vectors["v(vout)"] = vectors["v(vout)"] + 0.01 * np.exp(-(time - STEP) / 5e-6) * (time < STEP) \
+        + 0.01 * (np.exp(-(time - STEP) / 5e-6) - 1) * (time >= STEP)
+    post.vref_step(vectors)
+    values = figures(capsys)
+    # means of the decay over the 2 us before the step and the last 1 us of the run
+    before = 9.0 + 0.01 * 2.5 * (math.exp(0.4) - 1)
+    final = 9.075 + 0.01 * (5 * (math.exp(-3.0) - math.exp(-3.2)) - 1)
+    assert values["step_mv"] == pytest.approx(1e3 * (final - before), rel=0.01)
+    assert values["step_error_mv"] == pytest.approx(1e3 * (final - before * 1.21 / 1.2), rel=0.01)
+    # the drift carries the output past its end level after the rise
+    after = np.linspace(0, 16e-6, 16001)
+    peak = np.max(9.075 - 0.075 * np.exp(-after / 1e-6) + 0.01 * (np.exp(-after / 5e-6) - 1))
+    assert values["step_overshoot_pct"] == pytest.approx(100 * (peak - final) / (final - before), abs=0.3)
+
+
+def test_vref_step_not_followed_fails():
+    with pytest.raises(post.PostError, match="asks"):
+        post.vref_step(regulate_vectors(response=lambda t: 0.1 * (1 - np.exp(-t / 1e-6))))
 
 
 def test_vref_step_needs_its_markers():
