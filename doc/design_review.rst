@@ -39,8 +39,10 @@ First review
        injected tones: 87.7 degrees at a 165 kHz crossover at tt, 89.6 degrees at 144 kHz at fast_hot
        and 85.5 degrees at 189 kHz at slow_cold (``signoff sim``, schematic). At fast_hot the output is
        still settling from its start in the window (6.2 mV of drift), and fitting that tail as well moves
-       the figures by 0.4 degrees and 2%. The 10 mV VREF step in ``regulate`` settles to 5% in 8.2 us at
-       tt with no overshoot.
+       the figures by 0.4 degrees and 2%. The 10 mV VREF step in ``regulate`` settles to 5% of its size in
+       8.2 us at tt with 0.04% overshoot, and in 5.8 us with 0.6% at slow_cold. At fast_hot it settles in
+       9.8 us, but the output still falls 22 mV over the measuring window before it and ends 11 mV short of
+       the reference's ratio.
    * - R3
      - fast_hot, 3.6 V, EN high, CLK 200 us late: the wound-up loop lets the pump head for 13 V.
      - blocks sign-off (device limits)

@@ -33,7 +33,8 @@ every corner is `make signoff`; its open rows are listed in `signoff/pending`.
 | Supply current | at most 250 uA | 93.2 uA (68.1 uA VREG, 25.1 uA VDD side) | `regulate` | |
 | Efficiency (stretch) | at least 20% | 29.3% | `regulate` | |
 | Reverse charge, stage-3 PMOS | under 0.055 pC per edge | 0.017 pC | `regulate` | |
-| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0%, 8.2 us | `regulate` | |
+| Drift of the output over the measuring window (reported) | | -0.14 mV | `regulate` | |
+| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0.04%, 8.2 us | `regulate` | |
 | Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 9.001 and 9.007 V (code 16) | `trim` | 13.5 min a run |
 | Untrimmed output at 27 C, 3.3 V | reported | 9.001 V | `trim` | |
 | Start-up to 1% | at most 30 us | 29.6 us | `startup` | 9.1 min |
