@@ -1,7 +1,12 @@
-Alfhiv regulation at code 16 and 10 uA
+Alfhiv regulation at code 16 and 10 uA, then a 10 mV VREF step
 * The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
 .option method=gear
 .param code=16
+.param steptime=40u stoptime={steptime + 20u} vrefstep=10m
+.csparam steptime={steptime}
+.csparam stoptime={stoptime}
+.csparam vrefstep={vrefstep}
+.csparam vref_run={vref}
 .include macro.spice
 vsup vsupply 0 {vdd}
 .include ../spice/alfhiv.spice
@@ -11,6 +16,10 @@ ven ensource 0 {vdd}
 vsel selsource 0 0
 rload vout 0 900k
 
+* VREF STEP
+* A current into VREF steps it through the 10 kohm source once the measuring window has ended.
+ivrefstep 0 vref pwl(0 0 {steptime} 0 {steptime + 10n} {vrefstep/1e4})
+
 * near the operating point
 * PG starts a fixed drop below VDD, so a 3.6 V corner doesn't start on the overvoltage limit.
 .ic v(vout)=9.0 v(xdut.xpump.n2)=7.09 v(xdut.xpump.n1)=5.19 v(xdut.vreg)=2.05 v(xdut.pg)={vdd-1.09} v(xdut.xamp.v1)=0.94 v(xdut.xamp.cz)=0.94 v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
@@ -18,7 +27,7 @@ rload vout 0 900k
 .control
 set num_threads=1
 save v(vout) v(vsupply) i(vsup) v(xdut.xamp.hold) v(xdut.xamp.preset)
-tran 0.2n 40u 0 1n
+tran 0.2n $&stoptime 0 1n
 let vout = v(vout)
 let vsupply = v(vsupply)
 let vdd_level = v(vsupply)
@@ -26,7 +35,10 @@ let hold = v(xdut.xamp.hold)
 let preset = v(xdut.xamp.preset)
 let idd = -i(vsup)
 let iload = v(vout)/900e3
+let step_time = time*0 + steptime
+let vref_before = time*0 + vref_run
+let vref_after = time*0 + vref_run + vrefstep
 set filetype=binary
-write regulate.raw vout vsupply idd iload vdd_level hold preset
+write regulate.raw vout vsupply idd iload vdd_level hold preset step_time vref_before vref_after
 .endc
 .end

@@ -6,6 +6,7 @@ import numpy as np
 from measure import netlist, rawfile, stress, waveform
 
 PERIOD = 100e-9
+STEP_BAND = 0.05    # settling band of the VREF step, share of the step
 
 
 class PostError(ValueError):
@@ -54,7 +55,7 @@ def restarts(vectors, start, stop):
 def regulate(vectors):
     time, vout, idd, vsupply = need(vectors, "time", "vout", "idd", "vsupply")
     iload = need(vectors, "iload")[0]
-    stop = time[-1]
+    stop = marker(vectors, "step_time")
     start = stop - 100 * PERIOD
     figure("vout_v", waveform.window_mean(time, vout, PERIOD, start, stop))
     figure("ripple_mv", 1e3 * waveform.ripple(time, vout, PERIOD, stop - 20 * PERIOD, stop))
@@ -67,6 +68,36 @@ def regulate(vectors):
     figure("efficiency_pct", 100 * load_power / supply_power)
     figure("drift_mv", 1e3 * waveform.drift(time, vout, PERIOD, start, stop, 20 * PERIOD))
     figure("restarts", restarts(vectors, time[0], stop))
+    vref_step(vectors)
+
+
+def vref_step(vectors):
+    """Overshoot and settling of the period-averaged output after a small step on VREF.
+
+    The output's own end level is the final value, because a corner that starts far from its
+    operating point is still drifting at the step. The end's distance from the reference's ratio
+    is printed as the error.
+    """
+    time, vout = need(vectors, "time", "vout")
+    step = marker(vectors, "step_time")
+    ratio = marker(vectors, "vref_after") / marker(vectors, "vref_before")
+    if step < 20 * PERIOD or time[-1] < step + 40 * PERIOD:
+        raise PostError("no room around the VREF step")
+
+    before = waveform.window_mean(time, vout, PERIOD, step - 20 * PERIOD, step)
+    predicted = before * ratio
+    centres, averages = waveform.period_average(time, vout, PERIOD, step, time[-1])
+    final = float(np.mean(averages[-10:]))
+    size = final - before
+    if predicted == before or size / (predicted - before) < 0.2:
+        raise PostError(f"the output moved {1e3 * size:.2g} mV of the {1e3 * (predicted - before):.3g} mV "
+                        "that the VREF step asks")
+    sense = 1 if size > 0 else -1
+    figure("step_mv", 1e3 * size)
+    figure("step_overshoot_pct", 100 * max(0.0, float(np.max(sense * (averages - final)))) / abs(size))
+    band = STEP_BAND * abs(size) / abs(final)
+    figure("step_settle_us", 1e6 * waveform.settle_time(centres, averages, step, final, band))
+    figure("step_error_mv", 1e3 * (final - predicted))
 
 
 def startup(vectors):

@@ -1,15 +1,30 @@
+import math
+
 import numpy as np
 import pytest
 
-from measure import post
+from measure import post, waveform
 
 PERIOD = post.PERIOD
+STEP = 12e-6
 
 
-def regulate_vectors(level=9.0, supply_ua=100.0, pass_ua=60.0, stop=12e-6, points=200):
+def first_order(tau=1e-6):
+    return lambda t: 1 - np.exp(-t / tau)
+
+
+def second_order(damping, natural):
+    decay = damping * natural
+    ringing = natural * math.sqrt(1 - damping ** 2)
+    return lambda t: 1 - np.exp(-decay * t) * (np.cos(ringing * t) + decay / ringing * np.sin(ringing * t))
+
+
+def regulate_vectors(level=9.0, supply_ua=100.0, pass_ua=60.0, stop=28e-6, points=200, response=first_order(),
+                     vref_after=1.21):
     time = np.linspace(0, stop, int(stop / PERIOD) * points + 1)
     phase = (time / PERIOD) % 1.0
     vout = level + 0.03 * (0.5 - phase)
+    vout += level * (vref_after / 1.2 - 1) * response(np.maximum(time - STEP, 0.0)) * (time >= STEP)
     return {
         "time": time,
         "v(vout)": vout,
@@ -21,6 +36,9 @@ def regulate_vectors(level=9.0, supply_ua=100.0, pass_ua=60.0, stop=12e-6, point
         "vdd_level": np.full_like(time, 3.3),
         "hold": np.zeros_like(time),
         "preset": np.zeros_like(time),
+        "step_time": np.full_like(time, STEP),
+        "vref_before": np.full_like(time, 1.2),
+        "vref_after": np.full_like(time, vref_after),
     }
 
 
@@ -118,3 +136,72 @@ def test_loadstep_light_drift_before_the_step(capsys):
     post.loadstep(loadstep_vectors(light_slope=-1e3))
     falling = figures(capsys)
     assert falling["light_drift_mv"] == pytest.approx(-8.0, rel=0.01)
+
+
+def test_regulate_measures_before_the_vref_step(capsys):
+    post.regulate(regulate_vectors(vref_after=1.5))
+    values = figures(capsys)
+    assert values["vout_v"] == pytest.approx(9.0, abs=1e-3)
+    assert values["drift_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_regulate_drift_has_its_sign(capsys):
+    vectors = regulate_vectors()
+    vectors["v(vout)"] = vectors["v(vout)"] - 1e3 * vectors["time"] * (vectors["time"] < STEP)
+    post.regulate(vectors)
+    # 1 mV/us over the 8 us between the centres of the first and last 2 us of the window
+    assert figures(capsys)["drift_mv"] == pytest.approx(-8.0, rel=0.02)
+
+
+def expected_settle(response, band):
+    time = np.linspace(0, 16e-6, 160001)
+    return time[np.nonzero(np.abs(response(time) - 1) > band)[0][-1]]
+
+
+@pytest.mark.parametrize("vref_after", [1.21, 1.19])
+def test_vref_step_overshoot_and_settling(capsys, vref_after):
+    response = second_order(0.5, 2 * math.pi * 150e3)
+    post.vref_step(regulate_vectors(response=response, vref_after=vref_after))
+    values = figures(capsys)
+    assert values["step_mv"] == pytest.approx(9000 * (vref_after / 1.2 - 1), rel=1e-3)
+    assert values["step_overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75)), abs=0.5)
+    assert values["step_settle_us"] == pytest.approx(1e6 * expected_settle(response, post.STEP_BAND), abs=0.15)
+    assert values["step_error_mv"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_vref_step_without_overshoot(capsys):
+    post.vref_step(regulate_vectors(response=first_order(2e-6)))
+    values = figures(capsys)
+    assert values["step_overshoot_pct"] == pytest.approx(0.0, abs=0.1)
+    assert values["step_settle_us"] == pytest.approx(2 * math.log(1 / post.STEP_BAND), abs=0.1)
+
+
+def test_vref_step_on_a_drifting_output(capsys):
+    # the output is still falling by 10 mV with a 5 us time constant at the step
+    vectors = regulate_vectors()
+    time = vectors["time"]
+    vectors["v(vout)"] = vectors["v(vout)"] + 0.01 * np.exp(-(time - STEP) / 5e-6) * (time < STEP) \
+        + 0.01 * (np.exp(-(time - STEP) / 5e-6) - 1) * (time >= STEP)
+    post.vref_step(vectors)
+    values = figures(capsys)
+    # means of the decay over the 2 us before the step and the last 1 us of the run
+    before = 9.0 + 0.01 * 2.5 * (math.exp(0.4) - 1)
+    final = 9.075 + 0.01 * (5 * (math.exp(-3.0) - math.exp(-3.2)) - 1)
+    assert values["step_mv"] == pytest.approx(1e3 * (final - before), rel=0.01)
+    assert values["step_error_mv"] == pytest.approx(1e3 * (final - before * 1.21 / 1.2), rel=0.01)
+    # the drift carries the output past its end level after the rise
+    after = np.linspace(0, 16e-6, 16001)
+    peak = np.max(9.075 - 0.075 * np.exp(-after / 1e-6) + 0.01 * (np.exp(-after / 5e-6) - 1))
+    assert values["step_overshoot_pct"] == pytest.approx(100 * (peak - final) / (final - before), abs=0.3)
+
+
+def test_vref_step_not_followed_fails():
+    with pytest.raises(post.PostError, match="asks"):
+        post.vref_step(regulate_vectors(response=lambda t: 0.1 * (1 - np.exp(-t / 1e-6))))
+
+
+def test_vref_step_needs_its_markers():
+    vectors = regulate_vectors()
+    del vectors["vref_after"]
+    with pytest.raises(post.PostError, match="vref_after"):
+        post.vref_step(vectors)
