@@ -63,7 +63,7 @@ binj fbamp fbdiv v =
 + 2m*sin(6.283185307*13*{fbase}*time)
 
 * NEAR THE OPERATING POINT
-.ic v(vout)=9.0 v(xpump.n2)=7.09 v(xpump.n1)=5.19 v(vreg)=2.05 v(pg)={vdd-1.09} v(xamp.idlea)=0 v(xamp.idleb)=0
+.ic v(vout)=9.0 v(xpump.n2)=7.09 v(xpump.n1)=5.19 v(vreg)=2.05 v(pg)={vdd-1.09} v(xamp.v1)=0.94 v(xamp.cz)=0.94 v(xamp.idlea)=0 v(xamp.idleb)=0
 
 .control
 set num_threads=1
