@@ -3,7 +3,7 @@ BENCHES  := regulate startup loadstep electrode trim stress ea_loop bias_startup
 BLOCKS   := $(wildcard benches/blocks/*.spice)
 PYTHON   ?= python3
 
-.PHONY: sim check signoff kit blocks clean
+.PHONY: sim check signoff settled kit blocks clean
 
 # whole macro at the typical corner, one bench after another, no mismatch samples
 sim:
@@ -14,6 +14,10 @@ check:
 
 signoff:
 	signoff run $(CONFIG)
+
+# settled starts of the closed-loop benches at every corner, into tests/cases
+settled:
+	$(PYTHON) -m measure.settle
 
 # kit model headers for the block benches in benches/blocks
 kit: build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice

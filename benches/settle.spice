@@ -1,0 +1,75 @@
+Alfhiv settled state at code 16 and 10 uA
+* The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
+.option method=gear
+.param code=16
+.include macro.spice
+vsup vsupply 0 {vdd}
+.include ../spice/alfhiv.spice
+.csparam supply_corner={vdd}
+
+vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+ven ensource 0 {vdd}
+vsel selsource 0 0
+rload vout 0 900k
+
+* GENERIC START
+* The amplifier's inner nodes are left to the operating point, so the state does not depend on
+* the amplifier's design. The first microseconds are spent on the kick that this gives.
+.ic v(vout)=9.0 v(xdut.xpump.n2)=7.09 v(xdut.xpump.n1)=5.19 v(xdut.vreg)=2.05 v(xdut.pg)={vdd-1.09} v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
+
+.control
+set num_threads=1
+set settle_nodes = ( vout xdut.xpump.n1 xdut.xpump.n2 xdut.vreg xdut.pg xdut.xamp.v1 xdut.xamp.cz xdut.xamp.ss )
+set settle_nodes = ( $settle_nodes xdut.xpump.xstage1.f1 xdut.xpump.xstage1.f2 xdut.xpump.xstage2.f1 xdut.xpump.xstage2.f2 )
+set settle_nodes = ( $settle_nodes xdut.xpump.xstage3.f1 xdut.xpump.xstage3.f2 )
+set settle_nodes = ( $settle_nodes xdut.vmid xdut.fb xdut.ovtap xdut.xdiv.vq xdut.xdiv.bot1 )
+set settle_nodes = ( $settle_nodes xdut.xdiv.top1 xdut.xdiv.top2 xdut.xdiv.top3 xdut.xdiv.top5 xdut.xdiv.top6 xdut.xdiv.top7 )
+set settle_nodes = ( $settle_nodes xdut.xdiv.mid1 xdut.xdiv.mid2 xdut.xdiv.mid3 xdut.xdiv.mid4 xdut.xdiv.mid5 )
+set settle_nodes = ( $settle_nodes xdut.xdiv.tap0 xdut.xdiv.tap1 xdut.xdiv.tap2 xdut.xdiv.tap3 xdut.xdiv.tap4 xdut.xdiv.tap5 )
+set settle_nodes = ( $settle_nodes xdut.xdiv.tap6 xdut.xdiv.tap7 xdut.xdiv.tap8 xdut.xdiv.tap9 xdut.xdiv.tap10 xdut.xdiv.tap11 )
+set settle_nodes = ( $settle_nodes xdut.xdiv.tap12 xdut.xdiv.tap13 xdut.xdiv.tap14 xdut.xdiv.tap15 xdut.xdiv.tap16 xdut.xdiv.tap17 )
+set settle_nodes = ( $settle_nodes xdut.xdiv.tap18 xdut.xdiv.tap19 xdut.xdiv.tap20 xdut.xdiv.tap21 xdut.xdiv.tap22 xdut.xdiv.tap23 )
+set settle_nodes = ( $settle_nodes xdut.xdiv.tap24 xdut.xdiv.tap25 xdut.xdiv.tap26 xdut.xdiv.tap27 xdut.xdiv.tap28 xdut.xdiv.tap29 )
+set settle_nodes = ( $settle_nodes xdut.xdiv.tap30 xdut.xdiv.tap31 )
+set supply_corner = "$&supply_corner"
+set temp_corner = "$temp"
+save v(vout) v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.vreg) v(xdut.pg) v(xdut.xamp.v1) v(xdut.xamp.cz) v(xdut.xamp.ss)
++ v(xdut.xpump.xstage1.f1) v(xdut.xpump.xstage1.f2) v(xdut.xpump.xstage2.f1) v(xdut.xpump.xstage2.f2)
++ v(xdut.xpump.xstage3.f1) v(xdut.xpump.xstage3.f2)
++ v(xdut.vmid) v(xdut.fb) v(xdut.ovtap) v(xdut.xdiv.vq) v(xdut.xdiv.bot1)
++ v(xdut.xdiv.top1) v(xdut.xdiv.top2) v(xdut.xdiv.top3) v(xdut.xdiv.top5) v(xdut.xdiv.top6) v(xdut.xdiv.top7)
++ v(xdut.xdiv.mid1) v(xdut.xdiv.mid2) v(xdut.xdiv.mid3) v(xdut.xdiv.mid4) v(xdut.xdiv.mid5)
++ v(xdut.xdiv.tap0) v(xdut.xdiv.tap1) v(xdut.xdiv.tap2) v(xdut.xdiv.tap3) v(xdut.xdiv.tap4) v(xdut.xdiv.tap5)
++ v(xdut.xdiv.tap6) v(xdut.xdiv.tap7) v(xdut.xdiv.tap8) v(xdut.xdiv.tap9) v(xdut.xdiv.tap10) v(xdut.xdiv.tap11)
++ v(xdut.xdiv.tap12) v(xdut.xdiv.tap13) v(xdut.xdiv.tap14) v(xdut.xdiv.tap15) v(xdut.xdiv.tap16) v(xdut.xdiv.tap17)
++ v(xdut.xdiv.tap18) v(xdut.xdiv.tap19) v(xdut.xdiv.tap20) v(xdut.xdiv.tap21) v(xdut.xdiv.tap22) v(xdut.xdiv.tap23)
++ v(xdut.xdiv.tap24) v(xdut.xdiv.tap25) v(xdut.xdiv.tap26) v(xdut.xdiv.tap27) v(xdut.xdiv.tap28) v(xdut.xdiv.tap29)
++ v(xdut.xdiv.tap30) v(xdut.xdiv.tap31)
+
+* 80 us: at fast_hot the output still moved 10 mV in 5 us at 40 us.
+tran 0.2n 80u 0 1n
+let vout_early = -1
+let vout_late = -1
+meas tran vout_early avg v(vout) from=73u to=75u
+meas tran vout_late avg v(vout) from=78u to=80u
+if (vout_early lt 0) | (vout_late lt 0)
+  echo "error: the output was not measured"
+  quit 1
+end
+let drift_mv = 1000*(vout_late - vout_early)
+print vout_late drift_mv
+
+* STATE AT THE END OF A CLOCK PERIOD
+* Every node is taken at one instant, where CLK has been low for 49 ns, so the flying capacitors'
+* charge agrees with the rest. Period averages would start the pump with a kick of 50 mV on VOUT.
+foreach node $settle_nodes
+  let level = -1e9
+  meas tran level find v($node) at=80u
+  if level lt -1e8
+    echo "error: $node was not measured"
+    quit 1
+  end
+  echo "settled $supply_corner $temp_corner $node $&level"
+end
+.endc
+.end
