@@ -11,9 +11,11 @@ ven ensource 0 {vdd}
 vsel selsource 0 0
 rload vout 0 900k
 
-* near the operating point
-* PG starts a fixed drop below VDD, so a 3.6 V corner doesn't start on the overvoltage limit.
-.ic v(vout)=9.0 v(xdut.xpump.n2)=7.09 v(xdut.xpump.n1)=5.19 v(xdut.vreg)=2.05 v(xdut.pg)={vdd-1.09} v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
+* SETTLED START
+* The corner's state from make settled. The clock watch's nodes start empty, as a running clock leaves them.
+.include ../tests/cases/settled_start.spice
+.ic v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
+.csparam state_temp={settled_temp}
 
 .control
 set num_threads=1
@@ -23,7 +25,22 @@ save v(vout) v(vsupply) i(vsup) v(xdut.xpump.xstage3.f1)
 + @m.xdut.xpump.xdriver.xpass3.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xpump.xdriver.xpass4.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xpump.xstage3.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 0.2n 40u 0 1n
+if abs($temp - state_temp) gt 1
+  echo "note: the settled state is for $&state_temp C, so this run starts off its state"
+end
+tran 0.2n 12u 0 1n
+
+* DRIFT OVER THE 10 US WINDOW
+let vout_first = -1
+let vout_last = -1
+meas tran vout_first avg v(vout) from=2u to=4u
+meas tran vout_last avg v(vout) from=10u to=12u
+if (vout_first lt 0) | (vout_last lt 0)
+  echo "error: the drift window was not measured"
+  quit 1
+end
+let drift_mv = 1000*(vout_last - vout_first)
+print drift_mv
 let vout = v(vout)
 let vsupply = v(vsupply)
 let idd = -i(vsup)
