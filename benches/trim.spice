@@ -21,6 +21,12 @@ btemp temperature 0 v=temper
 .param vout_ic=9.0 n2_ic=7.09 n1_ic=5.19 vreg_ic=2.05 pg_ic=2.21 v1_ic=0.942
 .ic v(vout)={vout_ic} v(xdut.xpump.n2)={n2_ic} v(xdut.xpump.n1)={n1_ic} v(xdut.vreg)={vreg_ic} v(xdut.pg)={pg_ic} v(xdut.xamp.v1)={v1_ic} v(xdut.xamp.cz)={v1_ic} v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
 
+* DIVIDER GUESS
+* The settled divider nodes, scaled to each run's VOUT start, guide Newton only. Without them a mismatch
+* sample can step a res_xhigh_po segment into the kit's negative body and stop on an overflow.
+.include ../tests/cases/settled.spice
+.param settled_ladder_vout={vout_ic}
+
 .control
 set num_threads=1
 op

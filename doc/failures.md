@@ -77,3 +77,28 @@ The `regulate`, `loadstep` and `electrode` benches had the same start, with PG a
 now starts a fixed drop below VDD, and `regulate` at fast_hot reads 9.029 V instead of 9.148 V. At
 fast_hot the `loadstep` bench still starts on the overvoltage limit at 1 uA and leaves it only after
 about 17 us, so its light-load value is not settled before the step.
+
+## Divider overflow in a trim mismatch sample
+In the whole run, mismatch sample 4 of `trim` at -40 C printed "out of range for ^" from the kit's
+res_xhigh_po body, so the row got no value from it. The sample's own deck, run again with plain
+ngspice, printed the error twice: "6.88677e+283, 2 out of range for ^" in `xrtop3` while solving the
+start of the code 18 confirming run at 27 C, and "7.27442e+156, 2 out of range for ^" in `xrtop7` while
+solving the start of the held run at -40 C. Each time dynamic gmin stepping then found the right point,
+and the run went on to code 18, 8.940 V untrimmed and 8.988 V held, but signoff voids a run that prints an
+error. A deck with only that start and a 1 ns transient (seed 4, code 18, the confirming run's initial
+conditions) shows the same error in 2 s, in `xrmid4`, at both temperatures.
+The kit scales the body by 1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2), which reaches zero at about
+716 V across a 76.65 um segment of the upper leg and is negative beyond it. The `.ic` holds VOUT, N1, N2,
+VREG, PG, V1 and CZ, but the divider's 50 free nodes start from 0 V after each `reset`. When one Newton
+iterate puts several hundred volts across one segment, that segment's conductance turns negative and the
+next iterates run away until the square overflows. Which sample and which segment this hits depends on
+the mismatch draw and even on the seventh digit of the start (rounding moved it from `xrtop3` to
+`xrmid4`). The product never has more than 0.6 V across a segment.
+Fix, in the benches: a `.nodeset` on every divider node, the settled state's ratios scaled to the run's
+VOUT start (`tests/cases/settled.spice`). In the 1 ns deck the error is gone at 27 C and at -40 C, and
+the start that Newton finds is the same as before to within 1e-8 V (tap 16 at 1.1938223 V either way).
+The same holds for samples 1 to 6, of which only sample 4 failed without it. The whole sample 4 deck at
+-40 C then runs without an error and keeps its values: code 18, 8.93994 V untrimmed and 8.98827 V held
+with 2.25 mV of drift. An `.ic` on the same
+nodes also removes the error, but it holds tap 16 3.9 mV away from the sample's own ratio, and the loop
+has to recover from that.
