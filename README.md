@@ -28,7 +28,7 @@ every corner is `make signoff`; its open rows are listed in `signoff/pending`.
 
 | Figure | Specification | tt, schematic | Bench | Elapsed |
 |---|---|---|---|---|
-| Output at code 16, 10 uA | 8.865 to 9.135 V | 9.001 V | `regulate` | 8.4 min |
+| Output at code 16, 10 uA | 8.865 to 9.135 V | 9.001 V | `regulate` | 1.7 min |
 | Ripple, peak to peak | at most 60 mV | 4.1 mV | `regulate` | |
 | Supply current | at most 250 uA | 93.2 uA (68.1 uA VREG, 25.1 uA VDD side) | `regulate` | |
 | Efficiency (stretch) | at least 20% | 29.3% | `regulate` | |

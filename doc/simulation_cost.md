@@ -1,0 +1,113 @@
+# Simulation cost of the closed loop
+
+We measured where the closed-loop benches spend their CPU time on a 10 us run of `regulate` at tt
+(schematic, code 16, 10 uA), with plain `ngspice -b` on the deck and the model header that
+`signoff sim signoff/alfhiv.toml regulate --corner tt` writes. Each figure below is one run, on an
+8-core machine shared with other runs, so a rate can move by about 20% with the load (the same deck read
+7.6 and 9.5 s/us an hour apart). Comparisons within one table were run close together.
+
+## Where the time goes
+The deck as it stands runs at 7.9 s of CPU per simulated microsecond: 2380 time points a microsecond
+(240 a clock period), of which 17% are rejected. About 72% of the time is spent loading the matrix,
+11% factoring and solving it.
+
+| Variant (10 us from the bench's own start) | s/us | Time points | Rejected | vout_v | ripple_mv | supply_ua |
+|---|---|---|---|---|---|---|
+| as it stands (gear, reltol 1e-3, `tran 0.2n T 0 1n`) | 7.93 | 23841 | 4140 | 9.0108 | 4.077 | 93.87 |
+| reltol 1e-4 (reference) | 14.01 | 44186 | 10206 | 9.0104 | 4.008 | 93.94 |
+| tstep 1 ns | 7.95 | 23856 | 4143 | 9.0108 | 4.084 | 93.87 |
+| max step 2 ns | 7.30 | 19275 | 4194 | 9.0108 | 4.063 | 93.62 |
+| max step 5 ns | 6.45 | 16915 | 4220 | 9.0109 | 4.127 | 92.86 |
+| trtol 1 | 12.26 | 40083 | 9019 | 9.0105 | 4.010 | 93.93 |
+| trtol 20 | 5.64 | 17217 | 2089 | 9.0083 | 3.516 | 94.42 |
+| reltol 3e-3 | 5.32 | 16883 | 1923 | 9.0070 | 3.404 | 94.65 |
+| reltol 1e-2 | 3.76 | 13002 | 497 | 9.0032 | 2.880 | 95.44 |
+| chgtol 1e-13 | 4.71 | 14911 | 1106 | 9.0073 | 3.453 | 94.80 |
+| chgtol 1e-12 | 3.48 | 11845 | 240 | 9.0090 | 3.516 | 94.59 |
+| abstol 1e-10 | 7.43 | 23811 | 4104 | 9.0108 | 4.048 | 93.87 |
+| vntol 1e-4 | 7.72 | 23727 | 4085 | 9.0109 | 4.101 | 93.86 |
+| gear order 1 | 22.48 | 71924 | 27725 | 9.0110 | 3.970 | 95.14 |
+| gear order 3 | 8.07 | 23930 | 4190 | 9.0108 | 4.080 | 93.87 |
+| gear with KLU | 7.09 | 23874 | 4155 | 9.0108 | 4.084 | 93.87 |
+| trapezoidal | 6.34 | 17304 | 1998 | 9.0099 | 3.806 | 94.34 |
+| trapezoidal with KLU | 5.78 | 17304 | 1998 | 9.0099 | 3.806 | 94.34 |
+| divider as 9 longer res_xhigh_po (stand-in) | 4.80 | 23475 | 3976 | 9.0718 | 3.962 | 94.91 |
+| divider as linear resistors (stand-in) | 4.03 | 23469 | 4004 | 9.3528 | 5.588 | 99.74 |
+| amplifier's 6 res_xhigh_po as linear resistors | 7.55 | 23875 | 4166 | 9.0108 | 4.102 | 93.87 |
+| amplifier without the clock watch | 7.78 | 23399 | 3851 | 9.0108 | 4.093 | 93.09 |
+| clock edges 0.2 ns | 7.51 | 23181 | 3445 | 9.0108 | 4.148 | 93.56 |
+| clock edges 3 ns | 8.09 | 23179 | 4268 | 9.0106 | 3.973 | 94.86 |
+| clock edges 5 ns | 8.49 | 22881 | 4042 | 9.0102 | 4.007 | 95.83 |
+| save every node | 8.17 | 23841 | 4140 | 9.0108 | 4.077 | 93.87 |
+| save VOUT and the supply only | 7.91 | 23841 | 4140 | | | |
+
+The figures of a 10 us run from the bench's own start include its start-up, so the settled table below
+is the one that judges accuracy. We read the following from this table.
+
+- The 48 res_xhigh_po of the divider cost about half the run (3.9 of 7.9 s/us). Each is a behavioural
+  body whose expression and derivatives are evaluated at every Newton iteration, about 8 us each. A
+  coarser string of the kit's resistor saves 40%, but its voltage coefficient is not that of the drawn
+  segments (VOUT 61 mV higher), and linear resistors lose it altogether (VOUT 0.35 V higher), so neither
+  can stand in for the divider. The product keeps its divider.
+- The charge tolerance limits the step. With the default chgtol of 1e-14 C the truncation test follows
+  femtocoulomb charges on the small devices; at 1e-13 or 1e-12 C the steps and rejections fall by 2 to 4
+  times. abstol and vntol do nothing.
+- The time step is not set by the maximum step: 1 ns to 5 ns saves 20% alone, and more once chgtol is
+  relaxed. tstep only sets the output grid.
+- KLU saves 10% on the solve. Trapezoidal integration ran through here, but it stalled the loop before
+  (Design failures, closed loop stalls in the divider tree), so gear stays.
+- The amplifier's resistors, the clock watch, the clock edges and the save lists each move the rate by
+  7% or less. Removing the output switch gave no result: the operating point then failed and the run
+  started from a wrong state.
+
+## Settled runs
+The same figures from a settled start (`tests/cases/settled_start.spice`, 12 us, the last 10 us measured)
+match the 40 us `regulate` run through signoff (9.0009 V, 4.079 mV, 93.19 uA). A tenth of each
+figure's margin to the specification's limits is 13 mV, 5.6 mV and 15.7 uA.
+
+| Variant (12 us, settled start) | s/us | Time points | Rejected | vout_v | ripple_mv | supply_ua |
+|---|---|---|---|---|---|---|
+| as it stands | 9.54 | 28783 | 5043 | 9.0009 | 4.080 | 93.19 |
+| chgtol 1e-13 | 5.18 | 17888 | 1321 | 8.9981 | 3.479 | 94.18 |
+| chgtol 1e-13, max step 5 ns | 3.70 | 9500 | 1369 | 8.9971 | 3.576 | 93.08 |
+| chgtol 1e-12, max step 5 ns | 2.21 | 5864 | 360 | 8.9977 | 3.656 | 93.26 |
+| chgtol 1e-12, max step 5 ns, KLU | 2.40 | 5864 | 360 | 8.9977 | 3.656 | 93.26 |
+| reltol 3e-3 | 5.79 | 20576 | 2492 | 8.9982 | 3.761 | 93.95 |
+
+We recommend `chgtol=1e-12` with `tran 0.2n T 0 5n` in the clocked decks, with gear and the default
+solver. At tt it moves VOUT by -3.2 mV, the ripple by -0.42 mV and the supply current by +0.07 uA, each
+within a tenth of its margin, and runs 4.3 times faster. The ripple reads 10% low, so a design change
+that brings the ripple near its limit is confirmed at the default chgtol. It has not been run at the
+other corners or on the other benches yet.
+
+## Settled starts
+Every closed-loop bench can start from its corner's settled state, which `make settled` writes into
+`tests/cases/` from the `settle` bench (80 us at each corner, no row uses it). The state is taken at
+the end of a clock period, where CLK has been low for 49 ns, and holds VOUT, N1, N2, VREG, PG, the
+amplifier's V1, CZ and SS and the six flying nodes through an `.ic`. The divider's nodes get a
+`.nodeset` only, so each mismatch sample still settles its own ratios. A deck sees its supply and not
+its corner, so the state is chosen by the supply (3.0, 3.3 or 3.6 V). A bench that changes vdd, as
+`trim` does, sets `settled_supply` to the corner's supply first.
+
+Starting `regulate` at tt from its state, the period averages of VOUT stay within 0.4 mV of the final
+value from the first period on, so the run is cut from 40 us to 12 us. Through `signoff sim` at tt the
+12 us run took 99 s of CPU instead of 321 s and read 9.0009 V, 4.095 mV, 93.20 uA and 0.0171 pC of
+reverse charge (40 us run: 9.0009 V, 4.079 mV, 93.19 uA, 0.0170 pC), with a drift of -0.08 mV.
+The settle bench's own drift over its last 5 us was 0.000, -0.001 and -0.068 mV at tt, slow_cold and
+fast_hot. At fast_hot it settles to 9.009 V (average of its last 2 us), where the 40 us `regulate` from the
+old start read 9.029 V in the last whole run.
+
+The plan for the other benches:
+
+| Bench | Start | Run today | Run from a settled start (estimate) |
+|---|---|---|---|
+| `regulate` | corner state | 40 us | 12 us (done) |
+| `trim` | a 3.3 V, 27 C state at the corner's process for the first run, and a state at each held temperature, moved by the code's predicted shift | 100 us | about 40 us |
+| `loadstep` | a 1 uA state at the corner, step after 3 us | 60 us | about 43 us |
+| `electrode` | corner state, first SEL edge after 1 us | 76 us | about 73 us |
+| `ea_loop` (tones), `model` | corner state | 90 us, 30 us | less the settling before the window |
+
+`startup` and `stress` start from power-up by design. Mismatch samples start from the nominal state and
+settle their own offset (tens of mV at VOUT) with the loop's slow tail, which we have not measured.
+After the amplifier is redesigned, its inner node names go into the node list of `benches/settle.spice`
+and `make settled` regenerates both files.
