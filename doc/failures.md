@@ -97,7 +97,7 @@ the mismatch draw and even on the seventh digit of the start (rounding moved it 
 Fix, in the benches: a `.nodeset` on every divider node, the settled state's ratios scaled to the run's
 VOUT start (`tests/cases/settled.spice`). In the 1 ns deck the error is gone at 27 C and at -40 C, and
 the start that Newton finds is the same as before to within 1e-8 V (tap 16 at 1.1938223 V either way).
-The same holds for samples 1 to 6, of which only sample 4 failed without it. The whole sample 4 deck at
+From that same start, samples 1 to 6 behave alike, and only sample 4 failed without the nodeset. The whole sample 4 deck at
 -40 C then runs without an error and keeps its values: code 18, 8.93994 V untrimmed and 8.98827 V held
 with 2.25 mV of drift. An `.ic` on the same
 nodes also removes the error, but it holds tap 16 3.9 mV away from the sample's own ratio, and the loop
