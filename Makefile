@@ -3,7 +3,7 @@ BENCHES  := regulate startup loadstep electrode trim stress ea_loop bias_startup
 BLOCKS   := $(wildcard benches/blocks/*.spice)
 PYTHON   ?= python3
 
-.PHONY: sim check signoff kit blocks layout clean
+.PHONY: sim check signoff settled kit blocks layout clean
 
 # whole macro at the typical corner, one bench after another, no mismatch samples
 sim:
@@ -25,6 +25,9 @@ build/layout/pump_core.gds: layout/pump_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pump_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || (tail -20 build/layout/magic.log; exit 1)
+# settled starts of the closed-loop benches at every corner, into tests/cases
+settled:
+	$(PYTHON) -m measure.settle
 
 # kit model headers for the block benches in benches/blocks
 kit: build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice

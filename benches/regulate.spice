@@ -2,7 +2,7 @@ Alfhiv regulation at code 16 and 10 uA, then a 10 mV VREF step
 * The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
 .option method=gear
 .param code=16
-.param steptime=40u stoptime={steptime + 20u} vrefstep=10m
+.param steptime=12u stoptime={steptime + 20u} vrefstep=10m
 .csparam steptime={steptime}
 .csparam stoptime={stoptime}
 .csparam vrefstep={vrefstep}
@@ -20,14 +20,19 @@ rload vout 0 900k
 * A current into VREF steps it through the 10 kohm source once the measuring window has ended.
 ivrefstep 0 vref pwl(0 0 {steptime} 0 {steptime + 10n} {vrefstep/1e4})
 
-* near the operating point
-* PG starts a fixed drop below VDD, so a 3.6 V corner doesn't start on the overvoltage limit.
-.ic v(vout)=9.0 v(xdut.xpump.n2)=7.09 v(xdut.xpump.n1)=5.19 v(xdut.vreg)=2.05 v(xdut.pg)={vdd-1.09} v(xdut.xamp.v1)=0.94 v(xdut.xamp.cz)=0.94 v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
+* SETTLED START
+* The corner's state from make settled. The clock watch's nodes start empty, as a running clock leaves them.
+.include ../tests/cases/settled_start.spice
+.ic v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
+.csparam state_temp={settled_temp}
 
 .control
 set num_threads=1
 save v(vout) v(vsupply) i(vsup) v(xdut.xamp.hold) v(xdut.xamp.preset)
-tran 0.2n $&stoptime 0 1n
+if abs($temp - state_temp) gt 1
+  echo "note: the settled state is for $&state_temp C, so this run starts off its state"
+end
+tran 0.2n $&stoptime 0 5n
 let vout = v(vout)
 let vsupply = v(vsupply)
 let vdd_level = v(vsupply)

@@ -97,8 +97,10 @@ via outside the outermost column with a metal3 jog to the plate line.
 The amplifier's input pair had split tails joined by a 2.7 Mohm res_xhigh_po to set 0.6 uS. On 30
 fixed-seed mismatch samples of the `amplifier` bench (tt, schematic) its offset at FB had a sigma of
 63 mV, because every tail and mirror current mismatch appears as that current times the resistor.
-Fix: an undegenerated pair of long devices (each side two 2/20 PMOS in series) on a long NMOS mirror,
-with 0.6 uA of tail for about 1.4 uS. The same bench then gave a sigma of 2.6 mV (tail of 0.2 uA).
+Fix: an undegenerated pair of long devices on a long NMOS mirror, about 0.9 uS at 0.3 uA of tail. The
+same bench then gave a sigma of 2.7 mV. A first version had each side as two 2/20 PMOS in series (2.6 mV),
+but in `stress` at tt the floating middle node of the FB side went to -5.6 V while VDD rose in 1 us and
+read as 5.6 V of gate oxide, so each side is now one 2/20 device.
 
 ## Slew boost into CZ limit-cycled
 The first slew boost mirrored eight times each side's current of a sense pair beyond a 25 mV threshold
@@ -123,3 +125,27 @@ Fix: XMCZ ties CZ to the same node during the preset. Start-up at tt then settle
 fingers X0 to X149 of Magic's flat netlist, so `@m.xdut.xpump.xdriver.xpass1...` no longer exists.
 Fix: the macro benches probe nets only. The supply split and the reverse charge per edge, which
 needed device currents, are no longer printed by `regulate`.
+## Divider overflow in a trim mismatch sample
+In the whole run, mismatch sample 4 of `trim` at -40 C printed "out of range for ^" from the kit's
+res_xhigh_po body, so the row got no value from it. The sample's own deck, run again with plain
+ngspice, printed the error twice: "6.88677e+283, 2 out of range for ^" in `xrtop3` while solving the
+start of the code 18 confirming run at 27 C, and "7.27442e+156, 2 out of range for ^" in `xrtop7` while
+solving the start of the held run at -40 C. Each time dynamic gmin stepping then found the right point,
+and the run went on to code 18, 8.940 V untrimmed and 8.988 V held, but signoff voids a run that prints an
+error. A deck with only that start and a 1 ns transient (seed 4, code 18, the confirming run's initial
+conditions) shows the same error in 2 s, in `xrmid4`, at both temperatures.
+The kit scales the body by 1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2), which reaches zero at about
+716 V across a 76.65 um segment of the upper leg and is negative beyond it. The `.ic` holds VOUT, N1, N2,
+VREG, PG, V1 and CZ, but the divider's 50 free nodes start from 0 V after each `reset`. When one Newton
+iterate puts several hundred volts across one segment, that segment's conductance turns negative and the
+next iterates run away until the square overflows. Which sample and which segment this hits depends on
+the mismatch draw and even on the seventh digit of the start (rounding moved it from `xrtop3` to
+`xrmid4`). The product never has more than 0.6 V across a segment.
+Fix, in the benches: a `.nodeset` on every divider node, the settled state's ratios scaled to the run's
+VOUT start (`tests/cases/settled.spice`). In the 1 ns deck the error is gone at 27 C and at -40 C, and
+the start that Newton finds is the same as before to within 1e-8 V (tap 16 at 1.1938223 V either way).
+From that same start, samples 1 to 6 behave alike, and only sample 4 failed without the nodeset. The whole sample 4 deck at
+-40 C then runs without an error and keeps its values: code 18, 8.93994 V untrimmed and 8.98827 V held
+with 2.25 mV of drift. An `.ic` on the same
+nodes also removes the error, but it holds tap 16 3.9 mV away from the sample's own ratio, and the loop
+has to recover from that.
