@@ -68,7 +68,7 @@ binj fbamp fbdiv v =
 .control
 set num_threads=1
 save v(fbdiv) v(fbamp) v(vout)
-tran 0.2n $&tonestop 0 1n
+tran 0.2n $&tonestop 0 5n
 let vdiv = v(fbdiv)
 let vamp = v(fbamp)
 let vout = v(vout)

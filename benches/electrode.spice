@@ -13,13 +13,14 @@ rload vout 0 900k
 vsel selsource 0 pwl(0 0 4u 0 4.001u {vdd} 8u {vdd} 8.001u 0 12u 0 12.001u {vdd} 70u {vdd} 70.001u 0)
 ven ensource 0 pwl(0 {vdd} 16u {vdd} 16.001u 0)
 
-* PG starts a fixed drop below VDD, so a 3.6 V corner doesn't start on the overvoltage limit.
-.ic v(vout)=9.0 v(xdut.xpump.n2)=7.09 v(xdut.xpump.n1)=5.19 v(xdut.vreg)=2.05 v(xdut.pg)={vdd-1.09} v(xdut.xamp.v1)=0.94 v(xdut.xamp.cz)=0.94 v(elec)=0 v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
+* The corner's settled state at 10 uA from make settled. The clock watch's nodes start empty.
+.include ../tests/cases/settled_start.spice
+.ic v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0 v(elec)=0
 
 .control
 set num_threads=1
 save v(vout) v(elec) v(sel) v(vsupply) v(xdut.xamp.hold) v(xdut.xamp.preset)
-tran 0.2n 76u 0 1n
+tran 0.2n 76u 0 5n
 let vout = v(vout)
 let elec = v(elec)
 let sel = v(sel)

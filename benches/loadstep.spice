@@ -15,13 +15,14 @@ rload vout 0 9Meg
 istep vout 0 pwl(0 0 20u 0 20.001u 9u 40u 9u 40.001u 0)
 
 * NEAR THE OPERATING POINT
-* PG starts a fixed drop below VDD, so a 3.6 V corner doesn't start on the overvoltage limit.
-.ic v(vout)=9.0 v(xdut.xpump.n2)=7.09 v(xdut.xpump.n1)=5.19 v(xdut.vreg)=1.95 v(xdut.pg)={vdd-1.05} v(xdut.xamp.v1)=0.94 v(xdut.xamp.cz)=0.94 v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
+* The corner's settled state at 10 uA from make settled. The clock watch's nodes start empty.
+.include ../tests/cases/settled_start.spice
+.ic v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
 
 .control
 set num_threads=1
 save v(vout) v(vsupply) v(xdut.xamp.hold) v(xdut.xamp.preset)
-tran 0.2n 60u 0 1n
+tran 0.2n 60u 0 5n
 let vout = v(vout)
 let vdd_level = v(vsupply)
 let hold = v(xdut.xamp.hold)

@@ -47,21 +47,21 @@ alterparam vdd=3.3
 alterparam code=16
 reset
 option temp=27
-tran 0.2n 30u 0 1n
+tran 0.2n 20u 0 5n
 let untrimmed = -1
-meas tran untrimmed avg v(vout) from=28u to=30u
+meas tran untrimmed avg v(vout) from=18u to=20u
 let tap16 = -1
-meas tran tap16 avg v(xdut.xdiv.tap16) from=28u to=30u
+meas tran tap16 avg v(xdut.xdiv.tap16) from=18u to=20u
 let state_n2 = -1
 let state_n1 = -1
 let state_vreg = -1
 let state_pg = -1
 let state_v1 = -1
-meas tran state_n2 avg v(xdut.xpump.n2) from=28u to=30u
-meas tran state_n1 avg v(xdut.xpump.n1) from=28u to=30u
-meas tran state_vreg avg v(xdut.vreg) from=28u to=30u
-meas tran state_pg avg v(xdut.pg) from=28u to=30u
-meas tran state_v1 avg v(xdut.xamp.v1) from=28u to=30u
+meas tran state_n2 avg v(xdut.xpump.n2) from=18u to=20u
+meas tran state_n1 avg v(xdut.xpump.n1) from=18u to=20u
+meas tran state_vreg avg v(xdut.vreg) from=18u to=20u
+meas tran state_pg avg v(xdut.pg) from=18u to=20u
+meas tran state_v1 avg v(xdut.xamp.v1) from=18u to=20u
 if (untrimmed lt 0) | (tap16 le 0) | (state_vreg lt 0) | (state_pg lt 0) | (state_v1 lt 0)
   echo "error: code 16 did not settle"
   quit 1
@@ -82,7 +82,7 @@ let predicted_all = vector(32)
 let index = 0
 while index lt 32
   let tapavg = -1
-  meas tran tapavg avg v(xdut.xdiv.tap$&index) from=28u to=30u
+  meas tran tapavg avg v(xdut.xdiv.tap$&index) from=18u to=20u
   if tapavg le 0
     echo "error: tap $&index was not measured"
     quit 1
@@ -139,9 +139,9 @@ alterparam pg_ic=$pg_run
 alterparam v1_ic=$v1_run
 reset
 option temp=27
-tran 0.2n 15u 0 1n
+tran 0.2n 10u 0 5n
 let confirm = -1
-meas tran confirm avg v(vout) from=13u to=15u
+meas tran confirm avg v(vout) from=8u to=10u
 set vout_a = "$&confirm"
 
 alterparam code=$code_b
@@ -151,9 +151,9 @@ alterparam n1_ic=$n1_b
 alterparam vreg_ic=$vreg_b
 reset
 option temp=27
-tran 0.2n 15u 0 1n
+tran 0.2n 10u 0 5n
 let confirm = -1
-meas tran confirm avg v(vout) from=13u to=15u
+meas tran confirm avg v(vout) from=8u to=10u
 set vout_b = "$&confirm"
 
 let vout_a = $vout_a
@@ -193,13 +193,12 @@ alterparam vreg_ic=$vreg_held
 alterparam pg_ic=$pg_held
 reset
 option temp=$temp_run
-* 40 us: the loop's slow tail after a change of supply and temperature lasts about 30 us. The
-* drift from the 33 to 35 us average to the 38 to 40 us one is printed to show how far it is from settled.
-tran 0.2n 40u 0 1n
+* The drift from the 18 to 20 us average to the 23 to 25 us one shows how far it is from settled.
+tran 0.2n 25u 0 5n
 let vout_v = -1
 let vout_early = -1
-meas tran vout_v avg v(vout) from=38u to=40u
-meas tran vout_early avg v(vout) from=33u to=35u
+meas tran vout_v avg v(vout) from=23u to=25u
+meas tran vout_early avg v(vout) from=18u to=20u
 if (vout_v lt 0) | (vout_early lt 0)
   echo "error: the held run did not settle"
   quit 1

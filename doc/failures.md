@@ -149,3 +149,11 @@ From that same start, samples 1 to 6 behave alike, and only sample 4 failed with
 with 2.25 mV of drift. An `.ic` on the same
 nodes also removes the error, but it holds tap 16 3.9 mV away from the sample's own ratio, and the loop
 has to recover from that.
+
+## A looser charge tolerance broke the pump's periodic state
+A study of the closed loop's CPU time found `chgtol=1e-12` 4.3 times faster on a 12 us `regulate` at tt
+with every figure within a tenth of its margin. Set for the whole macro, the 80 us `settle` run at tt
+then drifted 8.7 mV in its last 5 us: sampled at the same clock phase every 0.8 us, VOUT wandered by 30 to
+60 mV, where the same deck at the default tolerance repeated to 0.1 mV. The looser charge control lets
+the error of each plate edge accumulate instead of cancelling. Fix: the default `chgtol`, with the larger
+maximum step (5 ns) in the benches that start from a settled state, which keeps the run periodic.
