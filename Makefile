@@ -3,7 +3,7 @@ BENCHES  := regulate startup loadstep electrode trim stress ea_loop bias_startup
 BLOCKS   := $(wildcard benches/blocks/*.spice)
 PYTHON   ?= python3
 
-.PHONY: sim check signoff kit blocks layout clean
+.PHONY: sim check signoff kit blocks layout crossings crossing-runs crossing-record clean
 
 # whole macro at the typical corner, one bench after another, no mismatch samples
 sim:
@@ -39,6 +39,37 @@ blocks: kit
 	    echo "== $$deck"; \
 	    (cd build/blocks && ngspice -b ../../$$deck 2>&1 | grep -E '^[a-z_0-9]+ += ' ) || exit 1; \
 	done
+
+# CROSSINGS
+# The shortest bench of each block at the crossings of the specification's ranges, outside CI.
+# Every simulation runs on one thread, two at a time, and a failed run is written into the record
+# rather than stopping the others.
+CROSSINGS          := slow_hot fast_cold fast_hot_low_vdd fast_hot_low_passives slow_cold_high_passives
+CROSSINGS_LOW_VDD  := slow_hot fast_hot_low_vdd slow_cold_high_passives
+CROSSING_RUNS      := $(foreach corner,$(CROSSINGS),startup/$(corner)) \
+                      $(foreach corner,$(CROSSINGS_LOW_VDD),pump_headroom/$(corner)) \
+                      $(foreach bench,amplifier bias_startup,$(foreach corner,$(CROSSINGS),$(bench)/$(corner)))
+
+crossings: layout
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	date -u +%s > build/crossings/started
+	$(MAKE) -j 2 crossing-runs
+	$(MAKE) crossing-record
+
+crossing-runs: $(CROSSING_RUNS:%=build/crossings/%.status)
+
+crossing-record:
+	$(PYTHON) crossings/record.py build/crossings doc/crossings.md $(CROSSING_RUNS)
+
+build/crossings/%.status:
+	@mkdir -p $(dir $@)
+	@echo "== $* started $$(date -u +%H:%M:%S)"
+	@/usr/bin/time -f '%e %U %S' -o build/crossings/$*.time \
+	    signoff sim $(if $(filter pump_headroom,$(*D)),crossings/pump_core.toml,crossings/alfhiv.toml) $(*D) \
+	    --corner $(*F) --samples 0 -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	    echo $$? > $@
+	@echo "== $* exit $$(cat $@), $$(tail -1 build/crossings/$*.log)"
 
 clean:
 	rm -rf build

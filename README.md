@@ -110,6 +110,9 @@ make check    # the tests of the measurement scripts
 
 `make signoff` runs the whole sign-off over every corner, and `.ci/run` does all of it from a fresh clone.
 `make blocks` runs the block benches.
+`make crossings` runs the shortest bench of each block at the crossings of the specification's ranges
+that the locked corners leave out (configurations in `crossings/`, which CI does not read), and writes
+`doc/crossings.md`.
 
 ## Layout
 
