@@ -187,7 +187,7 @@ def write_record(path, results, corners, started, finished):
         "of pump_core, built by `make layout`. signoff's status reads \"on the schematic\" for any run that",
         "holds a schematic block. `pump_headroom` simulates the extracted pump core alone, open loop with the",
         "pass device fully on, and runs only at the crossings at 3.0 V, because at 3.6 V the open-loop pump",
-        "would run past the junction limit. Rows marked as reported carry no limit.",
+        "would run past the junction limit. Rows with no limit are only reported (signoff prints them as stretch).",
         "",
         "## Crossings",
         "",
