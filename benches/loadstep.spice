@@ -15,9 +15,9 @@ rload vout 0 9Meg
 istep vout 0 pwl(0 0 20u 0 20.001u 9u 40u 9u 40.001u 0)
 
 * NEAR THE OPERATING POINT
-* The corner's settled state at 10 uA from make settled. The clock watch's nodes start empty.
-.include ../tests/cases/settled_start.spice
-.ic v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
+* PG starts a fixed drop below VDD, so a 3.6 V corner doesn't start on the overvoltage limit. The
+* settled states are taken at 10 uA and start this 1 uA run with a tail of about 30 mV.
+.ic v(vout)=9.0 v(xdut.xpump.n2)=7.09 v(xdut.xpump.n1)=5.19 v(xdut.vreg)=1.95 v(xdut.pg)={vdd-1.05} v(xdut.xamp.v1)=0.94 v(xdut.xamp.cz)=0.94 v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
 
 .control
 set num_threads=1

@@ -120,3 +120,90 @@ Second review
      - blocks sign-off (electrode)
      - The discharge cascode's gate is the higher of VMID and VDD on its own MIM-held node.
      - ``electrode`` second discharge with EN low and the ``out_switch`` block bench: fixed. With EN low and VOUT at 1.1 to 1.7 V, ELEC falls below 0.5 V 10 to 12 ns after SEL at every corner (own row ``electrode_discharge_pump_off``).
+
+Review of the first cut
+-----------------------
+
+The first cut as landed was reviewed by reading its netlists and the waveforms of its own benches and by
+rerunning its benches at tt and at crossings of the specification's ranges. The figures below are from
+``signoff sim`` at tt with the extracted pump core unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - F1
+     - Six samples at tt give an untrimmed output of 8.05 to 9.40 V; PG slews at 0.02 to 0.04 V/us.
+     - blocks sign-off (output_mismatch, start-up)
+     - Undegenerated input pair of long single devices (2/20) on a long NMOS mirror, about 0.9 uS at
+       0.3 uA; slew boost from a second pair into V1 ahead of XRZ beyond about 60 mV of error.
+     - ``amplifier`` bench: offset sigma 2.7 mV over 30 samples (own row ``amplifier_offset``, 63 mV
+       before); PG slews 6.0 V/us up and 63 V/us down on a large error and 0.18 V/us on a 15 mV one
+       (own rows ``amplifier_slew_up`` and ``_down``). ``output_mismatch``: see the whole run.
+   * - F2
+     - ``ea_loop`` read the amplifier alone near 15 MHz, not the loop.
+     - blocks sign-off (phase_margin)
+     - Loop broken at the amplifier's input with the pump in transistors, T read from five injected
+       tones (``measure.loopgain``).
+     - ``ea_loop``: 74.7 degrees at a 209 kHz crossover at tt. The 10 mV VREF step in ``regulate``
+       shows the damping.
+   * - F3
+     - Start-up 37.1 us at fast_hot with a 5 us tail.
+     - blocks sign-off (startup_time)
+     - The tail was the Miller capacitor's CZ node, which reached the preset level only through XRZ
+       (5 us against a 2 us preset); XMCZ now ties CZ to the preset level too.
+     - ``startup``: 13.8 us with 0.02% overshoot and -0.1 mV of final drift at tt. ``make crossings``
+       (``doc/crossings.md``) meets the start-up time at every crossing but leaves a final drift of up to
+       6.9 mV at three of them (pending ``crossings``).
+   * - F4
+     - Benches did not show that they settled.
+     - risk (every closed-loop row)
+     - Drift figures with own rows (``regulate_drift``, ``startup_drift``, ``loadstep_light_drift``,
+       ``trim_held_drift``) and a restart figure (hold or preset asserted) for the benches that start near
+       their operating point; those benches start from the corner's settled state (``make settled``).
+     - Every drift and restart row in the whole run.
+   * - F5
+     - ngspice drops the res_xhigh_po temperature coefficient.
+     - risk (bias, clamp, soft start, loop)
+     - Crossings with low passives at fast and hot and high passives at slow and cold.
+     - ``make crossings`` (record ``doc/crossings.md``): bias 0.68 to 2.21 uA, slew and start-up time
+       met at every crossing.
+   * - F6
+     - A whole run cost about 395 CPU-minutes.
+     - risk (CI time)
+     - Settled starts, a 5 ns maximum step, shorter trim runs (``doc/simulation_cost.md``).
+     - CPU of the whole run in the README.
+   * - F7
+     - Power-up peak 10.30 V at tt and 10.33 V at fast_hot.
+     - risk (junction, gate oxide)
+     - The faster PG and the slew boost catch the pump after the preset.
+     - ``stress``: power-up peak 9.48 V at tt (own row ``power_up_peak``), gate oxide 5.07 V.
+   * - P1
+     - The injected loop gain as first written was 1/T.
+     - blocks sign-off (phase_margin)
+     - T = -v(div)/v(amp).
+     - ``tests/test_loopgain.py``: a loop of known margin in both source polarities.
+   * - P2
+     - No linear Miller stage slews 0.5 V/us at the loop's bandwidth.
+     - blocks sign-off (load_step, start-up)
+     - Slew boost active only beyond a threshold. A boost into CZ, past the nulling resistor, was tried
+       first and limit-cycled at 240 kHz with ±1 V on VOUT, because that path has no zero; with a 25 mV
+       threshold the boost into V1 threw PG between the thresholds. The boost enters V1 and starts near
+       60 mV at FB (450 mV at VOUT, beyond the load step's dip).
+     - ``amplifier`` slew rows; ``regulate`` ripple 4.7 mV and ``loadstep`` 2.3% at tt.
+   * - P4
+     - CPU targets assumed an unmeasured speed-up.
+     - risk (CI time)
+     - Rates measured per option and per block (``doc/simulation_cost.md``).
+     - CPU of the whole run in the README.
+   * - P5
+     - The pump core's schematic could not pass LVS.
+     - blocks sign-off (lvs)
+     - The schematic keeps only what Magic extracts; four deep n-wells.
+     - ``signoff run signoff/pump_core.toml``: zero DRC errors in both decks, LVS match, headroom
+       11.45 V at slow_cold on the extracted core, 52,505 um2.
