@@ -144,13 +144,13 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
        0.3 uA; slew boost from a second pair into V1 ahead of XRZ beyond about 60 mV of error.
      - ``amplifier`` bench: offset sigma 2.7 mV over 30 samples (own row ``amplifier_offset``, 63 mV
        before); PG slews 6.0 V/us up and 63 V/us down on a large error and 0.18 V/us on a 15 mV one
-       (own rows ``amplifier_slew_up`` and ``_down``). ``output_mismatch``: see the whole run.
+       (own rows ``amplifier_slew_up`` and ``_down``). In the whole run (``.ci/run``, extracted pump core) the six trimmed samples hold 8.965 to 9.041 V at -40 and 125 C, and the untrimmed sigma is 23 mV.
    * - F2
      - ``ea_loop`` read the amplifier alone near 15 MHz, not the loop.
      - blocks sign-off (phase_margin)
      - Loop broken at the amplifier's input with the pump in transistors, T read from five injected
        tones (``measure.loopgain``).
-     - ``ea_loop``: 74.7 degrees at a 209 kHz crossover at tt. The 10 mV VREF step in ``regulate``
+     - ``ea_loop`` in the whole run: 73.5 to 75.4 degrees at 191 to 225 kHz over the three corners. The 10 mV VREF step in ``regulate``
        shows the damping.
    * - F3
      - Start-up 37.1 us at fast_hot with a 5 us tail.
@@ -166,7 +166,7 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
      - Drift figures with own rows (``regulate_drift``, ``startup_drift``, ``loadstep_light_drift``,
        ``trim_held_drift``) and a restart figure (hold or preset asserted) for the benches that start near
        their operating point; those benches start from the corner's settled state (``make settled``).
-     - Every drift and restart row in the whole run.
+     - Every drift and restart row in the whole run: the restart rows are met; start-up at fast_hot, the load step's light level at fast_hot and slow_cold and the held trim runs still drift (pending).
    * - F5
      - ngspice drops the res_xhigh_po temperature coefficient.
      - risk (bias, clamp, soft start, loop)
@@ -177,12 +177,12 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
      - A whole run cost about 395 CPU-minutes.
      - risk (CI time)
      - Settled starts, a 5 ns maximum step, shorter trim runs (``doc/simulation_cost.md``).
-     - CPU of the whole run in the README.
+     - The whole run's spec group took 44 minutes on 8 cores, about 307 CPU-minutes (README), so CPU stays open.
    * - F7
      - Power-up peak 10.30 V at tt and 10.33 V at fast_hot.
      - risk (junction, gate oxide)
      - The faster PG and the slew boost catch the pump after the preset.
-     - ``stress``: power-up peak 9.48 V at tt (own row ``power_up_peak``), gate oxide 5.07 V.
+     - ``stress`` in the whole run: power-up peak 9.45 to 9.51 V (own row ``power_up_peak``), gate oxide at most 5.07 V.
    * - P1
      - The injected loop gain as first written was 1/T.
      - blocks sign-off (phase_margin)

@@ -22,38 +22,42 @@ grounds it. Every device is a g5v0d10v5 transistor, and every NMOS sits in deep 
 
 ## Results
 
-Figures from `signoff sim signoff/alfhiv.toml BENCH --corner tt` on the schematic (transistors with
-estimated wire loads, no layout), at 3.3 V and 27 C unless the row says otherwise. They were taken before
-the pump core was drawn and lost its wire-load estimates (see Layout). Without them, `regulate` at tt gives
-9.001 V, 5.2 mV of ripple, 80.2 uA (55.1 uA VREG, 25.2 uA VDD side), 34.0% efficiency and 0.007 pC of
-reverse charge. The whole run over
-every corner is `make signoff`; its open rows are listed in `signoff/pending`.
+Figures from the whole sign-off run of `.ci/run` on a fresh clone (2026-12-23), with the pump core as its
+extracted layout and the error amplifier, divider and output switch as schematics, at the worst of the three
+corners unless the row names a corner. Each bench's open rows stand in `signoff/pending`.
 
-| Figure | Specification | tt, schematic | Bench | Elapsed |
-|---|---|---|---|---|
-| Output at code 16, 10 uA | 8.865 to 9.135 V | 9.001 V | `regulate` | 8.1 min |
-| Ripple, peak to peak | at most 60 mV | 4.1 mV | `regulate` | |
-| Supply current | at most 250 uA | 93.2 uA (68.1 uA VREG, 25.1 uA VDD side) | `regulate` | |
-| Efficiency (stretch) | at least 20% | 29.3% | `regulate` | |
-| Reverse charge, stage-3 PMOS | under 0.055 pC per edge | 0.017 pC | `regulate` | |
-| Drift of the output over the measuring window (reported) | | -0.14 mV | `regulate` | |
-| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0.04%, 8.2 us | `regulate` | |
-| Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 9.001 and 9.007 V (code 16) | `trim` | 13.5 min a run |
-| Untrimmed output at 27 C, 3.3 V | reported | 9.001 V | `trim` | |
-| Start-up to 1% | at most 30 us | 29.6 us | `startup` | 9.1 min |
-| Start-up overshoot | under 2% | 0.03% | `startup` | |
-| Load step 1 to 10 uA, rebound | at most 15% | 3.3% of a 218 mV dip | `loadstep` | 11 min |
-| Loop phase margin, loop broken at the amplifier's input | at least 60 deg | 87.7 deg | `ea_loop` | 11.6 min |
-| Loop crossover (reported) | | 165 kHz | `ea_loop` | |
-| Bias after a slow supply ramp | at least 0.5 uA | 1.10 uA | `bias_startup` | 8 s |
-| Electrode charge to 90% | at most 2 us | 11 ns | `electrode` | 9.0 min |
-| Electrode discharge below 0.5 V | at most 2 us | 20 ns, 10 ns with EN low | `electrode` | |
-| Gate oxide, 3.6 V, code 31 | at most 5.5 V | 5.35 V | `stress` | 13 min |
-| Drain-source | at most 11 V | 7.72 V | `stress` | |
-| Junction | at most 11 V | 10.49 V | `stress` | |
-| MIM voltage (reported) | | 8.15 V | `stress` | |
-| Power-up peak of VOUT (own row) | at most 10.3 V | 10.30 V | `stress` | |
-| Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.43 V | `stress` | |
+| Figure | Specification | Whole run, worst corner | Bench |
+|---|---|---|---|
+| Output at code 16, 10 uA, tt | 8.865 to 9.135 V | 9.006 V | `regulate` |
+| Output at code 16, every corner | 8.55 to 9.45 V | 9.004 to 9.018 V | `regulate` |
+| Ripple, peak to peak | at most 60 mV | 5.3 mV (slow_cold) | `regulate` |
+| Supply current, tt | at most 250 uA | 102.5 uA | `regulate` |
+| Efficiency, tt (stretch) | at least 20% | 26.6% | `regulate` |
+| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0.48%, 10.3 us | `regulate` |
+| Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 8.914 V (fast_hot, -40 C) to 9.035 V | `trim` |
+| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.965 to 9.041 V | `trim` |
+| Untrimmed spread, sigma of six samples (reported) | | 23 mV | `trim` |
+| Start-up to 1% | at most 30 us | 20.5 us (fast_hot) | `startup` |
+| Start-up overshoot | under 2% | 0.16% (slow_cold) | `startup` |
+| Load step 1 to 10 uA, rebound | at most 15% | 4.0% (fast_hot) | `loadstep` |
+| Loop phase margin, broken at the amplifier's input | at least 60 deg | 73.5 deg (slow_cold) | `ea_loop` |
+| Loop crossover (reported) | | 191 to 225 kHz | `ea_loop` |
+| Amplifier offset, sigma of 30 samples (own row) | at most 5 mV | 2.7 mV | `amplifier` |
+| PG slew up and down on a large error (own rows) | at least 0.5 V/us | 2.6 and 47 V/us (slow_cold) | `amplifier` |
+| Bias after a slow supply ramp | at least 0.5 uA | 1.07 uA | `bias_startup` |
+| Electrode charge to 90% | at most 2 us | 12 ns | `electrode` |
+| Electrode discharge below 0.5 V | at most 2 us | 22 ns, 12 ns with EN low | `electrode` |
+| Gate oxide, 3.6 V, code 31 | at most 5.5 V | 5.07 V | `stress` |
+| Drain-source | at most 11 V | 7.16 V | `stress` |
+| Junction | at most 11 V | 9.69 V | `stress` |
+| MIM voltage (reported) | | 8.15 V | `stress` |
+| Power-up peak of VOUT (own row) | at most 10.3 V | 9.51 V | `stress` |
+| Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.69 V | `stress` |
+
+The drift rows are the open ones. Start-up at fast_hot still creeps by 2.2 mV in its last 5 us, the load step
+bench starts from a 1 uA state that fits tt only (-249 mV and +169 mV of drift before the step at fast_hot
+and slow_cold), and the held trim runs of 25 us drift by up to 43 mV. Their figures meet the output rows but
+are read before the loop has settled.
 
 `ea_loop` breaks the loop at the amplifier's input with the pump in transistors. A source between the
 divider's FB and the amplifier's gate injects five tones at 3, 5, 7, 11 and 13 times `fbase` (20 kHz),
@@ -62,12 +66,28 @@ of the loop's slowest time constants (`tauslow`), with a straight-line trend fit
 amplifier is changed, `fbase` must follow the crossover so that the tones still bracket it, and `tauslow`
 the slowest settling. The script fails when no falling crossing lies between the tones.
 
-Elapsed is the time of one ngspice run at tt on an 8-core machine shared by up to 12 runs, so it bounds
-the run's CPU time from above. A whole run has 18 trim runs and three of every other bench, about 430
-CPU-minutes by these figures against the 130 that the plan allows; the trim bench alone takes 13.5
-minutes a run instead of 3. At the other corners the whole run (`.ci/run`, schematic) leaves start-up
-time, load step and the power-up peak open at fast_hot, and the mismatch samples of the trimmed output;
-each stands with its best figure in `signoff/pending`.
+Elapsed time of each run in the same whole run, on an 8-core machine running eight at a time, which
+bounds its CPU time from above:
+
+| Bench | Runs | Simulated | Elapsed a run | All runs |
+|---|---|---|---|---|
+| `trim` | 18 | 65 us | 8.1 to 10.0 min | 165 min |
+| `stress` | 3 | 115 us | 12.1 to 13.0 min | 37 min |
+| `ea_loop` | 3 | 90 us | 10.8 to 11.7 min | 33 min |
+| `loadstep` | 3 | 60 us | 7.7 to 8.3 min | 24 min |
+| `startup` | 3 | 50 us | 6.1 to 6.6 min | 19 min |
+| `electrode` | 3 | 76 us | 4.7 to 4.8 min | 14 min |
+| `regulate` | 3 | 32 us | 3.7 to 4.2 min | 12 min |
+| `amplifier` | 33 | 37 us, amplifier alone | 0.1 min | 2 min |
+| `bias_startup` | 3 | 540 us, no clock | 0.1 min | 0.3 min |
+
+The spec group took 44 minutes of the run and about 307 CPU-minutes, against the 200 that a 2-core CI
+allows, so CPU stays open (pending `cpu`).
+
+The benches that start near their operating point (`regulate`, `electrode`) start from the corner's
+settled state in `tests/cases/`, which `make settled` regenerates from the `settle` bench. The CPU study
+behind the bench settings is in `doc/simulation_cost.md`. The crossings of the specification's ranges are
+run by `make crossings` and recorded in `doc/crossings.md`.
 
 ## Ports
 
