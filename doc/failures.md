@@ -155,5 +155,5 @@ A study of the closed loop's CPU time found `chgtol=1e-12` 4.3 times faster on a
 with every figure within a tenth of its margin. Set for the whole macro, the 80 us `settle` run at tt
 then drifted 8.7 mV in its last 5 us: sampled at the same clock phase every 0.8 us, VOUT wandered by 30 to
 60 mV, where the same deck at the default tolerance repeated to 0.1 mV. The looser charge control lets
-the error of each plate edge accumulate instead of cancelling. Fix: the default `chgtol`, with the larger
-maximum step (5 ns) in the benches that start from a settled state, which keeps the run periodic.
+the error of each plate edge accumulate instead of cancelling. Fix: the default `chgtol`. The closed-loop benches keep the larger maximum step (5 ns), whose periodicity
+was not checked in the same way; in the whole run `regulate` drifts at most 1.3 mV over its window.
