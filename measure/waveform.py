@@ -139,7 +139,7 @@ def step_rebound_pct(averages, final, sense):
 
 def drift(time, value, period, start, stop, span):
     """Mean over the last span of the window less the mean over its first span, whole periods each."""
-    if span <= 0 or 2 * span > stop - start * (1 + 1e-12) + 1e-15:
+    if span <= 0 or 2 * span > (stop - start) * (1 + 1e-12):
         raise MeasureError(f"two spans of {span:g} do not fit in {start:g} to {stop:g}")
     early = window_mean(time, value, period, start, start + span)
     late = window_mean(time, value, period, stop - span, stop)
