@@ -1,4 +1,4 @@
-Alfhiv settled state at code 16 and 10 uA
+Alfhiv settled state at code 16 and the corner's load
 * The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
 .option method=gear
 .param code=16
@@ -6,11 +6,16 @@ Alfhiv settled state at code 16 and 10 uA
 vsup vsupply 0 {vdd}
 .include ../spice/alfhiv.spice
 .csparam supply_corner={vdd}
+.csparam settle_stop={settle_us*1e-6}
+.csparam settle_early={settle_us*1e-6-7e-6}
+.csparam settle_late={settle_us*1e-6-5e-6}
+.csparam settle_tail={settle_us*1e-6-2e-6}
 
 vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 ven ensource 0 {vdd}
 vsel selsource 0 0
-rload vout 0 900k
+* load_ua, the load at 9 V, comes from the corner of settle/alfhiv.toml
+rload vout 0 {9e6/load_ua}
 
 * GENERIC START
 * V1 and CZ start together near their tt level, so the Miller capacitor starts without a kick.
@@ -45,12 +50,17 @@ save v(vout) v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.vreg) v(xdut.pg) v(xdut.xa
 + v(xdut.xdiv.tap24) v(xdut.xdiv.tap25) v(xdut.xdiv.tap26) v(xdut.xdiv.tap27) v(xdut.xdiv.tap28) v(xdut.xdiv.tap29)
 + v(xdut.xdiv.tap30) v(xdut.xdiv.tap31)
 
-* 80 us: at fast_hot the output still moved 10 mV in 5 us at 40 us.
-tran 0.2n 80u 0 1n
+* settle_us comes from the corner: at fast_hot the output still moved 10 mV in 5 us at 40 us, and the
+* fast, cold and high-passive corner drifted 1.1 mV in 5 us at 80 us.
+set settle_stop = "$&settle_stop"
+set settle_early = "$&settle_early"
+set settle_late = "$&settle_late"
+set settle_tail = "$&settle_tail"
+tran 0.2n $settle_stop 0 1n
 let vout_early = -1
 let vout_late = -1
-meas tran vout_early avg v(vout) from=73u to=75u
-meas tran vout_late avg v(vout) from=78u to=80u
+meas tran vout_early avg v(vout) from=$settle_early to=$settle_late
+meas tran vout_late avg v(vout) from=$settle_tail to=$settle_stop
 if (vout_early lt 0) | (vout_late lt 0)
   echo "error: the output was not measured"
   quit 1
@@ -63,12 +73,22 @@ print vout_late drift_mv
 * charge agrees with the rest. Period averages would start the pump with a kick of 50 mV on VOUT.
 foreach node $settle_nodes
   let level = -1e9
-  meas tran level find v($node) at=80u
+  meas tran level find v($node) at=$settle_stop
   if level lt -1e8
     echo "error: $node was not measured"
     quit 1
   end
   echo "settled $supply_corner $temp_corner $node $&level"
 end
+
+* PERIOD AVERAGE OF V1
+* A trim run compares its own V1 with this, since V1 at one instant carries the clock's ripple.
+let v1_average = -1e9
+meas tran v1_average avg v(xdut.xamp.v1) from=$settle_tail to=$settle_stop
+if v1_average lt -1e8
+  echo "error: the average of V1 was not measured"
+  quit 1
+end
+echo "average $supply_corner $temp_corner xdut.xamp.v1 $&v1_average"
 .endc
 .end

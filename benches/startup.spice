@@ -14,7 +14,7 @@ rload vout 0 900k
 .control
 set num_threads=1
 save v(vout) v(en) v(vsupply)
-tran 0.2n 50u 0 5n
+tran 0.2n 60u 0 5n
 let vout = v(vout)
 let en = v(en)
 let vdd_level = v(vsupply)

@@ -207,3 +207,69 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
      - The schematic keeps only what Magic extracts; four deep n-wells.
      - ``signoff run signoff/pump_core.toml``: zero DRC errors in both decks, LVS match, headroom
        11.45 V at slow_cold on the extracted core, 52,505 um2.
+
+Review of the amplifier change
+------------------------------
+
+The reworked amplifier (undegenerated pair, slew boost into V1 beyond about 60 mV, CZ tied at the preset)
+was reviewed by a reviewer who saw only the specification, the plan, the change and the amplifier's
+netlist. The reviewer ran its own ngspice decks on the amplifier with ideal sources and simple plants
+(DC transfer at ten corners, 40 mismatch samples at tt and at ff, -40 C, 3.6 V, AC at five corners and a
+linear loop model), about 10 CPU-minutes in all. The findings and what was done about them follow. The
+results in the last column are from ``signoff sim`` on the macro with the extracted pump core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - A1
+     - Mismatch at ff, -40 C, 3.6 V: the boost threshold (46 mV nominal) spreads by 18 mV per side, so
+       about 0.7% of parts would boost at zero error and raise the first stage's gm from 0.92 to 10.8 uS.
+     - high
+     - Not fixed yet. Larger threshold sinks, boost tail and their bias references, or degeneration,
+       then a mismatch run of the threshold at that corner.
+     - Open (``amplifier_review`` in ``signoff/pending``). No bench of the project measures the threshold.
+   * - A2
+     - With the boost engaged the gain from FB to PG rises 9 to 14 times; against assumed plants with
+       the measured phase margin the gain margin is 9 to 25 times, so a limit cycle near 1 MHz is possible.
+     - medium (risk)
+     - Not fixed yet. Measure the loop's gain margin with tones up to 3 MHz and keep the boost's extra
+       gain below half of it.
+     - Open (``amplifier_review``). No large-step ringing was seen in ``startup`` or ``stress``, which is
+       not a measurement of the margin.
+   * - A3
+     - The zero at 28 kHz leaves a slow tail (5 to 8.5 us) after a code change, a VREF step or a load
+       step.
+     - medium
+     - XCC halved to 1.9 pF, so the zero moves to about 56 kHz (``doc/failures.md``, slow tail after a
+       load step).
+     - ``loadstep`` at tt: heavy-load creep 29.3 mV before, 3.1 mV after; 11.3 mV at fast_hot (own row
+       ``loadstep_heavy_drift``, pending). ``ea_loop``: 64.8 to 69.8 degrees at the three corners.
+       ``startup``: 8.1 to 14.9 us, at most 0.48% overshoot and 0.10 mV of final drift.
+   * - A4
+     - PG rising from the clamp at 0.33 V/us at slow_cold, because XM7 sources only 1.44 uA into XCC.
+     - medium
+     - Halving XCC doubles that rate by the reviewer's own estimate (not simulated). The ``amplifier``
+       bench reads at least 2.6 V/us upwards with 3.9 pF from its own start, so the two benches disagree.
+     - Open (``amplifier_review``) until the rising case from the clamp is in the ``amplifier`` bench.
+   * - A5
+     - Start-up creeps more than 1 mV in 5 us for 31 to 42 us (linear estimate).
+     - low
+     - ``startup`` runs 60 us and prints its final drift (own row ``startup_drift``).
+     - Met at the three corners with XCC at 1.9 pF (at most 0.10 mV).
+   * - A6
+     - XMT has 90 mV above saturation at ss, 125 C, 3.0 V.
+     - low
+     - Not changed.
+     - The ``amplifier`` bench meets its rows at the slow_hot crossing (``doc/crossings.md``); the
+       headroom itself is not measured by any bench.
+   * - A7
+     - The netlist comments gave 1.6 Mohm, a 20 kHz zero and a quarter-size preset copy.
+     - low
+     - Comments corrected.
+     - ``spice/error_amp.spice``.

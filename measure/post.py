@@ -120,7 +120,7 @@ def loadstep(vectors):
     final = float(np.mean(averages[centres > step_down - 50 * PERIOD]))
     before = waveform.window_mean(time, vout, PERIOD, step_up - 50 * PERIOD, step_up)
     figure("vout_light_v", before)
-    figure("light_drift_mv", 1e3 * waveform.drift(time, vout, PERIOD, step_up - 100 * PERIOD, step_up, 20 * PERIOD))
+    figure("light_drift_mv", 1e3 * waveform.drift(time, vout, PERIOD, time[0], step_up, 20 * PERIOD))
     figure("heavy_drift_mv", 1e3 * waveform.drift(time, vout, PERIOD, step_down - 100 * PERIOD, step_down, 20 * PERIOD))
     figure("restarts", restarts(vectors, time[0], time[-1]))
     figure("vout_heavy_v", final)

@@ -99,10 +99,10 @@ XM6L S6 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 XM7 PG VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * MILLER COMPENSATION
-* The zero of XRZ and XCC (3.9 pF, 1.6 Mohm) sits near the plant pole at 20 kHz. A third of the
-* capacitance settles faster but overshoots 5.6% at start-up and 9% on the load step at tt.
+* XRZ (1.26 Mohm) and XCC (1.9 pF) put the zero near 56 kHz. With 3.9 pF the zero sat at 28 kHz and
+* the output crept back 29 mV over the 10 us after a load step at tt.
 XRZ V1 CZ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=220
-XCC CZ PG sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+XCC CZ PG sky130_fd_pr__cap_mim_m3_1 w=30 l=32
 CWCC PG VSS 30f ; estimated wire load, metal3 plate of XCC to substrate
 
 * OUTPUT CLAMP
@@ -115,7 +115,7 @@ XRCL VCLR VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=80
 XMCL VDD VCLG PG VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PG PRESET
-* During the preset PG is tied to the replica finger and V1 to a quarter-size copy of the output stage,
+* During the preset PG is tied to the replica finger and V1 to a copy of the output stage,
 * so the Miller capacitor is left charged for PG at the replica level. The copy of the output stage is
 * enabled by TMR itself, so it stays on until XMV1 has opened.
 XMREP PRE PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

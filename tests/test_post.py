@@ -117,13 +117,13 @@ def test_startup_drift_shows_an_unsettled_end(capsys):
 
 
 def loadstep_vectors(light_slope=0.0):
-    time = np.linspace(0, 60e-6, 60 * 200 + 1)
+    time = np.linspace(0, 46e-6, 46 * 200 + 1)
     vout = np.full_like(time, 9.0) + light_slope * time
-    dip = (time > 20e-6) & (time < 40e-6)
-    vout = np.where(dip, 9.0 - 0.2 * np.exp(-(time - 20e-6) / 2e-6) * np.cos((time - 20e-6) / 2e-6), vout)
-    vout = np.where(time >= 40e-6, 9.0 + 0.2 * np.exp(-(time - 40e-6) / 2e-6) * np.cos((time - 40e-6) / 2e-6), vout)
+    dip = (time > 6e-6) & (time < 26e-6)
+    vout = np.where(dip, 9.0 - 0.2 * np.exp(-(time - 6e-6) / 2e-6) * np.cos((time - 6e-6) / 2e-6), vout)
+    vout = np.where(time >= 26e-6, 9.0 + 0.2 * np.exp(-(time - 26e-6) / 2e-6) * np.cos((time - 26e-6) / 2e-6), vout)
     zero = np.zeros_like(time)
-    return {"time": time, "v(vout)": vout, "step_up": zero + 20e-6, "step_down": zero + 40e-6,
+    return {"time": time, "v(vout)": vout, "step_up": zero + 6e-6, "step_down": zero + 26e-6,
             "vdd_level": zero + 3.3, "hold": zero, "preset": zero}
 
 
@@ -132,10 +132,14 @@ def test_loadstep_light_drift_before_the_step(capsys):
     flat = figures(capsys)
     assert abs(flat["light_drift_mv"]) < 0.01
     assert flat["restarts"] == 0
-    # 1 mV/us falling at light load: 8 mV between the first and last 2 us before the step
+    # 1 mV/us falling at light load: 4 mV between the first and last 2 us of the 6 us before the step
     post.loadstep(loadstep_vectors(light_slope=-1e3))
     falling = figures(capsys)
-    assert falling["light_drift_mv"] == pytest.approx(-8.0, rel=0.01)
+    assert falling["light_drift_mv"] == pytest.approx(-4.0, rel=0.01)
+    # and rising, so a swapped sign fails
+    post.loadstep(loadstep_vectors(light_slope=2e3))
+    rising = figures(capsys)
+    assert rising["light_drift_mv"] == pytest.approx(8.0, rel=0.01)
 
 
 def test_regulate_measures_before_the_vref_step(capsys):

@@ -157,3 +157,32 @@ then drifted 8.7 mV in its last 5 us: sampled at the same clock phase every 0.8 
 60 mV, where the same deck at the default tolerance repeated to 0.1 mV. The looser charge control lets
 the error of each plate edge accumulate instead of cancelling. Fix: the default `chgtol`. The closed-loop benches keep the larger maximum step (5 ns), whose periodicity
 was not checked in the same way; in the whole run `regulate` drifts at most 1.3 mV over its window.
+
+## Slow tail after a load step
+With XCC at 3.9 pF and XRZ at 1.26 Mohm the amplifier's zero sat at 28 kHz. After the 1 to 10 uA step
+the output dipped 189 mV and then crept back by 29 mV over the last 10 us of the 20 us heavy phase at tt,
+42 mV at fast_hot (`loadstep` through `signoff sim`, extracted pump core). The same tail made start-up at
+fast_hot creep 2.2 mV in its last 5 us at 50 us. A start-up run at fast_hot saved every 2 us showed PG
+steady at 2.730 V from 12 us on while CZ rose through XRZ from 0.731 V towards V1 (0.839 V), 110 mV apart at
+10 us and 2 mV apart at 40 us. The fresh review of the amplifier found the same doublet in a linear model.
+On `loadstep` at tt we tried XRZ 1.5 and 2 times longer (26.7 and 21.8 mV of creep), XCC 1.5 times
+larger (42.1 mV), XCC at two thirds and one half (12.5 and 3.1 mV), and one half with XRZ 1.5 times
+longer (10.9 mV). Fix: XCC at 1.9 pF. The phase margin at tt falls from 74 to 68 degrees. At fast_hot the
+output still creeps 11 mV after the step, so the heavy-load drift stays open there.
+
+## Held trim runs started with a kick
+The held runs of `trim` started from the 27 C state moved by the code's shift and drifted up to 43 mV
+over 25 us. From settled states at each held temperature (`make settled`) the nominal runs drift at most
+1.3 mV in their 10 us window, except at fast_hot and -40 C (6.3 mV), where the run drops 7 mV in its first
+2 us from a state whose own drift was 0.65 mV; that cause is not found. The mismatch samples drifted up
+to 59 mV, because each sample needs its own V1 for the same PG: the state's V1 and PG disagree through
+the output stage's mismatch, PG is thrown at the start and the Miller capacitor recovers with the loop's
+slow tail. The held run now moves V1 and CZ together by the sample's settled V1 less the state's own
+period average of V1 (an instant of V1 carries 2 to 3 mV of clock ripple, which kicked the nominal runs
+too). The samples still drift -7.9 to +40 mV, because their first runs of 10 us have not settled either
+(up to 22.6 mV late in the run), so this is open.
+
+## Load step from the settled state restarted
+The first `loadstep` from its settled 1 uA state raised the hold at once. The state holds no clock-watch
+node, and the operating point with CLK low leaves IDLEA charged, so the watch reads a stopped clock. Fix:
+the bench sets IDLEA and IDLEB to 0 V, as the other benches that start from a settled state do.

@@ -81,15 +81,25 @@ that brings the ripple near its limit is confirmed at the default chgtol. It has
 other corners or on the other benches yet.
 
 ## Settled starts
-Every closed-loop bench can start from its corner's settled state, which `make settled` writes into
-`tests/cases/` from the `settle` bench (80 us at each corner, no row uses it). The state is taken at
-the end of a clock period, where CLK has been low for 49 ns, and holds VOUT, N1, N2, VREG, PG, the
-amplifier's V1, CZ and SS and the six flying nodes through an `.ic`. The divider's nodes get a
-`.nodeset` only, so each mismatch sample still settles its own ratios. A deck sees its supply and not
-its corner, so the state is chosen by the supply (3.0, 3.3 or 3.6 V). A bench that changes vdd, as
-`trim` does, sets `settled_supply` to the corner's supply first.
+Every closed-loop bench that does not start from power-up starts from a settled state, which
+`make settled` writes into `tests/cases/` from the `settle` bench. Its corners are in
+`settle/alfhiv.toml`: the three locked corners at 10 uA, the same at 1 uA for `loadstep`, each corner's
+models at 27 C and 3.3 V for the first run of `trim`, and each corner's models at its own supply at -40 C
+and 125 C for the held run. Each state is run for 80 us (110 us at ff, -40 C, 3.6 V, where the tail is
+slowest) and refused if its output still moves 2 mV in its last 5 us. The state is taken at the end of a
+clock period, where CLK has been low for 49 ns, and holds VOUT, N1, N2, VREG, PG, the amplifier's V1, CZ
+and SS and the six flying nodes through an `.ic`. The divider's nodes get a `.nodeset` only, so each
+mismatch sample still settles its own ratios. A deck sees its supply and not its corner, so the state is
+chosen by the supply (3.0, 3.3 or 3.6 V); `trim` sets the corner's supply and the run's temperature
+itself.
 
-Starting `regulate` at tt from its state, the period averages of VOUT stay within 0.4 mV of the final
+| File | States | Used by |
+|---|---|---|
+| `settled.spice`, `settled_start.spice` | the locked corners, 10 uA | `regulate`, `electrode` |
+| `settled_light.spice` | the locked corners, 1 uA | `loadstep` |
+| `settled_trim.spice` | 27 C and 3.3 V, and the corner's supply at -40 and 125 C | `trim` |
+
+With the schematic pump core and the first amplifier, starting `regulate` at tt from its state, the period averages of VOUT stay within 0.4 mV of the final
 value from the first period on, so the run is cut from 40 us to 12 us. Through `signoff sim` at tt the
 12 us run took 99 s of CPU instead of 321 s and read 9.0009 V, 4.095 mV, 93.20 uA and 0.0171 pC of
 reverse charge (40 us run: 9.0009 V, 4.079 mV, 93.19 uA, 0.0170 pC), with a drift of -0.08 mV.
@@ -97,17 +107,10 @@ The settle bench's own drift over its last 5 us was 0.000, -0.001 and -0.068 mV 
 fast_hot. At fast_hot it settles to 9.009 V (average of its last 2 us), where the 40 us `regulate` from the
 old start read 9.029 V in the last whole run.
 
-The plan for the other benches:
+`trim` moves the held state to the output that its code predicts: the pump's nodes by their share of
+the output above the supply, VREG by a 2.85th of it. A mismatch sample needs its own V1 for the same PG,
+so the held run also moves V1 and CZ by the difference between the V1 that the sample settled to in its
+first run and the state's own period average of V1.
 
-| Bench | Start | Run today | Run from a settled start (estimate) |
-|---|---|---|---|
-| `regulate` | corner state | 40 us | 12 us (done) |
-| `trim` | a 3.3 V, 27 C state at the corner's process for the first run, and a state at each held temperature, moved by the code's predicted shift | 100 us | about 40 us |
-| `loadstep` | a 1 uA state at the corner, step after 3 us | 60 us | about 43 us |
-| `electrode` | corner state, first SEL edge after 1 us | 76 us | about 73 us |
-| `ea_loop` (tones), `model` | corner state | 90 us, 30 us | less the settling before the window |
-
-`startup` and `stress` start from power-up by design. Mismatch samples start from the nominal state and
-settle their own offset (tens of mV at VOUT) with the loop's slow tail, which we have not measured.
-After the amplifier is redesigned, its inner node names go into the node list of `benches/settle.spice`
-and `make settled` regenerates both files.
+`startup` and `stress` start from power-up by design. `ea_loop` keeps its generic start, since its
+window must begin five of the loop's slowest time constants after the tones start.
