@@ -157,16 +157,22 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
      - blocks sign-off (startup_time)
      - The tail was the Miller capacitor's CZ node, which reached the preset level only through XRZ
        (5 us against a 2 us preset); XMCZ now ties CZ to the preset level too.
-     - ``startup``: 13.8 us with 0.02% overshoot and -0.1 mV of final drift at tt. ``make crossings``
-       (``doc/crossings.md``) meets the start-up time at every crossing but leaves a final drift of up to
-       6.9 mV at three of them (pending ``crossings``).
+     - ``startup``: 13.8 us with 0.02% overshoot and -0.1 mV of final drift at tt. A slow tail of the
+       zero (28 kHz) remained after that and was removed in part by halving XCC (A3 below). With 1.9 pF
+       start-up takes 8.1 to 14.9 us at the three corners with at most 0.10 mV of final drift, and
+       ``make crossings`` (``doc/crossings.md``) leaves 1.08 mV at fast_cold (pending ``crossings``).
    * - F4
      - Benches did not show that they settled.
      - risk (every closed-loop row)
      - Drift figures with own rows (``regulate_drift``, ``startup_drift``, ``loadstep_light_drift``,
        ``trim_held_drift``) and a restart figure (hold or preset asserted) for the benches that start near
        their operating point; those benches start from the corner's settled state (``make settled``).
-     - Every drift and restart row in the whole run: the restart rows are met; start-up at fast_hot, the load step's light level at fast_hot and slow_cold and the held trim runs still drift (pending).
+     - Every drift and restart row, by ``signoff sim`` at the three corners after XCC was halved: the
+       restart rows and the drift rows of ``regulate``, ``startup`` and the load step's light level are
+       met. ``loadstep`` starts from its own 1 uA state and ``trim`` from states at each held
+       temperature (``make settled``). Still open: the load step's heavy level (3.1 mV at tt, 11.3 mV at
+       fast_hot) and the held trim run at fast_hot and -40 C (6.3 mV); the mismatch samples of ``trim``
+       are not yet settled when read (``signoff/pending``).
    * - F5
      - ngspice drops the res_xhigh_po temperature coefficient.
      - risk (bias, clamp, soft start, loop)
@@ -177,7 +183,8 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
      - A whole run cost about 395 CPU-minutes.
      - risk (CI time)
      - Settled starts, a 5 ns maximum step, shorter trim runs (``doc/simulation_cost.md``).
-     - The whole run's spec group took 44 minutes on 8 cores, about 307 CPU-minutes (README), so CPU stays open.
+     - The whole run's spec group took 34 minutes on 8 cores and about 218 CPU-minutes (README, from 307
+       before the settled starts of ``loadstep`` and ``trim``), so CPU stays open.
    * - F7
      - Power-up peak 10.30 V at tt and 10.33 V at fast_hot.
      - risk (junction, gate oxide)

@@ -22,42 +22,43 @@ grounds it. Every device is a g5v0d10v5 transistor, and every NMOS sits in deep 
 
 ## Results
 
-Figures from the whole sign-off run of `.ci/run` on a fresh clone (2026-12-23), with the pump core as its
+Figures from the whole sign-off run of `.ci/run` on a fresh clone of commit 89a26f3 (2026-12-23), with the pump core as its
 extracted layout and the error amplifier, divider and output switch as schematics, at the worst of the three
 corners unless the row names a corner. Each bench's open rows stand in `signoff/pending`.
 
 | Figure | Specification | Whole run, worst corner | Bench |
 |---|---|---|---|
 | Output at code 16, 10 uA, tt | 8.865 to 9.135 V | 9.006 V | `regulate` |
-| Output at code 16, every corner | 8.55 to 9.45 V | 9.004 to 9.018 V | `regulate` |
+| Output at code 16, every corner | 8.55 to 9.45 V | 9.005 to 9.018 V | `regulate` |
 | Ripple, peak to peak | at most 60 mV | 5.3 mV (slow_cold) | `regulate` |
 | Supply current, tt | at most 250 uA | 102.5 uA | `regulate` |
 | Efficiency, tt (stretch) | at least 20% | 26.6% | `regulate` |
-| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0.48%, 10.3 us | `regulate` |
-| Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 8.914 V (fast_hot, -40 C) to 9.035 V | `trim` |
-| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.965 to 9.041 V | `trim` |
+| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0.85%, 8.9 us | `regulate` |
+| Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 9.005 to 9.020 V (slow_cold, 125 C) | `trim` |
+| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.982 to 9.010 V, read before they settle | `trim` |
 | Untrimmed spread, sigma of six samples (reported) | | 23 mV | `trim` |
-| Start-up to 1% | at most 30 us | 20.5 us (fast_hot) | `startup` |
-| Start-up overshoot | under 2% | 0.16% (slow_cold) | `startup` |
-| Load step 1 to 10 uA, rebound | at most 15% | 4.0% (fast_hot) | `loadstep` |
-| Loop phase margin, broken at the amplifier's input | at least 60 deg | 73.5 deg (slow_cold) | `ea_loop` |
-| Loop crossover (reported) | | 191 to 225 kHz | `ea_loop` |
+| Start-up to 1% | at most 30 us | 14.9 us (fast_hot) | `startup` |
+| Start-up overshoot | under 2% | 0.47% (slow_cold) | `startup` |
+| Load step 1 to 10 uA, rebound | at most 15% | 0.44% (fast_hot) | `loadstep` |
+| Loop phase margin, broken at the amplifier's input | at least 60 deg | 64.8 deg (slow_cold) | `ea_loop` |
+| Loop crossover (reported) | | 193 to 231 kHz | `ea_loop` |
 | Amplifier offset, sigma of 30 samples (own row) | at most 5 mV | 2.7 mV | `amplifier` |
-| PG slew up and down on a large error (own rows) | at least 0.5 V/us | 2.6 and 47 V/us (slow_cold) | `amplifier` |
+| PG slew up and down on a large error (own rows) | at least 0.5 V/us | 0.99 V/us (slow_cold) and 68 V/us (tt) | `amplifier` |
 | Bias after a slow supply ramp | at least 0.5 uA | 1.07 uA | `bias_startup` |
 | Electrode charge to 90% | at most 2 us | 12 ns | `electrode` |
 | Electrode discharge below 0.5 V | at most 2 us | 22 ns, 12 ns with EN low | `electrode` |
 | Gate oxide, 3.6 V, code 31 | at most 5.5 V | 5.07 V | `stress` |
-| Drain-source | at most 11 V | 7.16 V | `stress` |
-| Junction | at most 11 V | 9.69 V | `stress` |
-| MIM voltage (reported) | | 8.15 V | `stress` |
+| Drain-source | at most 11 V | 7.23 V | `stress` |
+| Junction | at most 11 V | 9.74 V | `stress` |
+| MIM voltage (reported) | | 8.17 V | `stress` |
 | Power-up peak of VOUT (own row) | at most 10.3 V | 9.51 V | `stress` |
-| Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.69 V | `stress` |
+| Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.67 V | `stress` |
 
-The drift rows are the open ones. Start-up at fast_hot still creeps by 2.2 mV in its last 5 us, the load step
-bench starts from a 1 uA state that fits tt only (-249 mV and +169 mV of drift before the step at fast_hot
-and slow_cold), and the held trim runs of 25 us drift by up to 43 mV. Their figures meet the output rows but
-are read before the loop has settled.
+Two drift rows are open. After the 1 to 10 uA step the output still creeps 3.1 mV at tt and 11.3 mV at
+fast_hot over the last 10 us of the heavy phase, the loop's slow tail, which halving the Miller capacitor
+cut from 29 mV at tt. The held trim run at fast_hot and -40 C drifts 6.3 mV from its settled start. The six
+mismatch samples of `trim` are read before they settle: their held runs drift -7.9 to +40 mV, so their
+trimmed outputs are not yet final figures.
 
 `ea_loop` breaks the loop at the amplifier's input with the pump in transistors. A source between the
 divider's FB and the amplifier's gate injects five tones at 3, 5, 7, 11 and 13 times `fbase` (20 kHz),
@@ -71,23 +72,24 @@ bounds its CPU time from above:
 
 | Bench | Runs | Simulated | Elapsed a run | All runs |
 |---|---|---|---|---|
-| `trim` | 18 | 65 us | 8.1 to 10.0 min | 165 min |
-| `stress` | 3 | 115 us | 12.1 to 13.0 min | 37 min |
-| `ea_loop` | 3 | 90 us | 10.8 to 11.7 min | 33 min |
-| `loadstep` | 3 | 60 us | 7.7 to 8.3 min | 24 min |
-| `startup` | 3 | 50 us | 6.1 to 6.6 min | 19 min |
-| `electrode` | 3 | 76 us | 4.7 to 4.8 min | 14 min |
-| `regulate` | 3 | 32 us | 3.7 to 4.2 min | 12 min |
+| `trim` | 18 | 22 us in two runs | 2.9 to 3.6 min | 57 min |
+| `stress` | 3 | 115 us | 12.4 to 13.9 min | 40 min |
+| `ea_loop` | 3 | 90 us | 12.3 to 14.0 min | 39 min |
+| `startup` | 3 | 60 us | 8.5 to 9.6 min | 27 min |
+| `loadstep` | 3 | 46 us | 6.8 to 7.1 min | 21 min |
+| `electrode` | 3 | 76 us | 5.1 to 5.9 min | 17 min |
+| `regulate` | 3 | 32 us | 4.7 to 5.2 min | 15 min |
 | `amplifier` | 33 | 37 us, amplifier alone | 0.1 min | 2 min |
-| `bias_startup` | 3 | 540 us, no clock | 0.1 min | 0.3 min |
+| `bias_startup` | 3 | 540 us, no clock | 0.1 min | 0.2 min |
 
-The spec group took 44 minutes of the run and about 307 CPU-minutes, against the 200 that a 2-core CI
-allows, so CPU stays open (pending `cpu`).
+The spec group took 34 minutes of the run and about 218 CPU-minutes, against 30 minutes on 8 cores and
+the 200 CPU-minutes that a 2-core CI allows, so CPU stays open (pending `cpu`).
 
-The benches that start near their operating point (`regulate`, `electrode`) start from the corner's
-settled state in `tests/cases/`, which `make settled` regenerates from the `settle` bench. The CPU study
-behind the bench settings is in `doc/simulation_cost.md`. The crossings of the specification's ranges are
-run by `make crossings` and recorded in `doc/crossings.md`.
+The benches that start near their operating point (`regulate`, `electrode`, `loadstep`, `trim`) start
+from settled states in `tests/cases/`, which `make settled` regenerates from the `settle` bench at the
+corners of `settle/alfhiv.toml`. The CPU study behind the bench settings is in `doc/simulation_cost.md`.
+The crossings of the specification's ranges are run by `make crossings` and recorded in
+`doc/crossings.md`.
 
 ## Ports
 
