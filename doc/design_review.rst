@@ -143,14 +143,16 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
      - Undegenerated input pair of long single devices (2/20) on a long NMOS mirror, about 0.9 uS at
        0.3 uA; slew boost from a second pair into V1 ahead of XRZ beyond about 60 mV of error.
      - ``amplifier`` bench: offset sigma 2.7 mV over 30 samples (own row ``amplifier_offset``, 63 mV
-       before); PG slews 6.0 V/us up and 63 V/us down on a large error and 0.18 V/us on a 15 mV one
-       (own rows ``amplifier_slew_up`` and ``_down``). In the whole run (``.ci/run``, extracted pump core) the six trimmed samples hold 8.965 to 9.041 V at -40 and 125 C, and the untrimmed sigma is 23 mV.
+       before). In the whole run of 89a26f3 (``.ci/run``, extracted pump core, XCC at 1.9 pF) PG slews at
+       least 0.99 V/us up (slow_cold) and 68 V/us down (own rows ``amplifier_slew_up`` and ``_down``), the
+       six trimmed samples read 8.982 to 9.010 V at -40 and 125 C before they settle, and the untrimmed
+       sigma is 23 mV.
    * - F2
      - ``ea_loop`` read the amplifier alone near 15 MHz, not the loop.
      - blocks sign-off (phase_margin)
      - Loop broken at the amplifier's input with the pump in transistors, T read from five injected
        tones (``measure.loopgain``).
-     - ``ea_loop`` in the whole run: 73.5 to 75.4 degrees at 191 to 225 kHz over the three corners. The 10 mV VREF step in ``regulate``
+     - ``ea_loop`` in the whole run of 89a26f3: 64.8 to 69.8 degrees at 193 to 231 kHz over the three corners (73.5 to 75.4 degrees with the 3.9 pF XCC). The 10 mV VREF step in ``regulate``
        shows the damping.
    * - F3
      - Start-up 37.1 us at fast_hot with a 5 us tail.
@@ -202,7 +204,8 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
        first and limit-cycled at 240 kHz with ±1 V on VOUT, because that path has no zero; with a 25 mV
        threshold the boost into V1 threw PG between the thresholds. The boost enters V1 and starts near
        60 mV at FB (450 mV at VOUT, beyond the load step's dip).
-     - ``amplifier`` slew rows; ``regulate`` ripple 4.7 mV and ``loadstep`` 2.3% at tt.
+     - ``amplifier`` slew rows; in the whole run of 89a26f3 ``regulate`` ripple at most 5.3 mV and the
+       ``loadstep`` rebound at most 0.44%.
    * - P4
      - CPU targets assumed an unmeasured speed-up.
      - risk (CI time)
@@ -261,9 +264,11 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
    * - A4
      - PG rising from the clamp at 0.33 V/us at slow_cold, because XM7 sources only 1.44 uA into XCC.
      - medium
-     - Halving XCC doubles that rate by the reviewer's own estimate (not simulated). The ``amplifier``
-       bench reads at least 2.6 V/us upwards with 3.9 pF from its own start, so the two benches disagree.
-     - Open (``amplifier_review``) until the rising case from the clamp is in the ``amplifier`` bench.
+     - Not fixed yet. The reviewer's estimate had halving XCC double that rate, but the ``amplifier``
+       bench's upward slew at slow_cold fell from 2.6 V/us with 3.9 pF to 0.99 V/us with 1.9 pF, and to
+       0.45 V/us at the slow_cold_high_passives crossing, below 0.5 V/us.
+     - Open (``amplifier_review``, ``crossings``). XM7 at 4 uA or more needs new settled states, since
+       it moves V1.
    * - A5
      - Start-up creeps more than 1 mV in 5 us for 31 to 42 us (linear estimate).
      - low
