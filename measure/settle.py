@@ -17,6 +17,7 @@ FAMILIES = {
     "cold": ("slow_cold", "tt_cold", "fast_hot_cold"),
     "hot": ("slow_cold_hot", "tt_hot", "fast_hot"),
 }
+CORNERS = sorted({corner for corners in FAMILIES.values() for corner in corners})
 TARGETS = {
     "settled": "tests/cases/settled.spice",
     "start": "tests/cases/settled_start.spice",
@@ -181,7 +182,7 @@ def render_trim(warm, cold, hot):
         ".param trim_temp=27",
         ".param trim_shift=0",
         ".param trim_miller_shift=0",
-        ".func trim_pick(slow, typical, fast) {trim_supply < 3.15 ? slow : trim_supply < 3.45 ? typical : fast}",
+        picker("trim"),
         ".func trim_held(warm, cold, hot) {trim_temp < -6.5 ? cold : trim_temp > 76 ? hot : warm}",
     ]
     for prefix, runs in (("warm", warm), ("cold", cold), ("hot", hot)):
@@ -216,7 +217,7 @@ def render_trim(warm, cold, hot):
 def collect(folder):
     """The four include files from the settle runs in folder."""
     logs = {}
-    for corner in sorted({corner for corners in FAMILIES.values() for corner in corners}):
+    for corner in CORNERS:
         log = os.path.join(folder, "spec", "settle", corner, "run.log")
         if not os.path.exists(log):
             raise SettleError(f"no settle run at {corner}: {log}")
@@ -249,8 +250,7 @@ def main(arguments):
     parser.add_argument("-j", default="2", help="cores for signoff")
     options = parser.parse_args(arguments)
     if not options.collect:
-        corners = sorted({corner for corners in FAMILIES.values() for corner in corners})
-        command = ["signoff", "sim", CONFIG, "settle", "--corner", ",".join(corners), "-j", options.j, "--out", options.out]
+        command = ["signoff", "sim", CONFIG, "settle", "--corner", ",".join(CORNERS), "-j", options.j, "--out", options.out]
         if subprocess.run(command).returncode != 0:
             print("error: the settle bench failed", file=sys.stderr)
             return 1
