@@ -173,16 +173,25 @@ output still creeps 11 mV after the step, so the heavy-load drift stays open the
 ## Held trim runs started with a kick
 The held runs of `trim` started from the 27 C state moved by the code's shift and drifted up to 43 mV
 over 25 us. From settled states at each held temperature (`make settled`) the nominal runs drift at most
-1.3 mV in their 10 us window, except at fast_hot and -40 C (6.3 mV), where the run drops 7 mV in its first
+1.3 mV in their 10 us window in the whole run of 89a26f3 (extracted pump core), except at fast_hot and -40 C (6.3 mV), where the run drops 7 mV in its first
 2 us from a state whose own drift was 0.65 mV; that cause is not found. The mismatch samples drifted up
 to 59 mV, because each sample needs its own V1 for the same PG: the state's V1 and PG disagree through
 the output stage's mismatch, PG is thrown at the start and the Miller capacitor recovers with the loop's
 slow tail. The held run now moves V1 and CZ together by the sample's settled V1 less the state's own
 period average of V1 (an instant of V1 carries 2 to 3 mV of clock ripple, which kicked the nominal runs
-too). The samples still drift -7.9 to +40 mV, because their first runs of 10 us have not settled either
-(up to 22.6 mV late in the run), so this is open.
+too). In the same run the samples still drift -7.9 to +40 mV, because their first runs of 10 us have not
+settled either (up to 22.6 mV late in the run), so this is open.
 
 ## Load step from the settled state restarted
 The first `loadstep` from its settled 1 uA state raised the hold at once. The state holds no clock-watch
 node, and the operating point with CLK low leaves IDLEA charged, so the watch reads a stopped clock. Fix:
 the bench sets IDLEA and IDLEB to 0 V, as the other benches that start from a settled state do.
+
+## Halving the Miller capacitor slowed PG's rise from the clamp
+With XCC at 1.9 pF the `amplifier` bench's upward slew at slow_cold fell from 2.6 to 0.99 V/us (whole run
+of 89a26f3, schematic), and to 0.45 V/us at the slow_cold_high_passives crossing (`make crossings`),
+under the 0.5 V/us of the own row there. The fresh review of the amplifier (item A4) puts the limit in
+XM7, which sources only about 1.4 uA at slow_cold; why the smaller capacitor made the bench slower is not
+found. Not fixed: a larger XM7 moves V1, so every settled state must be made again. The crossing stays
+open in `signoff/pending`.
+
