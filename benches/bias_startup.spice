@@ -1,5 +1,8 @@
 Alfhiv bias start-up on a slow supply ramp with no clock
 .param code=16
+* The default solver: with the KLU that the other benches use, this 540 us ramp at fast_hot ran for
+* 16 minutes without finishing, where the default solver takes seconds.
+.option sparse
 .include macro.spice
 .include ../spice/alfhiv.spice
 

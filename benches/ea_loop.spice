@@ -9,8 +9,8 @@ Alfhiv loop gain by injected tones at code 16 and 10 uA
 * every tone and no tone sits on a harmonic, sum or difference of the others. fbase must divide the
 * 10 MHz clock, so the clock's ripple also fills the window with whole periods. Move fbase with the
 * crossover and keep the tones around it.
-.param fbase=20k
-.param tauslow=8u ; output settling from the start, 5.6 us at tt and 7.9 us at fast_hot
+.param fbase=25k ; tones at 75 to 325 kHz around the 195 to 231 kHz crossover
+.param tauslow=4u ; the loop's slow tail after a load step decays with 3.0 us at fast_hot
 .param tonestop={5*tauslow + 1/fbase} ; the run ends with the window
 .csparam fbase={fbase}
 .csparam tauslow={tauslow}

@@ -11,8 +11,10 @@ ven ensource 0 {vdd}
 vsel selsource 0 0
 
 * LOAD, 1 uA standing and a 9 uA step
+* The heavy phase lasts 26 us: the loop's slow tail after the step has a time constant of about 3 us
+* (fast_hot), so its last 10 us begin five of them after the dip.
 rload vout 0 9Meg
-istep vout 0 pwl(0 0 6u 0 6.001u 9u 26u 9u 26.001u 0)
+istep vout 0 pwl(0 0 6u 0 6.001u 9u 32u 9u 32.001u 0)
 
 * SETTLED AT 1 UA
 .include ../tests/cases/settled_light.spice
@@ -21,13 +23,13 @@ istep vout 0 pwl(0 0 6u 0 6.001u 9u 26u 9u 26.001u 0)
 .control
 set num_threads=1
 save v(vout) v(vsupply) v(xdut.xamp.hold) v(xdut.xamp.preset)
-tran 0.2n 46u 0 5n
+tran 0.2n 52u 0 5n
 let vout = v(vout)
 let vdd_level = v(vsupply)
 let hold = v(xdut.xamp.hold)
 let preset = v(xdut.xamp.preset)
 let step_up = time*0 + 6.0005e-6
-let step_down = time*0 + 26.0005e-6
+let step_down = time*0 + 32.0005e-6
 set filetype=binary
 write loadstep.raw vout step_up step_down vdd_level hold preset
 .endc

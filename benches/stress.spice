@@ -20,12 +20,14 @@ irelease vout 0 pwl(0 0 45u 0 45.001u {-(phase-1)*9u} 55u {-(phase-1)*9u} 55.001
 .control
 set num_threads=1
 set filetype=binary
-tran 1n 20u 0 1n uic
+* A 5 ns largest step, as in the other clocked benches: against 1 ns every figure at the three
+* corners moved by 16 mV or less and each run took about a third less CPU.
+tran 1n 20u 0 5n uic
 linearize
 write stress_power.raw
 alterparam phase=2
 reset
-tran 1n 95u 0 1n uic
+tran 1n 95u 0 5n uic
 linearize
 write stress.raw
 .endc

@@ -18,8 +18,9 @@ btemp temperature 0 v=temper
 
 * START OF EACH RUN
 * Both runs start from a settled state of the corner's models at the run's supply and temperature.
-* The held one is moved to the output that the chosen code predicts, and its Miller capacitor to the
-* V1 that the sample settled to in the first run, so a sample starts without a kick on PG.
+* The held one is moved to the output that the chosen code predicts. Each run is preceded by a short
+* probe that reads the sample's own V1, and starts with V1 and CZ there, so that a mismatch sample
+* starts without a kick on PG.
 .include ../tests/cases/settled_trim.spice
 .ic v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
 
@@ -45,6 +46,25 @@ alterparam code=16
 alterparam trim_temp=27
 alterparam trim_shift=0
 alterparam trim_miller_shift=0
+reset
+option temp=27
+
+* PROBE OF THE SAMPLE'S V1
+* Within the first clock period V1 takes the value that the sample's output stage needs for the
+* state's PG, but CZ follows it only through XRZ and XCC. While it does, the input pair carries that
+* charging current, so the output sits off by up to 20 mV for several of the loop's slow time
+* constants (about 3 us). A 0.5 us probe reads the sample's V1, and the run proper starts with V1 and
+* CZ moved there from the state's period average of V1 (trim_v1_average, from settled_trim.spice).
+tran 0.2n 0.5u 0 5n
+let probe_v1 = -1
+meas tran probe_v1 avg v(xdut.xamp.v1) from=0.3u to=0.5u
+if probe_v1 lt 0
+  echo "error: the probe of V1 at 27 C was not measured"
+  quit 1
+end
+let probe_shift = probe_v1 - trim_v1_average
+set probe_first = "$&probe_shift"
+alterparam trim_miller_shift=$probe_first
 reset
 option temp=27
 tran 0.2n 10u 0 5n
@@ -113,15 +133,33 @@ alterparam trim_shift=$shift_held
 alterparam trim_miller_shift=$miller_held
 reset
 option temp=$temp_run
-tran 0.2n 12u 0 5n
+* The sample's V1 at the held temperature is not its V1 at 27 C moved by the state's change (one
+* sample's differs by 18 mV), so a second probe reads it from the shifted start, and the held run
+* starts with V1 and CZ there, against the held state's own period average of V1.
+tran 0.2n 0.5u 0 5n
+let probe_v1 = -1
+meas tran probe_v1 avg v(xdut.xamp.v1) from=0.3u to=0.5u
+if probe_v1 lt 0
+  echo "error: the probe of V1 at the held temperature was not measured"
+  quit 1
+end
+let probe_shift = probe_v1 - trim_v1_average
+set probe_held = "$&probe_shift"
+alterparam trim_miller_shift=$probe_held
+reset
+option temp=$temp_run
+* The sample's PG and output at the held temperature still differ from the moved state's, and the
+* difference decays with the loop's slow tail of about 3 us, so the held run lasts 16 us and is read
+* over its last 10 us.
+tran 0.2n 16u 0 5n
 let vout_v = -1
 let vout_early = -1
 let hold_peak = -1
 let preset_peak = -1
-meas tran vout_v avg v(vout) from=10u to=12u
-meas tran vout_early avg v(vout) from=2u to=4u
-meas tran hold_peak max v(xdut.xamp.hold) from=0 to=12u
-meas tran preset_peak max v(xdut.xamp.preset) from=0 to=12u
+meas tran vout_v avg v(vout) from=14u to=16u
+meas tran vout_early avg v(vout) from=6u to=8u
+meas tran hold_peak max v(xdut.xamp.hold) from=0 to=16u
+meas tran preset_peak max v(xdut.xamp.preset) from=0 to=16u
 if (vout_v lt 0) | (vout_early lt 0) | (hold_peak lt 0) | (preset_peak lt 0)
   echo "error: the held run was not measured"
   quit 1
@@ -136,6 +174,7 @@ let predicted_v = $predicted_run
 let code = $code_held
 let untrimmed_drift_mv = $untrimmed_drift_run
 let miller_shift_mv = 1000*$miller_held
-print untrimmed_v untrimmed_drift_mv miller_shift_mv predicted_v code vout_v held_drift_mv restarts
+let held_miller_shift_mv = 1000*$probe_held
+print untrimmed_v untrimmed_drift_mv miller_shift_mv held_miller_shift_mv predicted_v code vout_v held_drift_mv restarts
 .endc
 .end

@@ -157,6 +157,10 @@ then drifted 8.7 mV in its last 5 us: sampled at the same clock phase every 0.8 
 60 mV, where the same deck at the default tolerance repeated to 0.1 mV. The looser charge control lets
 the error of each plate edge accumulate instead of cancelling. Fix: the default `chgtol`. The closed-loop benches keep the larger maximum step (5 ns), whose periodicity
 was not checked in the same way; in the whole run `regulate` drifts at most 1.3 mV over its window.
+A second try at `chgtol=1e-13` (with KLU) kept the 80 us `settle` run at tt steady (0.000 mV over its
+last 5 us, the same 9.0058 V as the default), and `regulate` ran in 2.3 min a corner instead of 3.8, but
+its drift over the measuring window was -9.7 mV at slow_cold and +4.2 mV at fast_hot (`signoff sim`,
+extracted pump core), against at most 1.3 mV at the default. The default stays.
 
 ## Slow tail after a load step
 With XCC at 3.9 pF and XRZ at 1.26 Mohm the amplifier's zero sat at 28 kHz. After the 1 to 10 uA step
@@ -169,6 +173,9 @@ On `loadstep` at tt we tried XRZ 1.5 and 2 times longer (26.7 and 21.8 mV of cre
 larger (42.1 mV), XCC at two thirds and one half (12.5 and 3.1 mV), and one half with XRZ 1.5 times
 longer (10.9 mV). Fix: XCC at 1.9 pF. The phase margin at tt falls from 74 to 68 degrees. At fast_hot the
 output still creeps 11 mV after the step, so the heavy-load drift stays open there.
+The period averages of that fast_hot run after the step fall off by half every 2 us: a time constant of
+3.0 us, 13.8 mV of the 205 mV dip left 10 us after the step. The heavy phase is now 26 us, so its last
+10 us begin 16 us after the step.
 
 ## Held trim runs started with a kick
 The held runs of `trim` started from the 27 C state moved by the code's shift and drifted up to 43 mV
@@ -181,6 +188,18 @@ slow tail. The held run now moves V1 and CZ together by the sample's settled V1 
 period average of V1 (an instant of V1 carries 2 to 3 mV of clock ripple, which kicked the nominal runs
 too). In the same run the samples still drift -7.9 to +40 mV, because their first runs of 10 us have not
 settled either (up to 22.6 mV late in the run), so this is open.
+Period averages of the mismatch samples' runs at tt, -40 C (`signoff sim` with the samples' waveforms
+written) showed the mechanism: V1 reaches the sample's own value within the first clock period, but CZ
+starts at the state's and follows only through XRZ and XCC. While it does, the input pair carries the
+charging current, so the output sits off by up to 20 mV and recovers with the loop's slow tail (about
+3 us). Sample 6 needs 18 mV less V1 than the state at 27 C but the same V1 as the state at -40 C, so the
+shift measured at 27 C threw its held run by 41 mV.
+Fix: each run starts with a 0.5 us probe that reads the sample's V1, and the run proper starts with V1
+and CZ there. The first runs' late drift fell from -22.3..+6.0 mV to -2.2..+5.8 mV and sample 6's held
+drift from 41 to -9.2 mV, but the held runs of samples 2, 3 and 6 still drifted 7 to 10 mV between 2-4 us
+and 10-12 us: the sample's PG and output at the held temperature differ from the moved state's as well,
+and that difference also decays with the slow tail. The held run is therefore 16 us long and read over its
+last 10 us.
 
 ## Load step from the settled state restarted
 The first `loadstep` from its settled 1 uA state raised the hold at once. The state holds no clock-watch
