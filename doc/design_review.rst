@@ -172,9 +172,14 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
      - Every drift and restart row, by ``signoff sim`` at the three corners after XCC was halved: the
        restart rows and the drift rows of ``regulate``, ``startup`` and the load step's light level are
        met. ``loadstep`` starts from its own 1 uA state and ``trim`` from states at each held
-       temperature (``make settled``). Still open: the load step's heavy level (3.1 mV at tt, 11.3 mV at
-       fast_hot) and the held trim run at fast_hot and -40 C (6.3 mV); the mismatch samples of ``trim``
-       are not yet settled when read (``signoff/pending``).
+       temperature (``make settled``). Each ``trim`` run starts from a probe of the sample's own V1, its
+       held part lasts 16 us, and the load step's heavy phase 26 us, five of the loop's slow time
+       constants (3.0 us) before their windows. In the whole run of 6bb857b every drift and restart row
+       is met, the samples' held drift (own row ``trim_held_drift_mismatch``) included: heavy level at
+       most 1.26 mV, held trim run at most 2.14 mV (fast_hot, -40 C), samples -1.66 to +2.18 mV. The
+       first runs of the samples still move up to 5.8 mV between 4-6 us and 8-10 us, which no row bounds.
+       With a first run 4 us longer (tt, -40 C) their untrimmed outputs moved by at most 1.1 mV and no
+       code changed.
    * - F5
      - ngspice drops the res_xhigh_po temperature coefficient.
      - risk (bias, clamp, soft start, loop)
@@ -184,9 +189,11 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
    * - F6
      - A whole run cost about 395 CPU-minutes.
      - risk (CI time)
-     - Settled starts, a 5 ns maximum step, shorter trim runs (``doc/simulation_cost.md``).
-     - The whole run's spec group took 34 minutes on 8 cores and about 218 CPU-minutes (README, from 307
-       before the settled starts of ``loadstep`` and ``trim``), so CPU stays open.
+     - Settled starts, a 5 ns maximum step (``stress`` too), KLU, and ``ea_loop`` timed on the measured
+       slow tail (``doc/simulation_cost.md``). A looser charge tolerance was tried twice and broke the
+       pump's periodic state.
+     - ``.ci/run`` on a fresh clone of 6bb857b: 29.3 minutes on 8 cores and 184 minutes of user CPU in
+       all, the spec group 25 minutes and about 179 CPU-minutes (README).
    * - F7
      - Power-up peak 10.30 V at tt and 10.33 V at fast_hot.
      - risk (junction, gate oxide)
@@ -210,7 +217,7 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
      - CPU targets assumed an unmeasured speed-up.
      - risk (CI time)
      - Rates measured per option and per block (``doc/simulation_cost.md``).
-     - CPU of the whole run in the README.
+     - CPU of each bench in the whole run of 6bb857b in the README.
    * - P5
      - The pump core's schematic could not pass LVS.
      - blocks sign-off (lvs)
@@ -244,6 +251,10 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
      - Not fixed yet. Larger threshold sinks, boost tail and their bias references, or degeneration,
        then a mismatch run of the threshold at that corner.
      - Open (``amplifier_review`` in ``signoff/pending``). No bench of the project measures the threshold.
+       A related case, not traced: in the whole run of 6bb857b, mismatch sample 6 of ``trim`` at tt needs
+       V1 18.5 mV below the nominal at 27 C and 20.7 mV below at 125 C, but 1.2 mV above at -40 C, where
+       the other five samples keep their V1 within 1.0 mV of their 27 C value. Its trimmed output stays
+       within 24 mV of 9.000 V at both temperatures (9.012 and 9.024 V).
    * - A2
      - With the boost engaged the gain from FB to PG rises 9 to 14 times; against assumed plants with
        the measured phase margin the gain margin is 9 to 25 times, so a limit cycle near 1 MHz is possible.
@@ -258,8 +269,10 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
      - medium
      - XCC halved to 1.9 pF, so the zero moves to about 56 kHz (``doc/failures.md``, slow tail after a
        load step).
-     - ``loadstep`` at tt: heavy-load creep 29.3 mV before, 3.1 mV after; 11.3 mV at fast_hot (own row
-       ``loadstep_heavy_drift``, pending). ``ea_loop``: 64.8 to 69.8 degrees at the three corners.
+     - ``loadstep`` at tt: heavy-load creep 29.3 mV before, 3.1 mV after; 11.3 mV at fast_hot over the
+       last 10 us of a 20 us heavy phase. The remaining tail decays with 3.0 us at fast_hot; with a 26 us
+       heavy phase the creep is at most 1.26 mV (own row ``loadstep_heavy_drift``, whole run of 6bb857b).
+       ``ea_loop``: 64.5 to 70.0 degrees at the three corners (6bb857b).
        ``startup``: 8.1 to 14.9 us, at most 0.48% overshoot and 0.10 mV of final drift.
    * - A4
      - PG rising from the clamp at 0.33 V/us at slow_cold, because XM7 sources only 1.44 uA into XCC.

@@ -22,7 +22,7 @@ grounds it. Every device is a g5v0d10v5 transistor, and every NMOS sits in deep 
 
 ## Results
 
-Figures from the whole sign-off run of `.ci/run` on a fresh clone of commit 89a26f3 (2026-12-23), with the pump core as its
+Figures from the whole sign-off run of `.ci/run` on a fresh clone of commit 6bb857b (2026-12-24), with the pump core as its
 extracted layout and the error amplifier, divider and output switch as schematics, at the worst of the three
 corners unless the row names a corner. Each bench's open rows stand in `signoff/pending`.
 
@@ -33,15 +33,15 @@ corners unless the row names a corner. Each bench's open rows stand in `signoff/
 | Ripple, peak to peak | at most 60 mV | 5.3 mV (slow_cold) | `regulate` |
 | Supply current, tt | at most 250 uA | 102.5 uA | `regulate` |
 | Efficiency, tt (stretch) | at least 20% | 26.6% | `regulate` |
-| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0.85%, 8.9 us | `regulate` |
+| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0.75%, 8.9 us | `regulate` |
 | Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 9.005 to 9.020 V (slow_cold, 125 C) | `trim` |
-| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.982 to 9.010 V, read before they settle | `trim` |
+| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.984 to 9.024 V | `trim` |
 | Untrimmed spread, sigma of six samples (reported) | | 23 mV | `trim` |
 | Start-up to 1% | at most 30 us | 14.9 us (fast_hot) | `startup` |
 | Start-up overshoot | under 2% | 0.47% (slow_cold) | `startup` |
-| Load step 1 to 10 uA, rebound | at most 15% | 0.44% (fast_hot) | `loadstep` |
-| Loop phase margin, broken at the amplifier's input | at least 60 deg | 64.8 deg (slow_cold) | `ea_loop` |
-| Loop crossover (reported) | | 193 to 231 kHz | `ea_loop` |
+| Load step 1 to 10 uA, rebound | at most 15% | 0.14% (slow_cold) | `loadstep` |
+| Loop phase margin, broken at the amplifier's input | at least 60 deg | 64.5 deg (slow_cold) | `ea_loop` |
+| Loop crossover (reported) | | 195 to 231 kHz | `ea_loop` |
 | Amplifier offset, sigma of 30 samples (own row) | at most 5 mV | 2.7 mV | `amplifier` |
 | PG slew up and down on a large error (own rows) | at least 0.5 V/us | 0.99 V/us (slow_cold) and 68 V/us (tt) | `amplifier` |
 | Bias after a slow supply ramp | at least 0.5 uA | 1.07 uA | `bias_startup` |
@@ -54,14 +54,13 @@ corners unless the row names a corner. Each bench's open rows stand in `signoff/
 | Power-up peak of VOUT (own row) | at most 10.3 V | 9.51 V | `stress` |
 | Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.67 V | `stress` |
 
-Two drift rows are open. After the 1 to 10 uA step the output still creeps 3.1 mV at tt and 11.3 mV at
-fast_hot over the last 10 us of the heavy phase, the loop's slow tail, which halving the Miller capacitor
-cut from 29 mV at tt. The held trim run at fast_hot and -40 C drifts 6.3 mV from its settled start. The six
-mismatch samples of `trim` are read before they settle: their held runs drift -7.9 to +40 mV, so their
-trimmed outputs are not yet final figures.
+Every drift and restart row is met in the same run, the held runs of the six mismatch samples included
+(-1.7 to +2.2 mV). The first runs of the samples at 27 C still move up to 5.8 mV between their
+4-6 us and 8-10 us windows, which no row bounds. In a test of the same samples at tt and -40 C with a
+first run 4 us longer, their untrimmed outputs moved by at most 1.1 mV and every code stayed the same.
 
 `ea_loop` breaks the loop at the amplifier's input with the pump in transistors. A source between the
-divider's FB and the amplifier's gate injects five tones at 3, 5, 7, 11 and 13 times `fbase` (20 kHz),
+divider's FB and the amplifier's gate injects five tones at 3, 5, 7, 11 and 13 times `fbase` (25 kHz),
 and `measure.loopgain` reads T = -v(div)/v(amp) at each tone over one base period that begins after five
 of the loop's slowest time constants (`tauslow`), with a straight-line trend fitted out of both. When the
 amplifier is changed, `fbase` must follow the crossover so that the tones still bracket it, and `tauslow`
@@ -72,18 +71,19 @@ bounds its CPU time from above:
 
 | Bench | Runs | Simulated | Elapsed a run | All runs |
 |---|---|---|---|---|
-| `trim` | 18 | 22 us in two runs | 2.9 to 3.6 min | 57 min |
-| `stress` | 3 | 115 us | 12.4 to 13.9 min | 40 min |
-| `ea_loop` | 3 | 90 us | 12.3 to 14.0 min | 39 min |
-| `startup` | 3 | 60 us | 8.5 to 9.6 min | 27 min |
-| `loadstep` | 3 | 46 us | 6.8 to 7.1 min | 21 min |
-| `electrode` | 3 | 76 us | 5.1 to 5.9 min | 17 min |
-| `regulate` | 3 | 32 us | 4.7 to 5.2 min | 15 min |
+| `trim` | 18 | 27 us in two runs and two probes | 3.0 to 4.3 min | 65 min |
+| `stress` | 3 | 115 us | 7.3 to 8.2 min | 23 min |
+| `ea_loop` | 3 | 60 us | 6.4 to 7.0 min | 20 min |
+| `startup` | 3 | 60 us | 6.5 to 7.0 min | 20 min |
+| `loadstep` | 3 | 52 us | 5.7 to 6.2 min | 18 min |
+| `regulate` | 3 | 32 us | 4.1 to 4.7 min | 13 min |
+| `electrode` | 3 | 76 us | 4.2 to 4.3 min | 13 min |
 | `amplifier` | 33 | 37 us, amplifier alone | 0.1 min | 2 min |
 | `bias_startup` | 3 | 540 us, no clock | 0.1 min | 0.2 min |
 
-The spec group took 34 minutes of the run and about 218 CPU-minutes, against 30 minutes on 8 cores and
-the 200 CPU-minutes that a 2-core CI allows, so CPU stays open (pending `cpu`).
+The spec group took 25 minutes of the run and about 179 CPU-minutes by these elapsed times. The whole
+`.ci/run` (tests, layout, both sign-offs with their planted faults) took 29.3 minutes and 184 minutes of
+user CPU.
 
 The benches that start near their operating point (`regulate`, `electrode`, `loadstep`, `trim`) start
 from settled states in `tests/cases/`, which `make settled` regenerates from the `settle` bench at the

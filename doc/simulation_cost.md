@@ -109,8 +109,31 @@ old start read 9.029 V in the last whole run.
 
 `trim` moves the held state to the output that its code predicts: the pump's nodes by their share of
 the output above the supply, VREG by a 2.85th of it. A mismatch sample needs its own V1 for the same PG,
-so the held run also moves V1 and CZ by the difference between the V1 that the sample settled to in its
-first run and the state's own period average of V1.
+so each of the two runs begins with a 0.5 us probe from the state, reads the V1 that the sample takes in
+it, and starts again with V1 and CZ moved by that V1 less the state's own period average of V1.
 
 `startup` and `stress` start from power-up by design. `ea_loop` keeps its generic start, since its
 window must begin five of the loop's slowest time constants after the tones start.
+
+## Solver, step and run lengths after the slow tail was measured
+Each comparison below ran through `signoff sim` on the extracted pump core, with the variant and its
+reference run side by side on the same loaded 8-core machine.
+
+- KLU: `regulate` at tt took 229.7 s of CPU instead of 247.0 s, and every printed figure agreed to four
+  digits (the VREF step's overshoot 0.358% against 0.360%). The closed-loop benches use it. On the
+  540 us supply ramp of `bias_startup` (no clock, `uic`) KLU ran for 16 minutes at fast_hot without
+  finishing, so that bench keeps the default solver; with it the three corners take 20 s in all.
+- `chgtol=1e-13` with KLU: `regulate` took 2.3 min a corner instead of 3.8, and the 80 us `settle` run at
+  tt stayed steady, but `regulate` drifted -9.7 mV at slow_cold and +4.2 mV at fast_hot over its window.
+  Rejected, as `chgtol=1e-12` was (Design failures).
+- `stress` with a 5 ns largest step instead of 1 ns (and KLU): every figure at the three corners moved by
+  16 mV or less (gate oxide 5.023 to 5.007 V at tt, 5.067 V at slow_cold either way; peaks within 1 mV)
+  and a run took 8.2 min of CPU.
+- `ea_loop`: the loop's slow tail decays with 3.0 us at fast_hot (period averages of `loadstep` after the
+  step halve every 2 us), so `tauslow` is 4 us, and the tones sit on 25 kHz (75 to 325 kHz), so one base
+  period is 40 us and the run 60 us instead of 90. The phase margin moved from 67.66 to 67.25 deg at tt
+  and from 69.78 to 70.01 deg at fast_hot, within a tenth of the 7.7 deg margin; a run took 7.1 min of
+  CPU instead of about 13 elapsed.
+- `trim` adds two 0.5 us probes and runs its held part for 16 us (27 us a run), and `loadstep` runs its
+  heavy phase for 26 us (52 us), so that their windows begin five slow time constants after the kick
+  (Design failures).
