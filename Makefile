@@ -76,3 +76,13 @@ build/crossings/%.status:
 
 clean:
 	rm -rf build
+
+# TRIM SEQUENCER
+.PHONY: sequencer-reset sequencer-flow
+
+sequencer-reset:
+	bash benches/sequencer_reset.sh
+
+# stock OpenROAD flow for sky130hd, timed at the slow and fast cell corners, into build/sequencer_flow
+sequencer-flow:
+	bash flow/sequencer.sh
