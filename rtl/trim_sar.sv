@@ -11,7 +11,7 @@ module trim_sar (
   output logic        busy,
   output logic        done);
 
-  logic [4:0]  search;        // complement of the trial code, since a higher code lowers the output
+  logic [4:0]  search;        // trial code
   logic [4:0]  trial_bit;
   logic [16:0] wait_count;
   logic [1:0]  above_sync;
@@ -21,7 +21,7 @@ module trim_sar (
   // TRIM SOURCE
   always_comb begin
     if (busy)
-      trim = ~search;
+      trim = search;
     else if (done)
       trim = result;
     else
@@ -59,7 +59,7 @@ module trim_sar (
         wait_count <= wait_count - 17'd1;
       end else if (trial_bit[0]) begin
         search <= kept;
-        result <= ~kept;
+        result <= kept;
         busy   <= 1'b0;
         done   <= 1'b1;
       end else begin
