@@ -3,7 +3,7 @@ BENCHES  := regulate startup loadstep electrode trim stress ea_loop bias_startup
 BLOCKS   := $(wildcard benches/blocks/*.spice)
 PYTHON   ?= python3
 
-.PHONY: sim check signoff settled kit blocks layout crossings crossing-runs crossing-record clean
+.PHONY: sim check signoff settled kit blocks layout crossings crossing-runs crossing-record sequencer-bench clean
 
 # whole macro at the typical corner, one bench after another, no mismatch samples
 sim:
@@ -14,6 +14,10 @@ check:
 
 signoff:
 	signoff run $(CONFIG)
+
+# trim sequencer on the real-number model at each corner, in Icarus
+sequencer-bench:
+	$(PYTHON) -m measure.sequencer_bench
 
 # pump core drawn in Magic from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
