@@ -3,7 +3,7 @@ BENCHES  := regulate startup loadstep electrode trim stress ea_loop bias_startup
 BLOCKS   := $(wildcard benches/blocks/*.spice)
 PYTHON   ?= python3
 
-.PHONY: sim check signoff settled kit blocks layout crossings crossing-runs crossing-record clean
+.PHONY: sim check signoff settled kit blocks layout crossings crossing-runs crossing-record model-params model-records clean
 
 # whole macro at the typical corner, one bench after another, no mismatch samples
 sim:
@@ -73,6 +73,22 @@ build/crossings/%.status:
 	    --corner $(*F) --samples 0 -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1; \
 	    echo $$? > $@
 	@echo "== $* exit $$(cat $@), $$(tail -1 build/crossings/$*.log)"
+
+# MODEL
+# The model bench at each corner fits the parameter sets, which model/corners.svh takes from its runs.
+MODEL_CORNERS := tt slow_cold fast_hot
+
+model-params: layout
+	@for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/model-$$corner || exit 1; \
+	    test -s build/model-$$corner/spec/model/$$corner/model_params.json || exit 1; \
+	done
+	$(PYTHON) -m measure.model_params model/corners.svh \
+	    $(foreach corner,$(MODEL_CORNERS),build/model-$(corner)/spec/model/$(corner)/model_params.json)
+
+# output over the codes and the supply, and the trim yield, from the model alone
+model-records:
+	$(PYTHON) -m measure.model_records
 
 clean:
 	rm -rf build

@@ -73,6 +73,7 @@ module alfhiv_model #(
   real pumped;                   // pump output with VOUT's present current, before the output pole
   real current;
   real error;
+  real change;
   real dt;
   real p_amplifier;              // rad/s, dominant pole
   real p_output;                 // rad/s, second pole
@@ -122,7 +123,11 @@ module alfhiv_model #(
       pumped = vdd;
       for (int stage = 0; stage < STAGES; stage++)
         pumped = pumped + ALPHA * vreg - current / (F_CLK * C_EFF);
-      vout = vout + dt * p_output * (pumped - vout);
+
+      // The pump only sources charge, so the output falls no faster than its load discharges C_OUT.
+      change = dt * p_output * (pumped - vout);
+      if (change < -dt * current / C_OUT) change = -dt * current / C_OUT;
+      vout = vout + change;
     end else begin
       vreg_demand = 0.0;
       vreg = 0.0;

@@ -1,0 +1,445 @@
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+F_CLK = 10e6
+STAGES = 3
+CODE = 16
+LOAD_UA = 10.0
+
+# Loop crossover and phase margin of the ea_loop bench in the whole run of commit 6bb857b, with the
+# pump core extracted. The bench takes too long to run here, so the model carries its figures.
+LOOP = {
+    "tt": (212.754e3, 67.251),
+    "slow_cold": (231.058e3, 64.547),
+    "fast_hot": (194.985e3, 70.0119),
+}
+
+# PUMP OPEN LOOP
+# Two VREG levels and two loads bracket every corner's operating point (VREG 1.97 to 2.20 V, 11 uA
+# through the stages with the divider's own current).
+PUMP_LEVELS = (1.95, 2.25)
+PUMP_LOADS_UA = (5.0, 15.0)
+PUMP_STOP_US = 8.0
+PUMP_MAX_DRIFT_MV = 2.0       # last 1 us less the 1 us before
+PUMP_MAX_RESIDUAL_MV = 40.0
+PUMP_GUESS_ALPHA = 0.95          # start of the .ic only
+PUMP_GUESS_C_EFF = 11e-12
+
+# DIVIDER AND AMPLIFIER
+DIVIDER_LEVEL = 9.0
+AMPLIFIER_TOPS = (0.8e6, 1.0e6)   # ohm over 1.2 Mohm from VREG to FB: VREG near 2.0 and 2.2 V
+
+# CLOSED LOOP ON TRANSISTORS
+LOOP_STOP_US = 12.0
+
+# MODEL RUN
+MODEL_STOP_US = 60
+MODEL_MAX_DRIFT_MV = 0.1
+
+FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def figures(text, names):
+    """The values printed under names, each once and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in names:
+            try:
+                value = float(match[2])
+            except ValueError as error:
+                raise ModelError(f"unreadable value of {match[1]}: {match[2]}") from error
+            if not math.isfinite(value):
+                raise ModelError(f"{match[1]} is {match[2]}")
+            found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+# FITS
+def fit_pump(points, vdd):
+    """alpha and C_eff from (VREG, stage current, VOUT) at least at two levels and two loads."""
+    if len(points) < 3:
+        raise ModelError(f"{len(points)} pump points, at least 3 needed")
+    vreg, current, vout = (np.array(values, dtype=float) for values in zip(*points))
+    if np.ptp(vreg) < 0.05 or np.ptp(current) < 1e-6:
+        raise ModelError("pump points span too little VREG or load to fit")
+    matrix = np.column_stack([STAGES * vreg, -STAGES * current / F_CLK])
+    (alpha, inverse_c), *_ = np.linalg.lstsq(matrix, vout - vdd, rcond=None)
+    if alpha <= 0 or inverse_c <= 0:
+        raise ModelError(f"pump fit gives alpha {alpha:.4g} and 1/C_eff {inverse_c:.4g}")
+    residual = vout - vdd - matrix @ np.array([alpha, inverse_c])
+    rms_mv = 1000 * math.sqrt(float(np.mean(residual ** 2)))
+    if rms_mv > PUMP_MAX_RESIDUAL_MV:
+        raise ModelError(f"pump fit residual {rms_mv:.1f} mV rms")
+    return float(alpha), float(1 / inverse_c), rms_mv
+
+
+def divider(taps, level, current):
+    """Tap ratios, code 0 first and highest, and the divider's resistance, from the tap voltages at one level."""
+    if len(taps) != 32:
+        raise ModelError(f"{len(taps)} taps, not 32")
+    ratios = [tap / level for tap in taps]
+    if any(b >= a for a, b in zip(ratios, ratios[1:])) or not 0 < ratios[-1] < ratios[0] < 1:
+        raise ModelError("tap ratios do not fall with the code between 1 and 0, so a higher code would not raise the output")
+    if current <= 0:
+        raise ModelError(f"divider current {current:.4g} A")
+    return ratios, level / current
+
+
+def fit_amplifier(points):
+    """Offset at FB extrapolated to VREG = 0, and the gain from FB to VREG, from (VREG, FB - VREF) pairs."""
+    if len(points) != 2:
+        raise ModelError(f"{len(points)} amplifier points, not 2")
+    (vreg_a, offset_a), (vreg_b, offset_b) = points
+    if abs(vreg_b - vreg_a) < 0.05:
+        raise ModelError("amplifier points span too little VREG")
+    slope = (offset_b - offset_a) / (vreg_b - vreg_a)
+    if slope >= 0:
+        raise ModelError(f"FB rises with VREG ({1000 * slope:.4g} mV/V), so the amplifier has no gain")
+    gain = -1 / slope
+    return offset_a + vreg_a / gain, gain
+
+
+# DECKS
+def alfhiv_subcircuit(root):
+    """The top level without its cell includes, which the netlist of the run replaces."""
+    with open(os.path.join(root, "spice", "alfhiv.spice")) as handle:
+        lines = [line for line in handle if not line.lower().startswith(".include")]
+    return "".join(lines)
+
+
+def pump_deck(header, netlist, vdd, level, load_ua):
+    step = STAGES * (PUMP_GUESS_ALPHA * level - load_ua * 1e-6 / (F_CLK * PUMP_GUESS_C_EFF))
+    n1, n2, vout = vdd + step / STAGES, vdd + 2 * step / STAGES, vdd + step
+    stop = PUMP_STOP_US
+    return f"""Alfhiv pump core open loop, VREG {level} V, {load_ua} uA
+.include {header}
+.include {netlist}
+.option method=gear
+
+* SUPPLY AND INPUTS
+vsup vdd 0 {vdd}
+vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk clksource clk 1k
+ven ensource 0 {vdd}
+ren ensource en 1k
+rov ov 0 1k
+vpg pgsource 0 {vdd}
+rpg pgsource pg 1k
+
+* VREG FORCED
+* The pass device is off, and VREG comes from a source through 10 ohm.
+vreg vregsource 0 {level}
+rvreg vregsource vreg 10
+
+* OUTPUT LOAD
+cout vout 0 20p
+iload vout 0 {load_ua}u
+
+xpump vdd 0 clk en ov pg vreg vout pump_core
+
+* START NEAR THE OPERATING POINT
+.ic v(vout)={vout:.4f} v(xpump.n2)={n2:.4f} v(xpump.n1)={n1:.4f} v(vreg)={level}
++ v(xpump.xstage1_f1)={vdd:.4f} v(xpump.xstage1_f2)={n1:.4f} v(xpump.xstage2_f1)={n1:.4f}
++ v(xpump.xstage2_f2)={n2:.4f} v(xpump.xstage3_f1)={n2:.4f} v(xpump.xstage3_f2)={vout:.4f}
+
+.control
+set num_threads=1
+save v(vout) v(vreg)
+tran 0.2n {stop}u 0 5n
+let vout_early = -1
+let vout_late = -1
+let vreg_late = -1
+meas tran vout_early avg v(vout) from={stop - 2}u to={stop - 1}u
+meas tran vout_late avg v(vout) from={stop - 1}u to={stop}u
+meas tran vreg_late avg v(vreg) from={stop - 1}u to={stop}u
+print vout_early vout_late vreg_late
+.endc
+.end
+"""
+
+
+def divider_deck(header, netlist, vdd):
+    taps = " ".join(f"v(xdiv.tap{code})" for code in range(32))
+    return f"""Alfhiv divider taps at {DIVIDER_LEVEL} V
+.include {header}
+.include {netlist}
+
+vsup vdd 0 {vdd}
+vout vout 0 {DIVIDER_LEVEL}
+rtrim4 trim4 0 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+cfb fb 0 1p
+xdiv vdd 0 vout trim4 trim3 trim2 trim1 trim0 fb ovtap vmid fb_divider
+
+.control
+set num_threads=1
+op
+let divider_current = -i(vout)
+print divider_current
+""" + "\n".join(f"let tap{code} = v(xdiv.tap{code})\nprint tap{code}" for code in range(32)) + """
+.endc
+.end
+"""
+
+
+def amplifier_deck(header, netlist, vdd, vref):
+    runs = []
+    for index, top in enumerate(AMPLIFIER_TOPS):
+        runs.append(f"""alter rtop {top}
+op
+let vreg_{index} = v(vreg)
+let offset_{index} = v(fb) - v(vref)
+print vreg_{index} offset_{index}""")
+    body = "\n".join(runs)
+    return f"""Alfhiv error amplifier offset at two VREG levels, loop closed through the pass device
+.include {header}
+.include {netlist}
+
+* SUPPLY AND INPUTS
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+vclk clk 0 0
+vrefsource vrefsource 0 {vref}
+rref vrefsource vref 10k
+vovtap ovtap 0 1.0
+
+xamp vdd 0 en clk vref fb ovtap pg ov error_amp
+
+* CLOCK WATCH
+* CLK is static here, so the watch's two nodes are held where a running clock keeps them.
+vwatcha xamp.idlea 0 0
+vwatchb xamp.idleb 0 0
+
+* PASS DEVICE AND VREG LOAD
+* The load draws about the pump's current, and the resistive tap sets the VREG level.
+xpass1 vreg pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpass2 vreg pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpass3 vreg pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpass4 vreg pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+cvreg vreg 0 30p
+rload vreg 0 36.7k
+rtop vreg fb 1Meg
+rbottom fb 0 1.2Meg
+
+.control
+set num_threads=1
+* The gain is read from a shift at FB of under a microvolt, so these solutions converge far below the run's tolerance.
+option reltol=1e-7 vntol=1e-10 abstol=1e-15
+{body}
+.endc
+.end
+"""
+
+
+def loop_deck(header, netlist, root):
+    stop = LOOP_STOP_US
+    return f"""Alfhiv closed loop at code {CODE} and {LOAD_UA:g} uA on transistors
+.include {header}
+.include {netlist}
+* The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
+.option method=gear
+.param code={CODE}
+{alfhiv_subcircuit(root)}
+.include {root}/benches/macro.spice
+vsup vsupply 0 {{vdd}}
+vclk clksource 0 pulse(0 {{vdd}} 0 1n 1n 49n 100n)
+ven ensource 0 {{vdd}}
+vsel selsource 0 0
+rload vout 0 {9.0 / LOAD_UA:g}Meg
+
+* SETTLED START
+* The clock watch's nodes start empty, as a running clock leaves them.
+.include {root}/tests/cases/settled_start.spice
+.ic v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
+
+.control
+set num_threads=1
+save v(vout)
+tran 0.2n {stop}u 0 5n
+let vout_early = -1
+let vout_late = -1
+meas tran vout_early avg v(vout) from={stop - 6}u to={stop - 4}u
+meas tran vout_late avg v(vout) from={stop - 2}u to={stop}u
+print vout_early vout_late
+.endc
+.end
+"""
+
+
+def model_bench(params, vdd, vref, temp):
+    items = [f".TEMP_C({temp})", f".FIT_TEMP_C({temp})"]
+    items += [f".{key}({params[key]!r})" for key in ("ALPHA", "C_EFF", "R_DIV", "OFFSET", "GAIN", "F_CROSS", "PHASE_MARGIN")]
+    items += [f".RATIO_{code}({ratio!r})" for code, ratio in enumerate(params["ratios"])]
+    joined = ",\n    ".join(items)
+    return f"""`timescale 1ns / 1ps
+module model_run;
+  real vdd = {vdd};
+  real vref = {vref};
+  real load_ua = {LOAD_UA};
+  real vout;
+  real elec;
+  real earlier;
+  logic en = 1'b1;
+  logic sel = 1'b0;
+  logic [4:0] trim = 5'd{CODE};
+
+  alfhiv_model #(
+    {joined}
+  ) model (.vdd(vdd), .en(en), .vref(vref), .trim(trim), .sel(sel), .load_ua(load_ua), .vout(vout), .elec(elec));
+
+  initial begin
+    #({MODEL_STOP_US - 2}us);
+    earlier = vout;
+    #2us;
+    $display("model_vout = %.6f", vout);
+    $display("model_drift_mv = %.6f", 1000.0 * (vout - earlier));
+    $finish;
+  end
+endmodule
+"""
+
+
+# RUNS
+def run(command, folder, log_name):
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, log_name), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"{' '.join(command)} exited with {result.returncode} (log in {log_name})")
+    return result.stdout
+
+
+def ngspice(folder, name, text, names):
+    path = os.path.join(folder, f"{name}.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    output = run(["ngspice", "-b", path], folder, f"{name}.log")
+    if re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
+        raise ModelError(f"ngspice reported an error in {name}")
+    return figures(output, names)
+
+
+def environment():
+    try:
+        return {
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "vref": float(os.environ.get("SIGNOFF_VREF", "1.2")),
+            "header": os.path.abspath(os.environ["SIGNOFF_HEADER"]),
+            "netlist": os.path.abspath(os.environ["SIGNOFF_NETLIST"]),
+            "folder": os.path.abspath(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as error:
+        raise ModelError(f"{error.args[0]} is not set") from error
+
+
+def measure(env, root):
+    corner, vdd, folder = env["corner"], env["vdd"], env["folder"]
+    header, netlist = env["header"], env["netlist"]
+    if corner not in LOOP:
+        raise ModelError(f"no measured loop crossover for corner {corner}")
+
+    # PUMP
+    points = []
+    for level in PUMP_LEVELS:
+        for load_ua in PUMP_LOADS_UA:
+            name = f"pump_{level:.2f}_{load_ua:g}ua".replace(".", "p")
+            found = ngspice(folder, name, pump_deck(header, netlist, vdd, level, load_ua),
+                            ("vout_early", "vout_late", "vreg_late"))
+            drift_mv = 1000 * (found["vout_late"] - found["vout_early"])
+            if abs(drift_mv) > PUMP_MAX_DRIFT_MV:
+                raise ModelError(f"{name}: output still moves {drift_mv:.2f} mV in its last microsecond")
+            points.append((found["vreg_late"], load_ua * 1e-6, found["vout_late"]))
+    alpha, c_eff, residual_mv = fit_pump(points, vdd)
+
+    # DIVIDER
+    names = ["divider_current"] + [f"tap{code}" for code in range(32)]
+    found = ngspice(folder, "divider", divider_deck(header, netlist, vdd), names)
+    ratios, r_div = divider([found[f"tap{code}"] for code in range(32)], DIVIDER_LEVEL, found["divider_current"])
+
+    # AMPLIFIER
+    names = [f"{kind}_{index}" for index in range(len(AMPLIFIER_TOPS)) for kind in ("vreg", "offset")]
+    found = ngspice(folder, "amplifier", amplifier_deck(header, netlist, vdd, env["vref"]), names)
+    offset, gain = fit_amplifier([(found[f"vreg_{index}"], found[f"offset_{index}"]) for index in range(len(AMPLIFIER_TOPS))])
+
+    crossover, margin = LOOP[corner]
+    params = {
+        "corner": corner, "vdd": vdd, "temp": env["temp"],
+        "ALPHA": alpha, "C_EFF": c_eff, "R_DIV": r_div, "OFFSET": offset, "GAIN": gain,
+        "F_CROSS": crossover, "PHASE_MARGIN": margin, "ratios": ratios,
+        "pump_residual_mv": residual_mv,
+        "source": f"{corner}: model bench at {vdd:g} V and {env['temp']:g} C, pump core extracted, "
+                  "amplifier and divider schematic",
+    }
+    with open(os.path.join(folder, "model_params.json"), "w") as handle:
+        json.dump(params, handle, indent=1)
+    return params
+
+
+def simulate_model(env, root, params):
+    folder = env["folder"]
+    with open(os.path.join(folder, "model_run.sv"), "w") as handle:
+        handle.write(model_bench(params, env["vdd"], env["vref"], env["temp"]))
+    run(["iverilog", "-g2012", "-o", "model_run.vvp", os.path.join(root, "model", "alfhiv_model.sv"), "model_run.sv"],
+        folder, "model_compile.log")
+    found = figures(run(["vvp", "-n", "model_run.vvp"], folder, "model_run.log"), ("model_vout", "model_drift_mv"))
+    if abs(found["model_drift_mv"]) > MODEL_MAX_DRIFT_MV:
+        raise ModelError(f"the model still moves {found['model_drift_mv']:.3f} mV over its last 2 us")
+    return found["model_vout"]
+
+
+def simulate_loop(env, root):
+    """The closed loop's output, last 2 us, and its drift in mV from 6 to 8 us, which a spec row bounds."""
+    found = ngspice(env["folder"], "loop", loop_deck(env["header"], env["netlist"], root), ("vout_early", "vout_late"))
+    return found["vout_late"], 1000 * (found["vout_late"] - found["vout_early"])
+
+
+def main():
+    root = os.getcwd()
+    try:
+        env = environment()
+        params = measure(env, root)
+        model_vout = simulate_model(env, root, params)
+        transistor_vout, loop_drift_mv = simulate_loop(env, root)
+    except (ModelError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"alpha = {params['ALPHA']:.5f}")
+    print(f"c_eff_pf = {params['C_EFF'] * 1e12:.4f}")
+    print(f"pump_residual_mv = {params['pump_residual_mv']:.3f}")
+    print(f"r_div_mohm = {params['R_DIV'] * 1e-6:.4f}")
+    print(f"ratio_0 = {params['ratios'][0]:.6f}")
+    print(f"ratio_16 = {params['ratios'][16]:.6f}")
+    print(f"ratio_31 = {params['ratios'][31]:.6f}")
+    print(f"offset_mv = {1000 * params['OFFSET']:.4f}")
+    print(f"gain = {params['GAIN']:.5g}")
+    print(f"vout_model_v = {model_vout:.5f}")
+    print(f"vout_transistors_v = {transistor_vout:.5f}")
+    print(f"loop_drift_mv = {loop_drift_mv:.3f}")
+    print(f"error_mv = {1000 * (model_vout - transistor_vout):.3f}")
+    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
