@@ -12,7 +12,7 @@ SUPPLIES = (3.0, 3.3, 3.6)
 SETTLE_US = 40
 
 # TRIM YIELD
-PARTS = 20
+PARTS = 200
 SEED = 1
 REFERENCE_ERROR = 0.03      # uniform, share of 1.2 V
 OFFSET_SIGMA = 2.7e-3       # V, amplifier row of the whole run of commit 6bb857b
@@ -152,9 +152,9 @@ def record(sweep, parts, root):
              f"Written by `make model-records` (measure/model_records.py) at commit {commit}, from the real-number",
              "model in Icarus with the parameter sets of `model/corners.svh`:", ""]
     lines += [f"- {source}" for source in source_lines(root)]
-    lines += ["", "Every figure here comes from the model, at 10 uA, after "
-              f"{SETTLE_US} us at each setting. A parameter set holds its corner's temperature, so temperature is",
-              "covered by the three sets.", "", "## Output over the trim codes", "",
+    lines += ["", f"Every figure here comes from the model, at 10 uA, after {SETTLE_US} us at each setting. A parameter",
+              "set holds its corner's temperature, so temperature is covered by the three sets.", "",
+              "## Output over the trim codes", "",
               "| Code | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for code in range(32):
         lines.append(f"| {code} | " + " | ".join(f"{codes[corner][str(code)]:.4f} V" for corner in CORNERS) + " |")

@@ -11,7 +11,7 @@ module alfhiv_model #(
   parameter real ALPHA = 1.03,           // stage gain on VREG
   parameter real C_EFF = 4.5e-12,        // F, effective pump capacitance of a stage
   parameter real C_OUT = 20.0e-12,       // F, external output capacitance
-  parameter real DROPOUT = 0.3,          // V, pass device fully on
+  parameter real DROPOUT = 0.05,         // V, pass device fully on
 
   // DIVIDER
   parameter real R_DIV = 9.0e6,          // ohm, VOUT to ground

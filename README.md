@@ -136,6 +136,31 @@ make check    # the tests of the measurement scripts
 that the locked corners leave out (configurations in `crossings/`, which CI does not read), and writes
 `doc/crossings.md`.
 
+## Model
+
+`model/alfhiv_model.sv` is a real-number model for Icarus (`iverilog -g2012`) that advances on its own
+5 ns step. Each stage adds α·VREG − I/(f·C_eff) to its input, with I the load and the divider's own
+current; the pass device holds VREG between 0 and VDD less its dropout; each code has its measured tap
+ratio; the amplifier adds its offset and finite gain; and the loop has two poles placed for the measured
+crossover and phase margin. The pump only sources charge, so a falling target and EN low let VOUT fall
+through its load. ELEC follows VOUT while SEL is high and is grounded otherwise. The dropout (0.05 V) is not
+fitted: by the fitted stage equation, the 11.45 V of `pump_headroom` at slow_cold with the pass device fully
+on (whole run of 6bb857b) puts VREG within about 0.05 V of VDD. It acts only while the loop is clamped.
+
+The `model` bench fits the parameters at its corner from block runs (the extracted pump core open loop at
+two VREG levels and two loads, the divider's 32 taps at 9 V, the amplifier's DC offset at two VREG
+levels), takes the crossover and phase margin of `ea_loop` from the whole run of 6bb857b, runs the model
+at code 16 and 10 uA, runs one settled closed loop on transistors for 12 us, and prints `error_mv`.
+`make model-params` runs it at the three corners and writes `model/corners.svh`, whose macros a testbench
+passes to the model:
+
+```
+alfhiv_model #(`ALFHIV_TT, .TEMP_C(`ALFHIV_TT_TEMP)) model (...);
+```
+
+`make model-records` runs the model over the 32 codes, the supply and the trim yield, and writes
+`doc/model_records.md`.
+
 ## Layout
 
 The pump core is drawn by `layout/pump_core.tcl`, a Magic script that places the kit's generated MOS and
