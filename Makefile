@@ -3,7 +3,7 @@ BENCHES  := regulate startup loadstep electrode trim stress ea_loop bias_startup
 BLOCKS   := $(wildcard benches/blocks/*.spice)
 PYTHON   ?= python3
 
-.PHONY: sim check signoff settled kit blocks layout crossings crossing-runs crossing-record sequencer-bench model-params model-records clean
+.PHONY: sim check signoff settled kit blocks layout crossings crossing-runs crossing-record sequencer-bench model-params model-records trim-cosim clean
 
 # whole macro at the typical corner, one bench after another, no mismatch samples
 sim:
@@ -106,3 +106,12 @@ sequencer-reset:
 # stock OpenROAD flow for sky130hd, timed at the slow and fast cell corners, into build/sequencer_flow
 sequencer-flow:
 	bash flow/sequencer.sh
+
+# SEQUENCER ON TRANSISTORS
+# One five-step search on the macro at tt through ngspice's d_cosim, outside CI; a failed run is
+# written into the record.
+trim-cosim: layout
+	@mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/trim_sar_cosim benches/cosim/trim_sar_cosim.sv rtl/trim_sar.sv
+	-( /usr/bin/time -p signoff sim cosim/alfhiv.toml trim_cosim --corner tt -j 1 --out build/cosim/run ) > build/cosim/sim.log 2>&1
+	$(PYTHON) cosim/record.py build/cosim doc/trim_cosim.md

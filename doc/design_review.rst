@@ -65,8 +65,12 @@ First review
    * - R6
      - A search that keeps a bit unless the output is above 9.0 V truncates: error 0 to -32 mV.
      - risk (output rows)
-     - Nearest-code rule: ``trim`` compares each candidate with 9.000 V and keeps the nearer.
-     - ``trim`` at 27 C and 3.3 V: the chosen code and its neighbour are each simulated and the nearer to 9.000 V is kept; at tt code 16 gives 9.001 V and code 15 8.973 V, so code 16 is kept. The sequencer is not built yet.
+     - Nearest-code rule: the tester compares the output averaged over a clock period with 9.000 V plus
+       half a code step, and the search clears a bit when the output is above it. ``trim`` picks the code
+       whose predicted output is nearest 9.000 V.
+     - ``sequencer_bench`` (the sequencer on the real-number model in Icarus): set-points 0.1 and 0.9 of a
+       step above a code edge at each corner, offset and reference pick the nearest code, 124 cases and
+       no failure. On transistors: ``make trim-cosim``, recorded in ``doc/trim_cosim.md``.
    * - R7
      - fast_hot, code 31 with 2% overshoot: 9.64 V against a VMID floor of 4.0 V gives 5.64 V on a
        cascode gate.
@@ -107,7 +111,10 @@ Second review
      - blocks sign-off (output)
      - The sequencer must take a stored code that drives TRIM after reset and whenever no search runs,
        and the tester procedure writes the final code to the chip's non-volatile memory.
-     - Not built yet: the rule stands with the ``sequencer`` row of ``signoff/pending``.
+     - ``rtl/trim_sar.sv`` drives TRIM from ``stored`` after reset until a search starts.
+       ``sequencer_bench``: TRIM follows ``stored`` from power-up and again after a reset in the middle
+       of a search; ``sequencer_reset`` (Icarus) finds no unknown output during or after reset. The
+       datasheet's procedure writes the result to non-volatile memory, resets and verifies.
    * - 3
      - VDD rises in 1 us with EN high and CLK running; PG starts at 0 V, so the pump heads for 13.9 V
        before the bias exists.
@@ -143,16 +150,15 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
      - Undegenerated input pair of long single devices (2/20) on a long NMOS mirror, about 0.9 uS at
        0.3 uA; slew boost from a second pair into V1 ahead of XRZ beyond about 60 mV of error.
      - ``amplifier`` bench: offset sigma 2.7 mV over 30 samples (own row ``amplifier_offset``, 63 mV
-       before). In the whole run of 89a26f3 (``.ci/run``, extracted pump core, XCC at 1.9 pF) PG slews at
+       before). In the whole run of 6bb857b (``.ci/run``, extracted pump core, XCC at 1.9 pF) PG slews at
        least 0.99 V/us up (slow_cold) and 68 V/us down (own rows ``amplifier_slew_up`` and ``_down``), the
-       six trimmed samples read 8.982 to 9.010 V at -40 and 125 C before they settle, and the untrimmed
-       sigma is 23 mV.
+       six trimmed samples read 8.984 to 9.024 V at -40 and 125 C, and the untrimmed sigma is 23.5 mV.
    * - F2
      - ``ea_loop`` read the amplifier alone near 15 MHz, not the loop.
      - blocks sign-off (phase_margin)
      - Loop broken at the amplifier's input with the pump in transistors, T read from five injected
        tones (``measure.loopgain``).
-     - ``ea_loop`` in the whole run of 89a26f3: 64.8 to 69.8 degrees at 193 to 231 kHz over the three corners (73.5 to 75.4 degrees with the 3.9 pF XCC). The 10 mV VREF step in ``regulate``
+     - ``ea_loop`` in the whole run of 6bb857b: 64.5 to 70.0 degrees at 195 to 231 kHz over the three corners (73.5 to 75.4 degrees with the 3.9 pF XCC). The 10 mV VREF step in ``regulate``
        shows the damping.
    * - F3
      - Start-up 37.1 us at fast_hot with a 5 us tail.
@@ -211,8 +217,21 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
        first and limit-cycled at 240 kHz with ±1 V on VOUT, because that path has no zero; with a 25 mV
        threshold the boost into V1 threw PG between the thresholds. The boost enters V1 and starts near
        60 mV at FB (450 mV at VOUT, beyond the load step's dip).
-     - ``amplifier`` slew rows; in the whole run of 89a26f3 ``regulate`` ripple at most 5.3 mV and the
-       ``loadstep`` rebound at most 0.44%.
+     - ``amplifier`` slew rows; in the whole run of 6bb857b ``regulate`` ripple at most 5.3 mV and the
+       ``loadstep`` rebound at most 0.14%.
+   * - P3
+     - TRIM taken from ``stored`` whenever no search runs falls back to a blank code at ``done``: the
+       tester would write a code that it never measured. A settle count from a linear model misses the
+       output's one-sided fall through the load.
+     - blocks sign-off (output, sequencer)
+     - TRIM holds the result after ``done`` until reset, with a ``result`` output; a start during a
+       search is ignored; ``above`` passes two synchronising flops; the procedure searches, measures at
+       the result, writes, resets and verifies from ``stored``. The model lets the output fall no faster
+       than the load discharges it, and the settle count covers that fall and the loop's slow tail.
+     - ``sequencer_bench``: TRIM holds the result for 500 clocks after ``done`` while ``stored`` and
+       ``above`` change, starts during a search are ignored, and a compare taken one clock early fails.
+       The planted fault ``trim_stored_at_done`` (TRIM back to ``stored`` at ``done``) fails 85 of its
+       124 cases. On transistors the settle count is 150 clocks (``doc/trim_cosim.md``).
    * - P4
      - CPU targets assumed an unmeasured speed-up.
      - risk (CI time)

@@ -161,6 +161,38 @@ alfhiv_model #(`ALFHIV_TT, .TEMP_C(`ALFHIV_TT_TEMP)) model (...);
 `make model-records` runs the model over the 32 codes, the supply and the trim yield, and writes
 `doc/model_records.md`.
 
+## Sequencer
+
+`rtl/trim_sar.sv` is the production trim sequencer. After reset TRIM follows `stored`, the code read from
+the chip's non-volatile memory. A rising edge of `start` while not busy begins a search: from the MSB down
+each bit is set, the code is held for `settle_cycles` clocks, the tester's `above` bit is read through two
+synchronising flops, and the bit is cleared if the output is above 9.000 V plus half a code step. A higher
+code gives a higher output, so this ends on the code nearest 9.000 V. A bit takes `settle_cycles` + 3
+clocks. At `done` TRIM holds the result until the next reset, and a start during a search is ignored.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 10 MHz |
+| rst_n | input | asynchronous reset, low active |
+| start | input | a rising edge starts a search |
+| settle_cycles[15:0] | input | clocks between a trial code and its compare |
+| above | input | tester: output above 9.000 V + LSB/2, asynchronous |
+| stored[4:0] | input | stored code |
+| trim[4:0] | output | to the TRIM pins |
+| result[4:0] | output | code found by the last search |
+| busy, done | output | search running, search finished |
+
+- `sequencer_bench` (`tests/logic/sequencer_tb.sv`, `make sequencer-bench`) runs the sequencer on the
+  model in Icarus at the three corner parameter sets, over offsets of -8, 0 and +8 mV at FB and references
+  of 1.164, 1.2 and 1.236 V, with set-points 0.1 and 0.9 of a step above a code edge, settle counts of 0, 1,
+  250 and 65535, starts during a search and resets in the middle of one. It prints the failures.
+- `sequencer_reset` (`make sequencer-reset`) fails on any unknown output bit during or after reset in Icarus.
+- `sequencer_flow` (`make sequencer-flow`) takes the sequencer through the stock OpenROAD flow for sky130hd
+  at 10 MHz and times the routed design at the ss, -40 C, 1.60 V and ff, -40 C, 1.95 V libraries with a 5%
+  derate, one corner at a time.
+- `make trim-cosim` runs one search on the macro at tt through ngspice's d_cosim, outside CI, and writes
+  `doc/trim_cosim.md`.
+
 ## Layout
 
 The pump core is drawn by `layout/pump_core.tcl`, a Magic script that places the kit's generated MOS and

@@ -214,3 +214,18 @@ XM7, which sources only about 1.4 uA at slow_cold; why the smaller capacitor mad
 found. Not fixed: a larger XM7 moves V1, so every settled state must be made again. The crossing stays
 open in `signoff/pending`.
 
+
+## Sequencer searched on the complement of the code
+The first sequencer held the complement of the trial code, on the belief that a higher code lowers the
+output. The divider runs from VOUT through TAP0 down to TAP31 and code n regulates tap n, so a higher code
+selects a lower tap and raises the output (code 0 about 8.55 V, code 31 about 9.47 V, `model` bench). The
+complement would have searched away from 9.000 V. The first parameter sets of the model had their tap
+ratios in the same wrong order. On them the sequencer bench failed 118 of its 124 cases with the complement
+sequencer and 91 with the corrected one, and with both corrected it fails none.
+Fix: the search register is the code itself, and the model's ratios come from the taps measured at each
+corner.
+
+## Sequencer idle under d_cosim
+In the first `make trim-cosim` deck the sequencer never raised BUSY, although the same wrapper ran a search
+in plain Icarus. The wrapper had no timescale, so Icarus counted in seconds and every event that ngspice
+passed in fell at time zero. Fix: a 1 ns timescale in the wrapper.
