@@ -43,8 +43,8 @@ vstart startlevel 0 pwl(0 0 0.6u 0 0.601u 1 0.9u 1 0.901u 0)
 * never reached the sequencer in this deck, although they did in a small deck without the macro.
 aclock 0 clockd sequencerclock
 acontrol [resetlevel startlevel abovelevel] [resetd startd aboved] levelbridge
-asequencer [clockd resetd startd aboved] [code4 code3 code2 code1 code0 busy done] sequencer
-adrive [code4 code3 code2 code1 code0 busy done] [trim4source trim3source trim2source trim1source trim0source busylevel donelevel] drivebridge
+asequencer [clockd resetd startd aboved] [code4 code3 code2 code1 code0 busybit donebit] sequencer
+adrive [code4 code3 code2 code1 code0 busybit donebit] [trim4source trim3source trim2source trim1source trim0source busylevel donelevel] drivebridge
 rtrim4 trim4source trim4 1k
 rtrim3 trim3source trim3 1k
 rtrim2 trim2source trim2 1k

@@ -25,7 +25,15 @@ def trials(time, code, busy, level):
     if np.any(np.abs(code[first:last] - levels) > 1e-6) or np.any((levels < 0) | (levels > 31)):
         raise CosimError("TRIM code is not a whole number from 0 to 31")
     starts = np.concatenate(([0], np.flatnonzero(np.diff(levels)) + 1))
-    return [(float(time[first + i]), int(levels[i])) for i in starts], float(time[last])
+    steps = []
+    for index, begin in enumerate(starts):
+        # TRIM bits that change together cross their threshold a few ns apart, so a code held for
+        # less than a clock period is the passage between two trials.
+        finish = time[first + starts[index + 1]] if index + 1 < len(starts) else time[last]
+        if finish - time[first + begin] >= PERIOD:
+            if not steps or steps[-1][1] != levels[begin]:
+                steps.append((float(time[first + begin]), int(levels[begin])))
+    return steps, float(time[last])
 
 
 def search(vectors):

@@ -88,3 +88,11 @@ def test_missing_vector_fails():
     del run["v(busy)"]
     with pytest.raises(trim_cosim.post.PostError):
         trim_cosim.search(run)
+
+
+def test_passage_between_trials_is_not_a_trial(capsys):
+    run = search_run(codes=(16, 8, 12, 10, 11), result=11)
+    glitch = (run["time"] >= 45.7e-6) & (run["time"] < 45.703e-6)
+    run["code"][glitch] = 8
+    steps, _ = trim_cosim.trials(run["time"], run["code"], run["v(busy)"], VDD / 2)
+    assert [trial for _, trial in steps] == [16, 8, 12, 10, 11]
