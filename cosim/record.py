@@ -29,7 +29,8 @@ def main():
         "schematics. The macro starts from its settled state at code 16, and the stored code is 0, so TRIM reads 0",
         "until the search starts. The tester compares VOUT, averaged with a 1 us time constant, with 9.0147 V",
         "(9.000 V plus half of the 29.4 mV code step), and the settle count is 150 clocks (15 us), which covers",
-        "a 240 mV step falling through the load and five of the loop's 3 us slow time constants.",
+        "a 240 mV step falling through the load and five of the loop's 3 us slow time constants. The",
+        "sequencer's clock is a 10 MHz digital oscillator, as the deck explains.",
         "",
         f"We ran `make trim-cosim` (configuration `cosim/alfhiv.toml`, deck `benches/trim_cosim.spice`) at commit",
         f"{commit}, finishing {started:%Y-%m-%d %H:%M} UTC, on one thread: "

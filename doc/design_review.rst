@@ -70,7 +70,8 @@ First review
        whose predicted output is nearest 9.000 V.
      - ``sequencer_bench`` (the sequencer on the real-number model in Icarus): set-points 0.1 and 0.9 of a
        step above a code edge at each corner, offset and reference pick the nearest code, 124 cases and
-       no failure. On transistors: ``make trim-cosim``, recorded in ``doc/trim_cosim.md``.
+       no failure. On transistors at tt (``make trim-cosim``, ``doc/trim_cosim.md``) the five-step search
+       ends on code 16 at 9.0058 V, the code that ``trim`` picks there.
    * - R7
      - fast_hot, code 31 with 2% overshoot: 9.64 V against a VMID floor of 4.0 V gives 5.64 V on a
        cascode gate.
@@ -199,7 +200,9 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
        slow tail (``doc/simulation_cost.md``). A looser charge tolerance was tried twice and broke the
        pump's periodic state.
      - ``.ci/run`` on a fresh clone of 6bb857b: 29.3 minutes on 8 cores and 184 minutes of user CPU in
-       all, the spec group 25 minutes and about 179 CPU-minutes (README).
+       all, the spec group 25 minutes and about 179 CPU-minutes. With the model, the sequencer and their
+       planted faults (016468b) the run took 35.4 minutes and 200 CPU-minutes, over the 30 minutes aimed
+       at (pending ``cpu``).
    * - F7
      - Power-up peak 10.30 V at tt and 10.33 V at fast_hot.
      - risk (junction, gate oxide)

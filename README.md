@@ -22,7 +22,7 @@ grounds it. Every device is a g5v0d10v5 transistor, and every NMOS sits in deep 
 
 ## Results
 
-Figures from the whole sign-off run of `.ci/run` on a fresh clone of commit 6bb857b (2026-12-24), with the pump core as its
+Figures from the whole sign-off run of `.ci/run` on a fresh clone of commit 016468b (2026-12-24), with the pump core as its
 extracted layout and the error amplifier, divider and output switch as schematics, at the worst of the three
 corners unless the row names a corner. Each bench's open rows stand in `signoff/pending`.
 
@@ -53,6 +53,11 @@ corners unless the row names a corner. Each bench's open rows stand in `signoff/
 | MIM voltage (reported) | | 8.17 V | `stress` |
 | Power-up peak of VOUT (own row) | at most 10.3 V | 9.51 V | `stress` |
 | Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.67 V | `stress` |
+| Model against transistors, regulated output at code 16 | at most 50 mV | -0.061 mV (slow_cold) | `model` |
+| Sequencer bench on the model, failures | 0 | 0 of 124 cases | `sequencer_bench` |
+| Sequencer unknown outputs after reset (Icarus) | 0 | 0 | `sequencer_reset` |
+| Sequencer routing violations | 0 | 0 | `sequencer_flow` |
+| Sequencer setup and hold slack, 5% derate | at least 0 ns | 58.2 ns (ss), 0.28 ns (ff) | `sequencer_flow` |
 
 Every drift and restart row is met in the same run, the held runs of the six mismatch samples included
 (-1.7 to +2.2 mV). The first runs of the samples at 27 C still move up to 5.8 mV between their
@@ -71,19 +76,24 @@ bounds its CPU time from above:
 
 | Bench | Runs | Simulated | Elapsed a run | All runs |
 |---|---|---|---|---|
-| `trim` | 18 | 27 us in two runs and two probes | 3.0 to 4.3 min | 65 min |
-| `stress` | 3 | 115 us | 7.3 to 8.2 min | 23 min |
-| `ea_loop` | 3 | 60 us | 6.4 to 7.0 min | 20 min |
-| `startup` | 3 | 60 us | 6.5 to 7.0 min | 20 min |
-| `loadstep` | 3 | 52 us | 5.7 to 6.2 min | 18 min |
-| `regulate` | 3 | 32 us | 4.1 to 4.7 min | 13 min |
-| `electrode` | 3 | 76 us | 4.2 to 4.3 min | 13 min |
-| `amplifier` | 33 | 37 us, amplifier alone | 0.1 min | 2 min |
+| `trim` | 18 | 27 us in two runs and two probes | 3.3 to 4.2 min | 66 min |
+| `stress` | 3 | 115 us | 8.7 to 9.5 min | 27 min |
+| `ea_loop` | 3 | 60 us | 7.6 to 8.1 min | 23 min |
+| `startup` | 3 | 60 us | 7.2 to 8.1 min | 23 min |
+| `loadstep` | 3 | 52 us | 6.4 to 7.0 min | 20 min |
+| `electrode` | 3 | 76 us | 5.0 to 5.3 min | 15 min |
+| `regulate` | 3 | 32 us | 4.3 to 4.8 min | 14 min |
+| `model` | 3 | block runs and a 12 us closed loop | 2.3 to 2.7 min | 7.5 min |
+| `amplifier` | 33 | 37 us, amplifier alone | 0.1 min | 3 min |
+| `sequencer_flow` | 1 | OpenROAD flow on 3 cores | 1.8 min | 1.8 min |
+| `sequencer_bench` | 1 | Icarus | 1.1 min | 1.1 min |
 | `bias_startup` | 3 | 540 us, no clock | 0.1 min | 0.2 min |
+| `sequencer_reset` | 1 | Icarus | under 0.1 min | |
 
-The spec group took 25 minutes of the run and about 179 CPU-minutes by these elapsed times. The whole
-`.ci/run` (tests, layout, both sign-offs with their planted faults) took 29.3 minutes and 184 minutes of
-user CPU.
+The spec group took 28 minutes of the run and about 202 CPU-minutes by these elapsed times, and the planted
+faults 7 minutes. The whole `.ci/run` (tests, layout, both sign-offs with their planted faults) took
+35.4 minutes and 200 minutes of user CPU, over the 30 minutes that CI aims at (pending `cpu`). The run of
+6bb857b, before the model and the sequencer, took 29.3 minutes.
 
 The benches that start near their operating point (`regulate`, `electrode`, `loadstep`, `trim`) start
 from settled states in `tests/cases/`, which `make settled` regenerates from the `settle` bench at the

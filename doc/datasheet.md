@@ -1,0 +1,146 @@
+# Alfhiv datasheet
+
+Alfhiv is a regulated 9.0 V charge pump for SKY130 that biases one capacitive MEMS electrode from a 3.0 to
+3.6 V supply over -40 to 125 C. Three cross-coupled voltage doublers on 5 pF MIM capacitors are clocked at
+10 MHz from VREG, an internal rail that a PMOS pass device takes from VDD. A two-stage Miller amplifier
+compares a tap of the output divider with the 1.2 V reference and sets VREG, so the loop regulates the clock
+amplitude and never switches the output. A 5-bit tap trims the output at test, and a stacked switch connects
+the electrode to the output or grounds it. Every device is a g5v0d10v5 transistor and every NMOS sits in
+deep n-well.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | supply and ground |
+| CLK | input | VDD logic | 10 MHz pump clock, 40 to 60% duty |
+| EN | input | VDD logic | high runs the pump; low gates the clocks and turns off the pass device and the bias |
+| VREF | input | 1.2 V | reference, about 10 kohm source, no DC current drawn |
+| TRIM4..TRIM0 | input | VDD logic | trim code; a higher code gives a higher output, about 29 mV a code |
+| SEL | input | VDD logic | high connects ELEC to VOUT, low grounds it |
+| VOUT | output | 9.0 V | regulated output |
+| ELEC | output | 0 or VOUT | one electrode, 1 pF |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDD | 3.0 to 3.6 V |
+| Temperature | -40 to 125 C |
+| Clock | 10 MHz, 40 to 60% duty |
+| Reference VREF | 1.2 V |
+| Output capacitance, outside the macro | 20 pF |
+| External load at VOUT | 1 to 10 uA |
+| Electrode | 1 pF |
+
+## Figures
+
+Unless a row says otherwise, each figure is the worst of the tt, slow_cold (ss, 3.0 V, -40 C, low
+passives) and fast_hot (ff, 3.6 V, 125 C, high passives) corners in the whole sign-off run of `.ci/run` on
+a fresh clone of commit 016468b. In that run the pump core is its extracted layout and the error amplifier,
+divider and output switch are schematics with estimated wire loads; the origin column says "extracted
+core" for those rows.
+
+| Figure | Limit | Worst value | Worst corner | Origin |
+|---|---|---|---|---|
+| Output at code 16, 10 uA, untrimmed | 8.865 to 9.135 V at tt | 9.006 V | tt | extracted core |
+| Output at code 16, every corner | 8.55 to 9.45 V | 9.005 to 9.018 V | fast_hot | extracted core |
+| Output after trim, code held at -40 and 125 C | 8.865 to 9.135 V | 9.020 V | slow_cold, 125 C | extracted core |
+| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.984 to 9.024 V | tt, 125 C | extracted core |
+| Untrimmed spread, sigma of six samples | reported | 23.5 mV | tt | extracted core |
+| Ripple, peak to peak | at most 60 mV | 5.3 mV | slow_cold | extracted core |
+| Start-up, EN to within 1% | at most 30 us | 14.9 us | fast_hot | extracted core |
+| Start-up overshoot | at most 2% | 0.47% | slow_cold | extracted core |
+| Load step 1 to 10 uA, rebound of its deviation | at most 15% | 0.14% | slow_cold | extracted core |
+| Loop phase margin | at least 60 deg | 64.5 deg | slow_cold | extracted core |
+| Loop crossover | reported | 195 to 231 kHz | | extracted core |
+| Bias current after a 500 us supply ramp | at least 0.5 uA | 1.07 uA | slow_cold | extracted core |
+| Electrode charge to 90% | at most 2 us | 12 ns | fast_hot | extracted core |
+| Electrode discharge below 0.5 V | at most 2 us | 22 ns | slow_cold | extracted core |
+| Supply current at 10 uA, tt | at most 250 uA | 102.5 uA | tt | extracted core |
+| Efficiency at 10 uA, tt | at least 20% | 26.6% | tt | extracted core |
+| Gate-oxide voltage, any device | at most 5.5 V | 5.07 V | slow_cold, 3.6 V | extracted core |
+| Drain-source voltage, any device | at most 11 V | 7.23 V | slow_cold, 3.6 V | extracted core |
+| Junction reverse bias | at most 11 V | 9.74 V | slow_cold, 3.6 V | extracted core |
+| Voltage across a MIM capacitor | reported | 8.18 V | slow_cold, 3.6 V | extracted core |
+| Output peak at power-up in 1 us | at most 10.3 V | 9.51 V | slow_cold, 3.6 V | extracted core |
+| Output peak after a late clock and a clock gap | at most 10.3 V | 9.67 V | tt, 3.6 V | extracted core |
+| Amplifier offset at FB, sigma of 30 samples | at most 5 mV | 2.68 mV | tt | schematic |
+| PG slew on a large error, up and down | at least 0.5 V/us | 0.99 and 68 V/us | slow_cold, tt | schematic |
+| Model against transistors, regulated output | at most 50 mV | -0.061 mV | slow_cold | model against extracted core |
+| Sequencer bench on the model, failures | 0 | 0 of 124 cases | | model |
+| Sequencer unknown outputs after reset (Icarus) | 0 | 0 | | logic |
+| Sequencer routing violations, sky130hd at 10 MHz | 0 | 0 | | routed logic |
+| Sequencer setup and hold slack, 5% derate | at least 0 | 58.2 ns setup, 0.28 ns hold | ss and ff libraries | routed logic |
+| Pump core area | reported | 52,505 um2 | | layout |
+| Pump core DRC errors (KLayout and Magic), LVS | 0, match | 0, match | | layout |
+
+Figures of the whole run, the runs behind them and the per-bench CPU are in the README. The untrimmed
+spread is the sigma of six fixed-seed mismatch samples at tt, so it is a coarse estimate.
+
+### MIM voltage
+
+The stage 3 capacitors hold up to 8.18 V in the `stress` bench (code 31, 3.6 V, over the clock gap and SEL
+edges), and about 7.3 V in normal operation at 9 V. The kit states its cap_mim_m3_1 model valid for 0 to
+5.0 V across the capacitor, so the pump's charge transfer above 5 V relies on the model outside its stated
+range. No figure here checks the capacitor's voltage coefficient or its reliability at that voltage.
+
+## Main curves
+
+The plots are made by `doc/plots.py` from the run folders of the whole run named above.
+
+![start-up](startup.png)
+
+Start-up from EN at the three corners (period averages of VOUT).
+
+![load step](loadstep.png)
+
+Load step from 1 to 10 uA and back.
+
+![loop gain](loop_gain.png)
+
+Loop gain T at the five injected tones of `ea_loop`, the loop broken at the amplifier's input.
+
+![output against code](trim_codes.png)
+
+Output against TRIM code at 27 C and 3.3 V, predicted from the tap voltages of the `trim` bench's first run
+(each code regulates its tap at the code-16 tap voltage).
+
+![pump core layout](pump_core_layout.png)
+
+## Trim at test
+
+Each part is trimmed once, at 27 C and 3.3 V with the 10 uA load, by the on-chip sequencer
+(`rtl/trim_sar.sv`), and the code is then held over supply and temperature.
+
+1. Hold the part at 27 C and 3.3 V, with CLK running, EN high, SEL low and 10 uA at VOUT, and wait for the
+   start-up to finish.
+2. Set the tester's comparator to 9.000 V plus half an LSB (about 9.015 V), on VOUT averaged over one clock
+   period. The half LSB makes the truncating search end on the code nearest 9.000 V.
+3. Load the settle count and pulse START. For each bit from the MSB down the sequencer applies the trial
+   code, waits the settle count, reads the comparator through two synchronising flops and keeps or clears
+   the bit. BUSY is high during the five steps and DONE rises at the end, with TRIM holding the result.
+4. Measure VOUT at the held result.
+5. Write the result to the chip's non-volatile memory.
+6. Reset the sequencer, so that TRIM follows the stored code, and verify VOUT again.
+
+The settle count must cover the slowest step of the search. Clearing a bit of the MSB's weight drops the
+target by about 240 mV, and the output falls only through its load (about 0.44 us at 10 uA into 20 pF),
+after which the loop's slow tail decays with about 3 us (`loadstep` at fast_hot). A count of 150 clocks
+(15 us) covers the fall and five time constants, and the tester's 1 us average adds its own lag within
+it. On transistors at tt, 27 C and 3.3 V (`make trim-cosim`, `doc/trim_cosim.md`) the search with this count
+took 76.5 us and ended on code 16 at 9.0058 V, the code that the `trim` bench picks there. Without the 10 uA load the
+fall takes about ten times longer, so a part trimmed with a lighter load needs a larger count; the
+sequencer's bench on the model uses 250 clocks, which also covers a part with no external load.
+
+## Open items
+
+The rows and items still open stand in `signoff/pending`, which CI prints. At this revision they are:
+
+| Item | Best figure or state |
+|---|---|
+| Planted fault `cz_preset_phase` | listed miss: it pulls the output to 8.40 to 8.48 V, but at tt and slow_cold the `regulate` post stops on a VREF step that does not settle, so no row goes from pass to fail |
+| Area of the whole macro | only the pump core is drawn (52,505 um2) |
+| Crossings outside the locked corners (`doc/crossings.md`) | start-up drift 1.08 mV in 5 us at ff, -40 C, 3.6 V (limit 1 mV); PG upward slew 0.45 V/us at ss, -40 C, 3.0 V with high passives (limit 0.5 V/us) |
+| Review of the amplifier change | boost threshold spread at ff, -40 C; gain margin with the boost engaged; PG rise from the clamp; input tail headroom at ss, 125 C, 3.0 V (`doc/design_review.rst`) |
+| CI time | 35.4 minutes on 8 cores against the 30 aimed at |
