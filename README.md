@@ -92,8 +92,9 @@ bounds its CPU time from above:
 
 The spec group took 28 minutes of the run and about 202 CPU-minutes by these elapsed times, and the planted
 faults 7 minutes. The whole `.ci/run` (tests, layout, both sign-offs with their planted faults) took
-35.4 minutes and 200 minutes of user CPU, over the 30 minutes that CI aims at (pending `cpu`). The run of
-6bb857b, before the model and the sequencer, took 29.3 minutes.
+35.4 minutes and 200 minutes of user CPU (35.5 minutes and 210 CPU-minutes at cbcbfa1), over the 30
+minutes that CI aims at (pending `cpu`). The run of 6bb857b, before the model and the sequencer, took 29.3
+minutes.
 
 The benches that start near their operating point (`regulate`, `electrode`, `loadstep`, `trim`) start
 from settled states in `tests/cases/`, which `make settled` regenerates from the `settle` bench at the
