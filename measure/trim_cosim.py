@@ -18,9 +18,10 @@ def trials(time, code, busy, level):
     if not np.any(searching):
         raise CosimError("the sequencer never started a search")
     first = int(np.argmax(searching))
-    last = first + int(np.argmax(~searching[first:])) if np.any(~searching[first:]) else None
-    if last is None:
+    idle = np.flatnonzero(~searching[first:])
+    if idle.size == 0:
         raise CosimError("the search did not end before the run did")
+    last = first + int(idle[0])
     levels = np.rint(code[first:last]).astype(int)
     if np.any(np.abs(code[first:last] - levels) > 1e-6) or np.any((levels < 0) | (levels > 31)):
         raise CosimError("TRIM code is not a whole number from 0 to 31")
