@@ -229,3 +229,8 @@ corner.
 In the first `make trim-cosim` deck the sequencer never raised BUSY, although the same wrapper ran a search
 in plain Icarus. The wrapper had no timescale, so Icarus counted in seconds and every event that ngspice
 passed in fell at time zero. Fix: a 1 ns timescale in the wrapper.
+With the timescale, the sequencer still saw no clock edge when its clock came from the analog CLK through
+an adc_bridge, while reset and start passed through the same kind of bridge (0.5 us probes of the deck
+with a pass-through wrapper), so its clock is now a 10 MHz d_osc. The first full run then searched, but
+the written BUSY and DONE vectors took the names of the deck's digital nodes and held no waveform, so the
+post read no search. Fix: the digital nodes are named apart from the written vectors.
