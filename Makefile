@@ -6,10 +6,12 @@ PYTHON   ?= python3
 .PHONY: sim check signoff settled kit blocks layout crossings crossing-runs crossing-record sequencer-bench model-params model-records trim-cosim clean
 
 # whole macro at the typical corner, one bench after another, no mismatch samples
-sim:
+sim: layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
+# the measurement scripts' tests, with the two packages that they import
 check:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -76,7 +76,9 @@ def vref_step(vectors):
 
     The output's own end level is the final value, because a corner that starts far from its
     operating point is still drifting at the step. The end's distance from the reference's ratio
-    is printed as the error.
+    is printed as the error. A step that the output does not follow, or that is not inside its band
+    at the end of the run, prints step_settled = 0 and no overshoot or settling time, so the figures
+    before it are still judged.
     """
     time, vout = need(vectors, "time", "vout")
     step = marker(vectors, "step_time")
@@ -86,18 +88,30 @@ def vref_step(vectors):
 
     before = waveform.window_mean(time, vout, PERIOD, step - 20 * PERIOD, step)
     predicted = before * ratio
+    if predicted == before:
+        raise PostError("the VREF markers ask for no step")
     centres, averages = waveform.period_average(time, vout, PERIOD, step, time[-1])
     final = float(np.mean(averages[-10:]))
     size = final - before
-    if predicted == before or size / (predicted - before) < 0.2:
-        raise PostError(f"the output moved {1e3 * size:.2g} mV of the {1e3 * (predicted - before):.3g} mV "
-                        "that the VREF step asks")
-    sense = 1 if size > 0 else -1
     figure("step_mv", 1e3 * size)
-    figure("step_overshoot_pct", 100 * max(0.0, float(np.max(sense * (averages - final)))) / abs(size))
-    band = STEP_BAND * abs(size) / abs(final)
-    figure("step_settle_us", 1e6 * waveform.settle_time(centres, averages, step, final, band))
     figure("step_error_mv", 1e3 * (final - predicted))
+    if size / (predicted - before) < 0.2:
+        print(f"note: the output moved {1e3 * size:.3g} mV of the {1e3 * (predicted - before):.3g} mV "
+              "that the VREF step asks")
+        figure("step_settled", 0)
+        return
+
+    band = STEP_BAND * abs(size) / abs(final)
+    try:
+        settle = waveform.settle_time(centres, averages, step, final, band)
+    except waveform.MeasureError as error:
+        print(f"note: the VREF step did not settle: {error}")
+        figure("step_settled", 0)
+        return
+    sense = 1 if size > 0 else -1
+    figure("step_settled", 1)
+    figure("step_overshoot_pct", 100 * max(0.0, float(np.max(sense * (averages - final)))) / abs(size))
+    figure("step_settle_us", 1e6 * settle)
 
 
 def startup(vectors):

@@ -43,7 +43,8 @@ def regulate_vectors(level=9.0, supply_ua=100.0, pass_ua=60.0, stop=28e-6, point
 
 
 def figures(capsys):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    lines = capsys.readouterr().out.splitlines()
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
 
 
 def test_lookup_takes_ngspice_prefixed_names():
@@ -199,9 +200,34 @@ def test_vref_step_on_a_drifting_output(capsys):
     assert values["step_overshoot_pct"] == pytest.approx(100 * (peak - final) / (final - before), abs=0.3)
 
 
-def test_vref_step_not_followed_fails():
-    with pytest.raises(post.PostError, match="asks"):
-        post.vref_step(regulate_vectors(response=lambda t: 0.1 * (1 - np.exp(-t / 1e-6))))
+def test_vref_step_not_followed_fails_its_own_figure(capsys):
+    post.vref_step(regulate_vectors(response=lambda t: 0.1 * (1 - np.exp(-t / 1e-6))))
+    values = figures(capsys)
+    assert values["step_settled"] == 0
+    assert values["step_mv"] == pytest.approx(0.1 * 9000 * (1.21 / 1.2 - 1), rel=0.02)
+    assert "step_settle_us" not in values
+
+
+def test_vref_step_still_ringing_at_the_end_fails_its_own_figure(capsys):
+    # damping 0.01 at 150 kHz: the output still swings by nearly the whole step at the end of the run
+    post.vref_step(regulate_vectors(response=second_order(0.01, 2 * math.pi * 150e3)))
+    values = figures(capsys)
+    assert values["step_settled"] == 0
+    assert "step_overshoot_pct" not in values
+
+
+def test_regulate_prints_the_output_when_the_step_fails(capsys):
+    vectors = regulate_vectors(level=8.4, response=lambda t: 0 * t)
+    post.regulate(vectors)
+    values = figures(capsys)
+    assert values["vout_v"] == pytest.approx(8.4, abs=1e-3)
+    assert values["ripple_mv"] == pytest.approx(30.0, rel=0.02)
+    assert values["step_settled"] == 0
+
+
+def test_vref_step_settled_when_followed(capsys):
+    post.vref_step(regulate_vectors())
+    assert figures(capsys)["step_settled"] == 1
 
 
 def test_vref_step_needs_its_markers():
