@@ -5,11 +5,11 @@ Alfhiv loop gain by injected tones at code 16 and 10 uA
 .include ../spice/alfhiv.spice
 
 * TONES AND TIMING
-* The tones are odd multiples of fbase, so the window of one base period holds whole periods of
-* every tone and no tone sits on a harmonic, sum or difference of the others. fbase must divide the
-* 10 MHz clock, so the clock's ripple also fills the window with whole periods. Move fbase with the
-* crossover and keep the tones around it.
-.param fbase=25k ; tones at 75 to 325 kHz around the 195 to 231 kHz crossover
+* The tones are 3, 4, 5 and 11 times fbase, so the window of one base period holds whole periods of
+* every tone and no tone sits on a harmonic or a sum of two others. fbase must divide the 10 MHz
+* clock, so the clock's ripple also fills the window with whole periods. Move fbase with the
+* crossover and keep two tones on either side of it.
+.param fbase=50k ; tones at 150, 200, 250 and 550 kHz around the 190 to 230 kHz crossover
 .param tauslow=4u ; the loop's slow tail after a load step decays with 3.0 us at fast_hot
 .param tonestop={5*tauslow + 1/fbase} ; the run ends with the window
 .csparam fbase={fbase}
@@ -57,10 +57,9 @@ xdiv vdd 0 vout trim4 trim3 trim2 trim1 trim0 fbdiv ovtap vmid fb_divider
 xsw vdd 0 sel vout vmid elec out_switch
 binj fbamp fbdiv v =
 + 4m*sin(6.283185307*3*{fbase}*time) +
++ 3m*sin(6.283185307*4*{fbase}*time) +
 + 3m*sin(6.283185307*5*{fbase}*time) +
-+ 3m*sin(6.283185307*7*{fbase}*time) +
-+ 2m*sin(6.283185307*11*{fbase}*time) +
-+ 2m*sin(6.283185307*13*{fbase}*time)
++ 2m*sin(6.283185307*11*{fbase}*time)
 
 * NEAR THE OPERATING POINT
 .ic v(vout)=9.0 v(xpump.n2)=7.09 v(xpump.n1)=5.19 v(vreg)=2.05 v(pg)={vdd-1.09} v(xamp.v1)=0.94 v(xamp.cz)=0.94 v(xamp.idlea)=0 v(xamp.idleb)=0
@@ -74,13 +73,12 @@ let vamp = v(fbamp)
 let vout = v(vout)
 let zero = time*0
 let tone1_hz = zero + 3*fbase
-let tone2_hz = zero + 5*fbase
-let tone3_hz = zero + 7*fbase
+let tone2_hz = zero + 4*fbase
+let tone3_hz = zero + 5*fbase
 let tone4_hz = zero + 11*fbase
-let tone5_hz = zero + 13*fbase
 let slow_tau = zero + tauslow
 let tones_off = zero + tonestop
 set filetype=binary
-write ea_loop.raw vdiv vamp vout tone1_hz tone2_hz tone3_hz tone4_hz tone5_hz slow_tau tones_off
+write ea_loop.raw vdiv vamp vout tone1_hz tone2_hz tone3_hz tone4_hz slow_tau tones_off
 .endc
 .end

@@ -6,7 +6,9 @@ Alfhiv electrode charge and discharge at 9 V, then discharge with the pump off
 vsup vsupply 0 {vdd}
 .include ../spice/alfhiv.spice
 
-vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+* CLK stops 1 us after EN falls. The decay of VOUT needs no clock edges, and with them it cost half
+* of the run.
+vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n 170)
 rload vout 0 900k
 
 * SEL up at 4 us and down at 8 us at 9 V; up again at 12 us, EN low at 16 us, SEL down at 70 us

@@ -2,7 +2,7 @@ Alfhiv regulation at code 16 and 10 uA, then a 10 mV VREF step
 * The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
 .option method=gear
 .param code=16
-.param steptime=12u stoptime={steptime + 20u} vrefstep=10m
+.param steptime=12u stoptime={steptime + 16u} vrefstep=10m
 .csparam steptime={steptime}
 .csparam stoptime={stoptime}
 .csparam vrefstep={vrefstep}

@@ -7,15 +7,15 @@ Alfhiv device stress at code 31 over power-up, clock loss and electrode switchin
 .include ../spice/alfhiv.spice
 
 * EN is tied to VDD in both phases. Phase 1 ramps VDD in 1 us with CLK already running.
-* Phase 2 ramps it in 10 us, starts CLK 30 us late, switches SEL at the first peak, releases
-* the load from 10 to 1 uA, stops CLK for 20 us and switches SEL again as it returns.
+* Phase 2 ramps it in 10 us, starts CLK 30 us late, switches SEL as the pump starts, releases
+* the load from 10 to 1 uA for 5 us, stops CLK for 20 us and switches SEL again as it returns.
 vsup vsupply 0 pwl(0 0 {(2-phase)*1u + (phase-1)*10u} {vdd})
-vclkfirst clkfirst 0 pulse(0 {vdd} {(2-phase)*0 + (phase-1)*30u} 1n 1n 49n 100n {(2-phase)*1000 + (phase-1)*300})
-vclkagain clksource clkfirst pulse(0 {vdd} {(2-phase)*1 + (phase-1)*80u} 1n 1n 49n 100n)
+vclkfirst clkfirst 0 pulse(0 {vdd} {(2-phase)*0 + (phase-1)*30u} 1n 1n 49n 100n {(2-phase)*1000 + (phase-1)*220})
+vclkagain clksource clkfirst pulse(0 {vdd} {(2-phase)*1 + (phase-1)*72u} 1n 1n 49n 100n)
 ven ensource vsupply 0
-vsel selsource 0 pwl(0 0 {(2-phase)*10u + (phase-1)*33u} 0 {(2-phase)*10.001u + (phase-1)*33.001u} {vdd} 79u {vdd} 79.001u 0 82u 0 82.001u {vdd})
+vsel selsource 0 pwl(0 0 {(2-phase)*10u + (phase-1)*33u} 0 {(2-phase)*10.001u + (phase-1)*33.001u} {vdd} 71u {vdd} 71.001u 0 74u 0 74.001u {vdd})
 rload vout 0 900k
-irelease vout 0 pwl(0 0 45u 0 45.001u {-(phase-1)*9u} 55u {-(phase-1)*9u} 55.001u 0)
+irelease vout 0 pwl(0 0 45u 0 45.001u {-(phase-1)*9u} 50u {-(phase-1)*9u} 50.001u 0)
 
 .control
 set num_threads=1
@@ -27,7 +27,11 @@ linearize
 write stress_power.raw
 alterparam phase=2
 reset
-tran 1n 95u 0 5n uic
+* The sequence runs at reltol 3e-3: its worst figures and peaks moved by 5 mV or less against 1e-3, for
+* a third less CPU. The power-up phase keeps 1e-3, since its worst drain-source and junction figures are
+* spikes at the SEL edge that moved by up to 0.15 V.
+option reltol=3e-3
+tran 1n 87u 0 5n uic
 linearize
 write stress.raw
 .endc
