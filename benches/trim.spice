@@ -67,22 +67,51 @@ set probe_first = "$&probe_shift"
 alterparam trim_miller_shift=$probe_first
 reset
 option temp=27
+* The run stops at the first even microsecond from 6 us on where the last three 2 us averages of VOUT
+* agree within 0.5 mV, and at 10 us at the latest. A run from the corner's own state stops at 6 us.
+stop when time > 6u
 tran 0.2n 10u 0 5n
+let first_end = 6e-6
+let checking = 1
+while checking gt 0
+  let window_late = first_end - 2e-6
+  let window_middle = first_end - 4e-6
+  let window_early = first_end - 6e-6
+  let late_vout = -1
+  let middle_vout = -1
+  let early_vout = -1
+  meas tran late_vout avg v(vout) from=$&window_late to=$&first_end
+  meas tran middle_vout avg v(vout) from=$&window_middle to=$&window_late
+  meas tran early_vout avg v(vout) from=$&window_early to=$&window_middle
+  if (late_vout lt 0) | (middle_vout lt 0) | (early_vout lt 0)
+    echo "error: the first run was not measured at $&first_end s"
+    quit 1
+  end
+  if ((abs(late_vout - middle_vout) lt 0.5e-3) & (abs(middle_vout - early_vout) lt 0.5e-3)) | (first_end gt 9.9e-6)
+    let checking = 0
+  else
+    delete all
+    let first_end = first_end + 2e-6
+    if first_end lt 9.9e-6
+      stop when time > $&first_end
+    end
+    resume
+  end
+end
+delete all
 let start_vout = -1
 let settled_v1 = -1
-let untrimmed_early = -1
-let untrimmed = -1
 let tap16 = -1
 let hold_peak = -1
 let preset_peak = -1
 meas tran start_vout find v(vout) at=0
-meas tran settled_v1 avg v(xdut.xamp.v1) from=8u to=10u
-meas tran untrimmed_early avg v(vout) from=4u to=6u
-meas tran untrimmed avg v(vout) from=8u to=10u
-meas tran tap16 avg v(xdut.xdiv.tap16) from=8u to=10u
-meas tran hold_peak max v(xdut.xamp.hold) from=0 to=10u
-meas tran preset_peak max v(xdut.xamp.preset) from=0 to=10u
-if (start_vout lt 0) | (settled_v1 lt 0) | (untrimmed_early lt 0) | (untrimmed lt 0) | (tap16 le 0) | (hold_peak lt 0) | (preset_peak lt 0)
+meas tran settled_v1 avg v(xdut.xamp.v1) from=$&window_late to=$&first_end
+meas tran tap16 avg v(xdut.xdiv.tap16) from=$&window_late to=$&first_end
+meas tran hold_peak max v(xdut.xamp.hold) from=0 to=$&first_end
+meas tran preset_peak max v(xdut.xamp.preset) from=0 to=$&first_end
+let untrimmed = late_vout
+let untrimmed_early = middle_vout
+if (start_vout lt 0) | (settled_v1 lt 0) | (tap16 le 0) | (hold_peak lt 0) | (preset_peak lt 0)
   echo "error: code 16 was not measured"
   quit 1
 end
@@ -99,7 +128,7 @@ let predicted_v = 0
 let index = 0
 while index lt 32
   let tapavg = -1
-  meas tran tapavg avg v(xdut.xdiv.tap$&index) from=8u to=10u
+  meas tran tapavg avg v(xdut.xdiv.tap$&index) from=$&window_late to=$&first_end
   if tapavg le 0
     echo "error: tap $&index was not measured"
     quit 1
@@ -116,6 +145,8 @@ let shift = predicted_v - start_vout
 * trim_v1_average is the state's own period average of V1, from settled_trim.spice.
 let miller_shift = settled_v1 - trim_v1_average
 let untrimmed_drift_mv = 1000*(untrimmed - untrimmed_early)
+let first_us = 1e6*first_end
+set first_us_run = "$&first_us"
 set code_held = "$&nearest"
 set shift_held = "$&shift"
 set miller_held = "$&miller_shift"
@@ -149,18 +180,45 @@ alterparam trim_miller_shift=$probe_held
 reset
 option temp=$temp_run
 * The sample's PG and output at the held temperature still differ from the moved state's, and the
-* difference decays with the loop's slow tail of about 3 us, so the held run lasts 16 us and is read
-* over its last 10 us.
+* difference decays with the loop's slow tail of about 3 us. The held run is read over its last 10 us,
+* and it stops at the first of 12, 14 and 16 us where that window's drift is within 2.5 mV and its last
+* two 2 us averages agree within 0.5 mV.
+stop when time > 12u
 tran 0.2n 16u 0 5n
-let vout_v = -1
-let vout_early = -1
+let held_end = 12e-6
+let checking = 1
+while checking gt 0
+  let window_late = held_end - 2e-6
+  let window_before = held_end - 4e-6
+  let window_first = held_end - 10e-6
+  let window_second = held_end - 8e-6
+  let vout_v = -1
+  let vout_before = -1
+  let vout_early = -1
+  meas tran vout_v avg v(vout) from=$&window_late to=$&held_end
+  meas tran vout_before avg v(vout) from=$&window_before to=$&window_late
+  meas tran vout_early avg v(vout) from=$&window_first to=$&window_second
+  if (vout_v lt 0) | (vout_before lt 0) | (vout_early lt 0)
+    echo "error: the held run was not measured at $&held_end s"
+    quit 1
+  end
+  if ((abs(vout_v - vout_early) lt 2.5e-3) & (abs(vout_v - vout_before) lt 0.5e-3)) | (held_end gt 15.9e-6)
+    let checking = 0
+  else
+    delete all
+    let held_end = held_end + 2e-6
+    if held_end lt 15.9e-6
+      stop when time > $&held_end
+    end
+    resume
+  end
+end
+delete all
 let hold_peak = -1
 let preset_peak = -1
-meas tran vout_v avg v(vout) from=14u to=16u
-meas tran vout_early avg v(vout) from=6u to=8u
-meas tran hold_peak max v(xdut.xamp.hold) from=0 to=16u
-meas tran preset_peak max v(xdut.xamp.preset) from=0 to=16u
-if (vout_v lt 0) | (vout_early lt 0) | (hold_peak lt 0) | (preset_peak lt 0)
+meas tran hold_peak max v(xdut.xamp.hold) from=0 to=$&held_end
+meas tran preset_peak max v(xdut.xamp.preset) from=0 to=$&held_end
+if (hold_peak lt 0) | (preset_peak lt 0)
   echo "error: the held run was not measured"
   quit 1
 end
@@ -175,6 +233,8 @@ let code = $code_held
 let untrimmed_drift_mv = $untrimmed_drift_run
 let miller_shift_mv = 1000*$miller_held
 let held_miller_shift_mv = 1000*$probe_held
-print untrimmed_v untrimmed_drift_mv miller_shift_mv held_miller_shift_mv predicted_v code vout_v held_drift_mv restarts
+let first_us = $first_us_run
+let held_us = 1e6*held_end
+print untrimmed_v untrimmed_drift_mv first_us miller_shift_mv held_miller_shift_mv predicted_v code vout_v held_drift_mv held_us restarts
 .endc
 .end

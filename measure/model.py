@@ -37,7 +37,7 @@ DIVIDER_LEVEL = 9.0
 AMPLIFIER_TOPS = (0.8e6, 1.0e6)   # ohm over 1.2 Mohm from VREG to FB: VREG near 2.0 and 2.2 V
 
 # CLOSED LOOP ON TRANSISTORS
-LOOP_STOP_US = 12.0
+LOOP_STOP_US = 8.0
 
 # MODEL RUN
 MODEL_STOP_US = 60
@@ -408,7 +408,7 @@ def simulate_model(env, root, params):
 
 
 def simulate_loop(env, root):
-    """The closed loop's output, last 2 us, and its drift in mV from 6 to 8 us, which a spec row bounds."""
+    """The closed loop's output, last 2 us, and its drift in mV from 2 to 4 us, which a spec row bounds."""
     found = ngspice(env["folder"], "loop", loop_deck(env["header"], env["netlist"], root), ("vout_early", "vout_late"))
     return found["vout_late"], 1000 * (found["vout_late"] - found["vout_early"])
 
