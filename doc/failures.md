@@ -234,3 +234,17 @@ an adc_bridge, while reset and start passed through the same kind of bridge (0.5
 with a pass-through wrapper), so its clock is now a 10 MHz d_osc. The first full run then searched, but
 the written BUSY and DONE vectors took the names of the deck's digital nodes and held no waveform, so the
 post read no search. Fix: the digital nodes are named apart from the written vectors.
+
+## The CZ fault was hidden by the VREF step
+With the planted CZ preset fault the output sat at 8.457 V at tt, below the function rows, but the
+`regulate` post raised an error on the VREF step that the faulty loop did not follow, so the run gave no
+figure and signoff counted no row going from pass to fail. Fix: the post prints every figure of the
+measuring window first, and a step that is not followed or is not inside its band at the end prints
+`step_settled = 0`, which its own row fails. On the patched copy at tt (`signoff sim`) the post now
+prints 8.457 V, and function_typical, function, regulate_drift and vref_step_settled fail.
+
+## A looser reltol drifts the closed loop
+For CPU we tried reltol 3e-3 on `regulate` at the three corners. The run took a third less CPU, but the
+output drifted -2.6 to -3.4 mV over its 10 us window against -0.4 to +0.8 mV at 1e-3, as `chgtol` had done
+before, and `ea_loop` at fast_hot read 72.7 instead of 70.0 deg. Not used for the closed-loop benches. The
+`stress` sequence, which judges peaks and not drift, runs at 3e-3 (`doc/simulation_cost.md`).

@@ -137,3 +137,55 @@ reference run side by side on the same loaded 8-core machine.
 - `trim` adds two 0.5 us probes and runs its held part for 16 us (27 us a run), and `loadstep` runs its
   heavy phase for 26 us (52 us), so that their windows begin five slow time constants after the kick
   (Design failures).
+
+## Cuts for a run within 30 minutes
+The whole `.ci/run` of 016468b took 35.4 minutes. Its spec group runs the benches in the order of the
+locked rows, so the three `stress` runs, the longest, started about 18 minutes in and ended the group,
+and each planted fault reruns its row with a quarter of the cores (the fault's command line in its run
+folder gives `-j 2`), so a fault aimed at a row of three corners takes two rounds of its bench. Each
+figure below comes from `signoff sim` on the extracted pump core, one bench at one corner, with six to
+ten runs sharing the 8-core machine; CPU times are the run's own user time.
+
+| Change | CPU a run, before and after | Figures, before and after |
+|---|---|---|
+| `regulate` VREF step read over 16 us instead of 20 us | 218 s and 195 s at fast_hot | every figure equal; settling 8.91 and 8.86 us, read from the same 20 us runs cut at 16 us (6.45 to 6.51 us at tt, 4.52 to 4.62 us at slow_cold) |
+| `electrode` clock stopped 1 us after EN falls | 270 s and 143 s at tt | equal but the discharge with EN low, 9.77 and 9.81 ns |
+| `stress` load release 5 us, clock gap and SEL edges 8 us earlier, sequence at reltol 3e-3 | 453 to 506 s and 300 to 335 s | power-up figures equal to four digits; sequence figures and peaks within 5 mV; MIM voltage 8.176 and 8.117 V at slow_cold, since the clock now stops 8 us earlier |
+| `ea_loop` tones at 3, 4, 5 and 11 times 50 kHz, 40 us run | 387 to 420 s and 267 to 286 s | phase margin 67.25 and 67.78 deg at tt, 70.01 and 69.29 deg at fast_hot, 64.5 (whole run of 016468b) and 64.96 deg at slow_cold |
+| `startup` stops at the first of 40 to 60 us where its last two 5 us means agree within 0.5 mV | 60 us and 50 to 55 us | fast_hot stops at 55 us with 14.94 us and 0.086% (14.94 us and 0.087% at 60 us) |
+| `trim` runs stop once their windows show the output settled | 27 us and 19 us for a corner's own state | outputs of the six samples within 0.7 mV of the fixed runs |
+| `model` closed loop 8 us instead of 12 us | 121 s at fast_hot | error -0.061 mV, loop drift -0.34 mV |
+
+The `stress` sequence keeps the 30 us late clock and the 20 us clock gap of the review case. The
+power-up phase stays at reltol 1e-3, because with the whole deck at 3e-3 its worst drain-source and
+junction figures, spikes at the SEL edge at 10 us, moved by -77 to +146 mV (sequence phase at 3e-3:
+gate oxide and junction within 5 mV at fast_hot).
+
+The `ea_loop` tones now sit 50 kHz apart around the 190 to 230 kHz crossover, so the crossing is
+interpolated between 200 and 250 kHz instead of between 175 and 275 kHz. The window is one base period of
+20 us after the same five slow time constants, and fbase still divides the clock.
+
+The `trim` runs were studied on the twelve mismatch runs at tt, writing their waveforms. A held run's
+output at 12 us lies within 0.8 mV of its value at 16 us, but the drift of its last 10 us at 12 us (2-4 us
+against 10-12 us) reaches 10 mV, so a fixed shorter held run would lose the row's proof. The first runs of
+the samples still move up to 0.9 mV a microsecond at 9 us. The runs therefore stop at checkpoints: the
+first run at the first of 6, 8 and 10 us where its last three 2 us averages agree within 0.5 mV, the held
+run at the first of 12, 14 and 16 us where its 10 us drift is within 2.5 mV and its last two 2 us averages
+agree within 0.5 mV. A run from a corner's own state stops at 6 and 12 us, and the samples take the full
+first run and 12 to 16 us held. The samples' held drift read -2.37 to +2.21 mV against -1.66 to +2.18 mV in
+the fixed runs.
+
+Two cuts were measured and rejected.
+
+- reltol 3e-3 for the closed-loop benches: `regulate` took 138 to 152 s instead of 219 to 235 s, but drifted
+  -2.6 to -3.4 mV over its window against -0.4 to +0.8 mV, and the VREF step's overshoot rose from 0.36 to
+  2.0% at tt. The same creep would reach the drift rows of `trim`, `startup` and `loadstep`.
+- reltol 3e-3 for `ea_loop`: 256 to 266 s instead of 387 to 420 s, but the phase margin at fast_hot moved
+  from 70.01 to 72.67 deg, over a tenth of its margin.
+
+Two cuts were read from waveforms and not made. The `loadstep` release keeps its 20 us: the pump only
+sources charge, so 10 us after the release at fast_hot the output still stands 15 mV above its 1 uA level
+(0.5 mV after 20 us). The `loadstep` heavy phase keeps its 26 us for its drift row.
+
+The planted CZ fault is judged on `function_typical`, one `regulate` run at tt, where it holds the output
+at 8.457 V against the row's 8.865 V.
