@@ -67,11 +67,13 @@ set probe_first = "$&probe_shift"
 alterparam trim_miller_shift=$probe_first
 reset
 option temp=27
-* The run stops at the first even microsecond from 6 us on where the last three 2 us averages of VOUT
-* agree within 0.5 mV, and at 10 us at the latest. A run from the corner's own state stops at 6 us.
-stop when time > 6u
+* The run stops at the first of 5.99, 7.99 and 9.99 us where the last three 2 us averages of VOUT
+* agree within 0.5 mV. A run from the corner's own state stops at 5.99 us. Each stop falls while CLK is
+* low: paused on a clock edge, the run left the held run's operating point in another state, and at
+* slow_cold, -40 C its probe read V1 55 mV off.
+stop when time > 5.99u
 tran 0.2n 10u 0 5n
-let first_end = 6e-6
+let first_end = 5.99e-6
 let checking = 1
 while checking gt 0
   let window_late = first_end - 2e-6
@@ -92,9 +94,7 @@ while checking gt 0
   else
     delete all
     let first_end = first_end + 2e-6
-    if first_end lt 9.9e-6
-      stop when time > $&first_end
-    end
+    stop when time > $&first_end
     resume
   end
 end
