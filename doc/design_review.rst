@@ -320,3 +320,100 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
      - low
      - Comments corrected.
      - ``spice/error_amp.spice``.
+
+Review of the first release
+---------------------------
+
+The release that meets every locked row with the pump core drawn was reviewed by trying it on a fresh
+clone, reading its netlists, benches and records, and rerunning its macro benches at crossings that the
+records do not hold. The plan for the whole macro drawn was reviewed by one reviewer with only the
+specification, the plan, the locks and the files. Items not built yet stand in ``signoff/pending``
+(``release_review``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - G1
+     - On a fresh clone ``make sim`` stops for want of the pump core's GDS, and ``make check`` for want
+       of pytest.
+     - blocks first use
+     - ``make sim`` depends on ``make layout``; ``make check`` installs numpy and pytest where they are
+       missing; ``.ci/run`` calls ``make check``.
+     - ``make check`` on a fresh clone of 52f45c8 stopped on pytest; with the fix, ``.ci/run`` on a fresh
+       clone with an empty HOME (CI_RUN). ``make sim`` on a fresh clone has not been run.
+   * - G2
+     - A settled state is picked by the supply alone, so at ss, -40 C, 3.6 V ``regulate`` starts 0.55 V
+       off and other corners stop in their posts.
+     - blocks any corner beyond the three
+     - Not built yet: states keyed by every corner parameter and a digest of the netlists, a settle from
+       EN or a stop that names the missing state.
+     - Open (``release_review``).
+   * - G3
+     - The planted CZ fault holds the output at 8.457 V at tt, but the ``regulate`` post stops on the VREF
+       step, so the fault is a listed miss.
+     - blocks a planted fault
+     - The post prints the window's figures first, and an unfollowed or unsettled step prints
+       ``step_settled = 0``, judged by the own row ``vref_step_settled``. The fault is aimed at
+       ``function_typical``.
+     - ``tests/test_post.py``; the fault on a patched copy at tt fails function_typical with 8.457 V;
+       whole run: CI_FAULT.
+   * - G4
+     - The boost threshold (about 46 mV) spreads 18 mV per side at ff, -40 C, 3.6 V, near the electrode
+       edge's 42 to 47 mV at FB.
+     - risk (stability over mismatch)
+     - Not built yet: the threshold's window by device area (L3).
+     - Open (``release_review``, ``amplifier_review`` A1 and A2).
+   * - G5
+     - PG rises from the clamp at 0.33 to 0.45 V/us at slow_cold with high resistance.
+     - risk (own slew row)
+     - Not built yet.
+     - Open (``crossings``, ``amplifier_review`` A4).
+   * - G6
+     - The model's crossover and damping are constants from the three corners.
+     - risk (model off the corners)
+     - Not built yet.
+     - Open (``release_review``).
+   * - G7
+     - The electrode edge's dip and recovery and the load and line regulation are not printed.
+     - risk (the chip's timing)
+     - Not built yet.
+     - Open (``release_review``).
+   * - G8
+     - The whole ``.ci/run`` took 35.4 minutes and 200 to 210 CPU-minutes.
+     - risk (CI time)
+     - Shorter windows where the printed drift shows the figure settled, runs that stop once settled, the
+       ``stress`` sequence at reltol 3e-3, the ``electrode`` clock stopped with EN low, the CZ fault on
+       one corner (``doc/simulation_cost.md``).
+     - CI_COST
+   * - L1
+     - A state made on one netlist is applied to another without a word once a block is redrawn.
+     - blocks the closed-loop rows once drawn
+     - Not built yet (with G2).
+     - Open (``release_review``).
+   * - L2
+     - With every block drawn the run is estimated at 240 to 260 CPU-minutes.
+     - risk (CI on 2 cores)
+     - The cuts of G8 first; the rate with the amplifier extracted is not measured yet.
+     - Open (``release_review``).
+   * - L3
+     - Common centroid moves no simulated sigma, and five sigma clear of the electrode edge lies above
+       the overvoltage trip at code 31.
+     - risk (G4)
+     - Not built yet: the window of G4 met by device area.
+     - Open (``release_review``).
+   * - L4
+     - The divider's flatness set without its loads could leave 1.7 dB in the macro.
+     - risk (load step, electrode recovery)
+     - With the divider's drawing: its bench loads FB and VMID as the macro does.
+     - Open (``fb_divider_layout``).
+   * - L5
+     - XCTOP, XCUPPER, XCBOT, XCC and XCSS are larger than the kit's MIM generator draws.
+     - blocks DRC and LVS of the drawn blocks
+     - With the drawings: unit instances, and the ladder and the nulling zero set again.
+     - Open (``error_amp_layout``, ``fb_divider_layout``).

@@ -65,9 +65,9 @@ Every drift and restart row is met in the same run, the held runs of the six mis
 first run 4 us longer, their untrimmed outputs moved by at most 1.1 mV and every code stayed the same.
 
 `ea_loop` breaks the loop at the amplifier's input with the pump in transistors. A source between the
-divider's FB and the amplifier's gate injects five tones at 3, 5, 7, 11 and 13 times `fbase` (25 kHz),
-and `measure.loopgain` reads T = -v(div)/v(amp) at each tone over one base period that begins after five
-of the loop's slowest time constants (`tauslow`), with a straight-line trend fitted out of both. When the
+divider's FB and the amplifier's gate injects four tones at 3, 4, 5 and 11 times `fbase` (50 kHz), and
+`measure.loopgain` reads T = -v(div)/v(amp) at each tone over one base period that begins after five of
+the loop's slowest time constants (`tauslow`), with a straight-line trend fitted out of both. When the
 amplifier is changed, `fbase` must follow the crossover so that the tones still bracket it, and `tauslow`
 the slowest settling. The script fails when no falling crossing lies between the tones.
 
@@ -140,6 +140,9 @@ locked specification. Only a run whose last line is SIGNOFF PASS is signed off, 
 make sim      # the macro at tt, every bench, printing its figures
 make check    # the tests of the measurement scripts
 ```
+
+`make sim` draws the pump core first, and `make check` installs numpy and pytest with pip where they are
+missing. Both need the kit, ngspice, Magic and signoff of the design machines.
 
 `make signoff` runs the whole sign-off over every corner, and `.ci/run` does all of it from a fresh clone.
 `make blocks` runs the block benches.

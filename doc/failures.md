@@ -248,3 +248,13 @@ For CPU we tried reltol 3e-3 on `regulate` at the three corners. The run took a 
 output drifted -2.6 to -3.4 mV over its 10 us window against -0.4 to +0.8 mV at 1e-3, as `chgtol` had done
 before, and `ea_loop` at fast_hot read 72.7 instead of 70.0 deg. Not used for the closed-loop benches. The
 `stress` sequence, which judges peaks and not drift, runs at 3e-3 (`doc/simulation_cost.md`).
+
+## A trim run paused on a clock edge moved the held run
+The first whole run with trim runs that stop once settled (`.ci/run` on a fresh clone of dedf3fd) missed
+trim_held_drift at slow_cold, -40 C: 8.40 mV against 5 mV. Its first run had paused at 6.0005 us, half way
+up a CLK edge, and the held run's probe then read V1 55 mV below the state's, against 0.03 mV with the
+same deck run to its end or paused while CLK was low. The operating point of each new run starts from the
+last solution, and nodes that no `.ic` holds settle by that start. Fix: the first run pauses only at 5.99,
+7.99 and 9.99 us, 40 ns into the low half of a period; the held run at that corner then reads 9.0048 V
+with 1.28 mV of drift (`signoff sim` at slow_cold, -40 C), against 9.0047 V and -0.12 mV from the fixed
+run. Which node keeps the edge's state has not been traced.

@@ -169,9 +169,10 @@ The `trim` runs were studied on the twelve mismatch runs at tt, writing their wa
 output at 12 us lies within 0.8 mV of its value at 16 us, but the drift of its last 10 us at 12 us (2-4 us
 against 10-12 us) reaches 10 mV, so a fixed shorter held run would lose the row's proof. The first runs of
 the samples still move up to 0.9 mV a microsecond at 9 us. The runs therefore stop at checkpoints: the
-first run at the first of 6, 8 and 10 us where its last three 2 us averages agree within 0.5 mV, the held
+first run at the first of 5.99, 7.99 and 9.99 us (while CLK is low, Design failures) where its last three
+2 us averages agree within 0.5 mV, the held
 run at the first of 12, 14 and 16 us where its 10 us drift is within 2.5 mV and its last two 2 us averages
-agree within 0.5 mV. A run from a corner's own state stops at 6 and 12 us, and the samples take the full
+agree within 0.5 mV. A run from a corner's own state stops at 5.99 and 12 us, and the samples take the full
 first run and 12 to 16 us held. The samples' held drift read -2.37 to +2.21 mV against -1.66 to +2.18 mV in
 the fixed runs.
 
