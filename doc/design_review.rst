@@ -346,7 +346,7 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - ``make sim`` depends on ``make layout``; ``make check`` installs numpy and pytest where they are
        missing; ``.ci/run`` calls ``make check``.
      - ``make check`` on a fresh clone of 52f45c8 stopped on pytest; with the fix, ``.ci/run`` on a fresh
-       clone with an empty HOME (CI_RUN). ``make sim`` on a fresh clone has not been run.
+       clone of a752b67 with an empty HOME: ``make check`` installed nothing new there (the machine had the packages), 130 tests passed. ``make sim`` on a fresh clone has not been run.
    * - G2
      - A settled state is picked by the supply alone, so at ss, -40 C, 3.6 V ``regulate`` starts 0.55 V
        off and other corners stop in their posts.
@@ -362,7 +362,7 @@ specification, the plan, the locks and the files. Items not built yet stand in `
        ``step_settled = 0``, judged by the own row ``vref_step_settled``. The fault is aimed at
        ``function_typical``.
      - ``tests/test_post.py``; the fault on a patched copy at tt fails function_typical with 8.457 V;
-       whole run: CI_FAULT.
+       whole run of a752b67: caught by function_typical at 8.457 V; the listed miss left ``signoff/pending``.
    * - G4
      - The boost threshold (about 46 mV) spreads 18 mV per side at ff, -40 C, 3.6 V, near the electrode
        edge's 42 to 47 mV at FB.
@@ -390,7 +390,8 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - Shorter windows where the printed drift shows the figure settled, runs that stop once settled, the
        ``stress`` sequence at reltol 3e-3, the ``electrode`` clock stopped with EN low, the CZ fault on
        one corner (``doc/simulation_cost.md``).
-     - CI_COST
+     - ``.ci/run`` on a fresh clone of a752b67: 24.8 minutes on 8 cores and 162 minutes of user CPU, spec group
+       21 minutes, planted faults 3.1 minutes, both configurations SIGNOFF PASS (README).
    * - L1
      - A state made on one netlist is applied to another without a word once a block is redrawn.
      - blocks the closed-loop rows once drawn

@@ -22,9 +22,10 @@ grounds it. Every device is a g5v0d10v5 transistor, and every NMOS sits in deep 
 
 ## Results
 
-Figures from the whole sign-off run of `.ci/run` on a fresh clone of commit 016468b (2026-12-24), with the pump core as its
+Figures from the whole sign-off run of `.ci/run` on a fresh clone of commit a752b67 (2026-12-24), with the pump core as its
 extracted layout and the error amplifier, divider and output switch as schematics, at the worst of the three
-corners unless the row names a corner. Each bench's open rows stand in `signoff/pending`.
+corners unless the row names a corner. Both configurations ended SIGNOFF PASS. The items still open stand in
+`signoff/pending`.
 
 | Figure | Specification | Whole run, worst corner | Bench |
 |---|---|---|---|
@@ -33,15 +34,15 @@ corners unless the row names a corner. Each bench's open rows stand in `signoff/
 | Ripple, peak to peak | at most 60 mV | 5.3 mV (slow_cold) | `regulate` |
 | Supply current, tt | at most 250 uA | 102.5 uA | `regulate` |
 | Efficiency, tt (stretch) | at least 20% | 26.6% | `regulate` |
-| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0.75%, 8.9 us | `regulate` |
+| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0.21%, 8.9 us | `regulate` |
 | Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 9.005 to 9.020 V (slow_cold, 125 C) | `trim` |
 | Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.984 to 9.024 V | `trim` |
-| Untrimmed spread, sigma of six samples (reported) | | 23 mV | `trim` |
+| Untrimmed spread, sigma of six samples (reported) | | 23.5 mV | `trim` |
 | Start-up to 1% | at most 30 us | 14.9 us (fast_hot) | `startup` |
 | Start-up overshoot | under 2% | 0.47% (slow_cold) | `startup` |
 | Load step 1 to 10 uA, rebound | at most 15% | 0.14% (slow_cold) | `loadstep` |
-| Loop phase margin, broken at the amplifier's input | at least 60 deg | 64.5 deg (slow_cold) | `ea_loop` |
-| Loop crossover (reported) | | 195 to 231 kHz | `ea_loop` |
+| Loop phase margin, broken at the amplifier's input | at least 60 deg | 65.0 deg (slow_cold) | `ea_loop` |
+| Loop crossover (reported) | | 192 to 231 kHz | `ea_loop` |
 | Amplifier offset, sigma of 30 samples (own row) | at most 5 mV | 2.7 mV | `amplifier` |
 | PG slew up and down on a large error (own rows) | at least 0.5 V/us | 0.99 V/us (slow_cold) and 68 V/us (tt) | `amplifier` |
 | Bias after a slow supply ramp | at least 0.5 uA | 1.07 uA | `bias_startup` |
@@ -50,19 +51,19 @@ corners unless the row names a corner. Each bench's open rows stand in `signoff/
 | Gate oxide, 3.6 V, code 31 | at most 5.5 V | 5.07 V | `stress` |
 | Drain-source | at most 11 V | 7.23 V | `stress` |
 | Junction | at most 11 V | 9.74 V | `stress` |
-| MIM voltage (reported) | | 8.17 V | `stress` |
+| MIM voltage (reported) | | 8.13 V | `stress` |
 | Power-up peak of VOUT (own row) | at most 10.3 V | 9.51 V | `stress` |
 | Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.67 V | `stress` |
-| Model against transistors, regulated output at code 16 | at most 50 mV | -0.061 mV (slow_cold) | `model` |
+| Model against transistors, regulated output at code 16 | at most 50 mV | -0.128 to -0.061 mV | `model` |
 | Sequencer bench on the model, failures | 0 | 0 of 124 cases | `sequencer_bench` |
 | Sequencer unknown outputs after reset (Icarus) | 0 | 0 | `sequencer_reset` |
 | Sequencer routing violations | 0 | 0 | `sequencer_flow` |
 | Sequencer setup and hold slack, 5% derate | at least 0 ns | 58.2 ns (ss), 0.28 ns (ff) | `sequencer_flow` |
 
 Every drift and restart row is met in the same run, the held runs of the six mismatch samples included
-(-1.7 to +2.2 mV). The first runs of the samples at 27 C still move up to 5.8 mV between their
-4-6 us and 8-10 us windows, which no row bounds. In a test of the same samples at tt and -40 C with a
-first run 4 us longer, their untrimmed outputs moved by at most 1.1 mV and every code stayed the same.
+(-2.2 to +2.2 mV), and the four planted faults are caught: the CZ preset fault by function_typical
+(8.457 V at tt), the bias start-up fault by bias_startup, the trim MSB fault by model_agreement (458 to
+468 mV) and the sequencer fault by sequencer_bench (85 failures).
 
 `ea_loop` breaks the loop at the amplifier's input with the pump in transistors. A source between the
 divider's FB and the amplifier's gate injects four tones at 3, 4, 5 and 11 times `fbase` (50 kHz), and
@@ -76,25 +77,24 @@ bounds its CPU time from above:
 
 | Bench | Runs | Simulated | Elapsed a run | All runs |
 |---|---|---|---|---|
-| `trim` | 18 | 27 us in two runs and two probes | 3.3 to 4.2 min | 66 min |
-| `stress` | 3 | 115 us | 8.7 to 9.5 min | 27 min |
-| `ea_loop` | 3 | 60 us | 7.6 to 8.1 min | 23 min |
-| `startup` | 3 | 60 us | 7.2 to 8.1 min | 23 min |
-| `loadstep` | 3 | 52 us | 6.4 to 7.0 min | 20 min |
-| `electrode` | 3 | 76 us | 5.0 to 5.3 min | 15 min |
-| `regulate` | 3 | 32 us | 4.3 to 4.8 min | 14 min |
-| `model` | 3 | block runs and a 12 us closed loop | 2.3 to 2.7 min | 7.5 min |
-| `amplifier` | 33 | 37 us, amplifier alone | 0.1 min | 3 min |
-| `sequencer_flow` | 1 | OpenROAD flow on 3 cores | 1.8 min | 1.8 min |
-| `sequencer_bench` | 1 | Icarus | 1.1 min | 1.1 min |
+| `trim` | 18 | 19 to 27 us in two runs and two probes, each stopping once settled | 2.6 to 3.7 min | 56 min |
+| `loadstep` | 3 | 52 us | 6.2 to 6.8 min | 19 min |
+| `stress` | 3 | 107 us, the sequence at reltol 3e-3 | 5.6 to 6.0 min | 18 min |
+| `startup` | 3 | 40 to 60 us, stopping once settled | 5.2 to 6.3 min | 17 min |
+| `ea_loop` | 3 | 40 us | 4.8 to 5.1 min | 15 min |
+| `regulate` | 3 | 28 us | 3.7 to 4.0 min | 11 min |
+| `electrode` | 3 | 76 us, the clock stopped after EN falls | 2.6 to 2.7 min | 8 min |
+| `model` | 3 | block runs and an 8 us closed loop | 1.5 to 1.8 min | 5 min |
+| `amplifier` | 33 | 37 us, amplifier alone | 0.1 min | 2.5 min |
+| `sequencer_flow` | 1 | OpenROAD flow on 3 cores | 1.4 min | 1.4 min |
+| `sequencer_bench` | 1 | Icarus | 1.0 min | 1.0 min |
 | `bias_startup` | 3 | 540 us, no clock | 0.1 min | 0.2 min |
 | `sequencer_reset` | 1 | Icarus | under 0.1 min | |
 
-The spec group took 28 minutes of the run and about 202 CPU-minutes by these elapsed times, and the planted
-faults 7 minutes. The whole `.ci/run` (tests, layout, both sign-offs with their planted faults) took
-35.4 minutes and 200 minutes of user CPU (35.5 minutes and 210 CPU-minutes at cbcbfa1), over the 30
-minutes that CI aims at (pending `cpu`). The run of 6bb857b, before the model and the sequencer, took 29.3
-minutes.
+The spec group took 21 minutes of the run and the planted faults 3.1 minutes. The whole `.ci/run` (tests,
+layout, both sign-offs with their planted faults) took 24.8 minutes and 162 minutes of user CPU, against
+35.4 minutes and 200 CPU-minutes at 016468b. Where the time went and what each cut saved is in
+`doc/simulation_cost.md`.
 
 The benches that start near their operating point (`regulate`, `electrode`, `loadstep`, `trim`) start
 from settled states in `tests/cases/`, which `make settled` regenerates from the `settle` bench at the
@@ -164,7 +164,7 @@ on (whole run of 6bb857b) puts VREG within about 0.05 V of VDD. It acts only whi
 The `model` bench fits the parameters at its corner from block runs (the extracted pump core open loop at
 two VREG levels and two loads, the divider's 32 taps at 9 V, the amplifier's DC offset at two VREG
 levels), takes the crossover and phase margin of `ea_loop` from the whole run of 6bb857b, runs the model
-at code 16 and 10 uA, runs one settled closed loop on transistors for 12 us, and prints `error_mv`.
+at code 16 and 10 uA, runs one settled closed loop on transistors for 8 us, and prints `error_mv`.
 `make model-params` runs it at the three corners and writes `model/corners.svh`, whose macros a testbench
 passes to the model:
 

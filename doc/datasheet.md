@@ -37,7 +37,7 @@ deep n-well.
 
 Unless a row says otherwise, each figure is the worst of the tt, slow_cold (ss, 3.0 V, -40 C, low
 passives) and fast_hot (ff, 3.6 V, 125 C, high passives) corners in the whole sign-off run of `.ci/run` on
-a fresh clone of commit 016468b. In that run the pump core is its extracted layout and the error amplifier,
+a fresh clone of commit a752b67. In that run the pump core is its extracted layout and the error amplifier,
 divider and output switch are schematics with estimated wire loads; the origin column says "extracted
 core" for those rows.
 
@@ -52,8 +52,8 @@ core" for those rows.
 | Start-up, EN to within 1% | at most 30 us | 14.9 us | fast_hot | extracted core |
 | Start-up overshoot | at most 2% | 0.47% | slow_cold | extracted core |
 | Load step 1 to 10 uA, rebound of its deviation | at most 15% | 0.14% | slow_cold | extracted core |
-| Loop phase margin | at least 60 deg | 64.5 deg | slow_cold | extracted core |
-| Loop crossover | reported | 195 to 231 kHz | | extracted core |
+| Loop phase margin | at least 60 deg | 65.0 deg | slow_cold | extracted core |
+| Loop crossover | reported | 192 to 231 kHz | | extracted core |
 | Bias current after a 500 us supply ramp | at least 0.5 uA | 1.07 uA | slow_cold | extracted core |
 | Electrode charge to 90% | at most 2 us | 12 ns | fast_hot | extracted core |
 | Electrode discharge below 0.5 V | at most 2 us | 22 ns | slow_cold | extracted core |
@@ -62,12 +62,12 @@ core" for those rows.
 | Gate-oxide voltage, any device | at most 5.5 V | 5.07 V | slow_cold, 3.6 V | extracted core |
 | Drain-source voltage, any device | at most 11 V | 7.23 V | slow_cold, 3.6 V | extracted core |
 | Junction reverse bias | at most 11 V | 9.74 V | slow_cold, 3.6 V | extracted core |
-| Voltage across a MIM capacitor | reported | 8.18 V | slow_cold, 3.6 V | extracted core |
+| Voltage across a MIM capacitor | reported | 8.13 V | tt, 3.6 V | extracted core |
 | Output peak at power-up in 1 us | at most 10.3 V | 9.51 V | slow_cold, 3.6 V | extracted core |
 | Output peak after a late clock and a clock gap | at most 10.3 V | 9.67 V | tt, 3.6 V | extracted core |
 | Amplifier offset at FB, sigma of 30 samples | at most 5 mV | 2.68 mV | tt | schematic |
 | PG slew on a large error, up and down | at least 0.5 V/us | 0.99 and 68 V/us | slow_cold, tt | schematic |
-| Model against transistors, regulated output | at most 50 mV | -0.061 mV | slow_cold | model against extracted core |
+| Model against transistors, regulated output | at most 50 mV | -0.128 to -0.061 mV | fast_hot | model against extracted core |
 | Sequencer bench on the model, failures | 0 | 0 of 124 cases | | model |
 | Sequencer unknown outputs after reset (Icarus) | 0 | 0 | | logic |
 | Sequencer routing violations, sky130hd at 10 MHz | 0 | 0 | | routed logic |
@@ -80,14 +80,15 @@ spread is the sigma of six fixed-seed mismatch samples at tt, so it is a coarse 
 
 ### MIM voltage
 
-The stage 3 capacitors hold up to 8.18 V in the `stress` bench (code 31, 3.6 V, over the clock gap and SEL
+The stage 3 capacitors hold up to 8.13 V in the `stress` bench (code 31, 3.6 V, over the clock gap and SEL
 edges), and about 7.3 V in normal operation at 9 V. The kit states its cap_mim_m3_1 model valid for 0 to
 5.0 V across the capacitor, so the pump's charge transfer above 5 V relies on the model outside its stated
 range. No figure here checks the capacitor's voltage coefficient or its reliability at that voltage.
 
 ## Main curves
 
-The plots are made by `doc/plots.py` from the run folders of the whole run named above.
+The plots are made by `doc/plots.py` from the run folders of the whole run of 016468b, whose loop-gain
+run injected five tones on a 25 kHz base; the benches now inject four on a 50 kHz base.
 
 ![start-up](startup.png)
 
@@ -99,7 +100,8 @@ Load step from 1 to 10 uA and back.
 
 ![loop gain](loop_gain.png)
 
-Loop gain T at the five injected tones of `ea_loop`, the loop broken at the amplifier's input.
+Loop gain T at the five injected tones of `ea_loop` in the run of 016468b, the loop broken at the
+amplifier's input.
 
 ![output against code](trim_codes.png)
 
@@ -139,8 +141,8 @@ The rows and items still open stand in `signoff/pending`, which CI prints. At th
 
 | Item | Best figure or state |
 |---|---|
-| Planted fault `cz_preset_phase` | listed miss: it pulls the output to 8.40 to 8.48 V, but at tt and slow_cold the `regulate` post stops on a VREF step that does not settle, so no row goes from pass to fail |
 | Area of the whole macro | only the pump core is drawn (52,505 um2) |
 | Crossings outside the locked corners (`doc/crossings.md`) | start-up drift 1.08 mV in 5 us at ff, -40 C, 3.6 V (limit 1 mV); PG upward slew 0.45 V/us at ss, -40 C, 3.0 V with high passives (limit 0.5 V/us) |
 | Review of the amplifier change | boost threshold spread at ff, -40 C; gain margin with the boost engaged; PG rise from the clamp; input tail headroom at ss, 125 C, 3.0 V (`doc/design_review.rst`) |
-| CI time | 35.4 minutes on 8 cores against the 30 aimed at |
+| Drawn amplifier, divider, output switch and assembled macro | not drawn; their limits are copied from the lock |
+| Review of the first release | settled states keyed by corner and netlist, the boost threshold's window, the model's loop constants, the electrode edge's recovery and the load and line regulation (`doc/design_review.rst`) |
