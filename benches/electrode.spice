@@ -8,12 +8,13 @@ vsup vsupply 0 {vdd}
 
 * CLK stops 1 us after EN falls. The decay of VOUT needs no clock edges, and with them it cost half
 * of the run.
-vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n 170)
+vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n 210)
 rload vout 0 900k
 
-* SEL up at 4 us and down at 8 us at 9 V; up again at 12 us, EN low at 16 us, SEL down at 70 us
-vsel selsource 0 pwl(0 0 4u 0 4.001u {vdd} 8u {vdd} 8.001u 0 12u 0 12.001u {vdd} 70u {vdd} 70.001u 0)
-ven ensource 0 pwl(0 {vdd} 16u {vdd} 16.001u 0)
+* SEL up at 4 us and down at 12 us at 9 V; up again at 16 us, EN low at 20 us, SEL down at 74 us
+* The first connection lasts 8 us, so the output's recovery to 0.1% lies inside it.
+vsel selsource 0 pwl(0 0 4u 0 4.001u {vdd} 12u {vdd} 12.001u 0 16u 0 16.001u {vdd} 74u {vdd} 74.001u 0)
+ven ensource 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
 
 * The corner's settled state at 10 uA from make settled. The clock watch's nodes start empty.
 .include ../tests/cases/settled_start.spice
@@ -22,13 +23,13 @@ ven ensource 0 pwl(0 {vdd} 16u {vdd} 16.001u 0)
 .control
 set num_threads=1
 save v(vout) v(elec) v(sel) v(vsupply) v(xdut.xamp.hold) v(xdut.xamp.preset)
-tran 0.2n 76u 0 5n
+tran 0.2n 80u 0 5n
 let vout = v(vout)
 let elec = v(elec)
 let sel = v(sel)
 let vdd_level = v(vsupply)
-let sel_off = time*0 + 69e-6
-let en_off = time*0 + 16e-6
+let sel_off = time*0 + 73e-6
+let en_off = time*0 + 20e-6
 let hold = v(xdut.xamp.hold)
 let preset = v(xdut.xamp.preset)
 set filetype=binary

@@ -114,6 +114,31 @@ def vref_step(vectors):
     figure("step_settle_us", 1e6 * settle)
 
 
+def line(vectors):
+    """Output at 3.6 V less output at 3.0 V, each the mean of a 2 us window at the end of its level.
+
+    The drift is the larger of the two windows' last microsecond less their first, to show that both
+    levels had settled.
+    """
+    time, vout, vsupply = need(vectors, "time", "vout", "vsupply")
+    windows = {}
+    for level, nominal in (("low", 3.0), ("high", 3.6)):
+        start, stop = marker(vectors, f"{level}_from"), marker(vectors, f"{level}_to")
+        if not (time[0] <= start < stop <= time[-1]):
+            raise PostError(f"the {level} supply window {start:g} to {stop:g} lies outside the run")
+        supply = waveform.window_mean(time, vsupply, PERIOD, start, stop)
+        if abs(supply - nominal) > 0.02:
+            raise PostError(f"the supply is {supply:.3f} V in the window meant for {nominal} V")
+        windows[level] = (start, stop)
+    low, high = (waveform.window_mean(time, vout, PERIOD, *windows[level]) for level in ("low", "high"))
+    figure("vout_low_v", low)
+    figure("vout_high_v", high)
+    figure("line_regulation_mv", 1e3 * (high - low))
+    drifts = [waveform.drift(time, vout, PERIOD, start, stop, (stop - start) / 2) for start, stop in windows.values()]
+    figure("line_drift_mv", 1e3 * max(drifts, key=abs))
+    figure("restarts", restarts(vectors, time[0], time[-1]))
+
+
 def startup(vectors):
     time, vout, enable = need(vectors, "time", "vout", "en")
     vdd = marker(vectors, "vdd_level")
@@ -138,6 +163,7 @@ def loadstep(vectors):
     figure("heavy_drift_mv", 1e3 * waveform.drift(time, vout, PERIOD, step_down - 100 * PERIOD, step_down, 20 * PERIOD))
     figure("restarts", restarts(vectors, time[0], time[-1]))
     figure("vout_heavy_v", final)
+    figure("load_regulation_mv", 1e3 * (final - before))
     figure("dip_mv", 1e3 * (final - float(np.min(averages))))
     figure("overshoot_pct", waveform.step_rebound_pct(averages, final, -1))
     centres, averages = waveform.period_average(time, vout, PERIOD, step_down, time[-1])
@@ -151,6 +177,7 @@ def electrode(vectors):
     target = 0.9 * float(np.interp(rise, time, vout))
     figure("charge_us", 1e6 * (waveform.crossing(time, elec, target, rising=True, after=rise) - rise))
     fall = waveform.crossing(time, select, vdd / 2, rising=False, after=rise)
+    electrode_recovery(time, vout, rise, fall)
     figure("restarts", restarts(vectors, time[0], marker(vectors, "en_off")))
     figure("discharge_us", 1e6 * (waveform.crossing(time, elec, 0.5, rising=False, after=fall) - fall))
     if lookup(vectors, "sel_off") is not None:
@@ -164,6 +191,28 @@ def electrode(vectors):
             figure("discharge_off_us", 0.0)
         else:
             figure("discharge_off_us", 1e6 * (waveform.crossing(time, elec, 0.5, rising=False, after=fall) - fall))
+
+
+def electrode_recovery(time, vout, rise, fall):
+    """Output dip when the electrode connects, its rebound and its recovery to 0.1%.
+
+    The dip is taken from the level of the 20 periods before SEL rose, and the rebound and the
+    recovery against the mean of the last microsecond before SEL falls again, whose distance from
+    the first level is printed too.
+    """
+    if rise < time[0] + 20 * PERIOD or fall < rise + 30 * PERIOD:
+        raise PostError("no room around the electrode's connection")
+    before = waveform.window_mean(time, vout, PERIOD, rise - 20 * PERIOD, rise)
+    final = waveform.window_mean(time, vout, PERIOD, fall - 10 * PERIOD, fall)
+    centres, averages = waveform.period_average(time, vout, PERIOD, rise, fall)
+    lowest = int(np.argmin(averages))
+    dip = before - float(averages[lowest])
+    if dip < 1e-3:
+        raise PostError(f"no dip of the output after SEL rose ({1e3 * dip:.3g} mV)")
+    figure("dip_mv", 1e3 * dip)
+    figure("rebound_pct", 100 * max(0.0, float(np.max(averages[lowest:])) - final) / (final - float(averages[lowest])))
+    figure("end_offset_mv", 1e3 * (final - before))
+    figure("recovery_us", 1e6 * waveform.settle_time(centres, averages, rise, final, 0.001))
 
 
 def stress_scan(vectors):
@@ -182,7 +231,7 @@ def stress_scan(vectors):
 
 
 BENCHES = {"regulate": regulate, "startup": startup, "loadstep": loadstep,
-           "electrode": electrode, "stress": stress_scan}
+           "electrode": electrode, "stress": stress_scan, "line": line}
 
 
 def main(arguments):
