@@ -13,11 +13,18 @@ ven ensource vsupply 0
 vsel selsource 0 0
 rload vout 0 900k
 
+* BIAS COPY
+* Devices of an extracted block are renumbered, so XMB1 can't be probed by name. A copy of it in the
+* bench, with its gate on NB and its drain held at NB's voltage, carries IB.
+xcopy copydrain xdut.xamp.nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ecopy copyforce 0 xdut.xamp.nb 0 1
+vcopy copyforce copydrain 0
+
 .control
 set num_threads=1
-save v(vsupply) v(xdut.xamp.nb) v(xdut.xamp.biasok) @m.xdut.xamp.xmb1.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vsupply) v(xdut.xamp.nb) v(xdut.xamp.biasok) i(vcopy)
 tran 0.1u 540u 0 0.5u uic
-let ibias = @m.xdut.xamp.xmb1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ibias = i(vcopy)
 let ibias_average = -1
 meas tran ibias_average avg ibias from=520u to=540u
 let ibias_ua = ibias_average*1e6
