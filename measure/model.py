@@ -13,14 +13,6 @@ STAGES = 3
 CODE = 16
 LOAD_UA = 10.0
 
-# Loop crossover and phase margin of the ea_loop bench in the whole run of commit 6bb857b, with the
-# pump core extracted. The bench takes too long to run here, so the model carries its figures.
-LOOP = {
-    "tt": (212.754e3, 67.251),
-    "slow_cold": (231.058e3, 64.547),
-    "fast_hot": (194.985e3, 70.0119),
-}
-
 # PUMP OPEN LOOP
 # Two VREG levels and two loads bracket every corner's operating point (VREG 1.97 to 2.20 V, 11 uA
 # through the stages with the divider's own current).
@@ -37,7 +29,15 @@ DIVIDER_LEVEL = 9.0
 AMPLIFIER_TOPS = (0.8e6, 1.0e6)   # ohm over 1.2 Mohm from VREG to FB: VREG near 2.0 and 2.2 V
 
 # CLOSED LOOP ON TRANSISTORS
+# The loop runs 8 us settled, then VREF steps by 10 mV and the response is read for 8 us more. The
+# model's two poles are those of the second-order step that fits it best.
 LOOP_STOP_US = 8.0
+LOOP_STEP_US = 8.0
+LOOP_STEP_MV = 10.0
+PERIOD = 1 / F_CLK
+FIT_FREQUENCIES = np.geomspace(2e3, 2e6, 241)    # Hz, natural frequency
+FIT_DAMPINGS = np.geomspace(0.2, 20.0, 241)
+FIT_MAX_RESIDUAL = 0.05                           # rms, share of the step
 
 # MODEL RUN
 MODEL_STOP_US = 60
@@ -112,6 +112,75 @@ def fit_amplifier(points):
         raise ModelError(f"FB rises with VREG ({1000 * slope:.4g} mV/V), so the amplifier has no gain")
     gain = -1 / slope
     return offset_a + vreg_a / gain, gain
+
+
+def second_order_step(time, natural, damping):
+    """Unit step response of s^2 + 2 damping natural s + natural^2, natural in rad/s."""
+    time = np.asarray(time, dtype=float)
+    if damping < 1:
+        ringing = natural * math.sqrt(1 - damping ** 2)
+        decay = damping * natural
+        return 1 - np.exp(-decay * time) * (np.cos(ringing * time) + decay / ringing * np.sin(ringing * time))
+    if damping == 1:
+        return 1 - np.exp(-natural * time) * (1 + natural * time)
+    root = math.sqrt(damping ** 2 - 1)
+    fast, slow = natural * (damping + root), natural * (damping - root)
+    return 1 - (fast * np.exp(-slow * time) - slow * np.exp(-fast * time)) / (fast - slow)
+
+
+def fit_step(time, response):
+    """Natural frequency (rad/s), damping and rms residual of the second-order step nearest to a
+    response already scaled from 0 before the step to 1 at its end."""
+    time = np.asarray(time, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if time.size < 10 or time.shape != response.shape or not np.all(np.isfinite(response)):
+        raise ModelError("too few or garbled samples of the step response")
+    best = None
+    for frequency in FIT_FREQUENCIES:
+        for damping in FIT_DAMPINGS:
+            residual = float(np.sqrt(np.mean((second_order_step(time, 2 * math.pi * frequency, damping) - response) ** 2)))
+            if best is None or residual < best[2]:
+                best = (2 * math.pi * float(frequency), float(damping), residual)
+    natural, damping, residual = best
+    if residual > FIT_MAX_RESIDUAL:
+        raise ModelError(f"no second-order step fits the loop's response ({residual:.3f} rms of the step)")
+    if natural in (2 * math.pi * FIT_FREQUENCIES[0], 2 * math.pi * FIT_FREQUENCIES[-1]) \
+            or damping in (FIT_DAMPINGS[0], FIT_DAMPINGS[-1]):
+        raise ModelError(f"the step fit sits on the edge of its grid ({natural / (2 * math.pi):.4g} Hz, {damping:.3g})")
+    return natural, damping, residual
+
+
+def loop_gain(gain, alpha, c_eff, r_div, ratio):
+    """The model's DC loop gain at one code, as alfhiv_model.sv computes it."""
+    return gain * STAGES * alpha * ratio / (1 + STAGES / (F_CLK * c_eff * r_div))
+
+
+def loop_poles(natural, damping, gain):
+    """The model's dominant and output poles (rad/s) whose closed loop has this natural frequency and damping."""
+    total, product = 2 * damping * natural, natural ** 2 / (1 + gain)
+    discriminant = total ** 2 - 4 * product
+    if discriminant <= 0:
+        raise ModelError("the fitted step needs complex poles, which the model's loop can't have")
+    root = math.sqrt(discriminant)
+    return (total - root) / 2, (total + root) / 2
+
+
+def crossover_and_margin(dominant, output, gain):
+    """F_CROSS (Hz) and PHASE_MARGIN (deg) that alfhiv_model.sv turns back into these two poles."""
+    def dominant_for(crossover):
+        return crossover * math.sqrt(1 + (crossover / output) ** 2) / gain
+
+    low, high = 0.0, output * gain
+    if dominant_for(high) < dominant:
+        raise ModelError("no crossover gives the fitted dominant pole")
+    for _ in range(200):
+        middle = (low + high) / 2
+        if dominant_for(middle) < dominant:
+            low = middle
+        else:
+            high = middle
+    crossover = (low + high) / 2
+    return crossover / (2 * math.pi), math.degrees(math.atan(output / crossover))
 
 
 # DECKS
@@ -251,7 +320,8 @@ option reltol=1e-7 vntol=1e-10 abstol=1e-15
 
 def loop_deck(header, netlist, root):
     stop = LOOP_STOP_US
-    return f"""Alfhiv closed loop at code {CODE} and {LOAD_UA:g} uA on transistors
+    end = LOOP_STOP_US + LOOP_STEP_US
+    return f"""Alfhiv closed loop at code {CODE} and {LOAD_UA:g} uA on transistors, then a VREF step
 .include {header}
 .include {netlist}
 * The clocked closed loop stalls with the default trapezoidal integration, so this deck uses gear.
@@ -265,6 +335,10 @@ ven ensource 0 {{vdd}}
 vsel selsource 0 0
 rload vout 0 {9.0 / LOAD_UA:g}Meg
 
+* VREF STEP
+* A current into VREF steps it through the 10 kohm source.
+ivrefstep 0 vref pwl(0 0 {stop}u 0 {stop + 0.01}u {LOOP_STEP_MV * 1e-7:g})
+
 * SETTLED START
 * The clock watch's nodes start empty, as a running clock leaves them.
 .include {root}/tests/cases/settled_start.spice
@@ -273,12 +347,14 @@ rload vout 0 {9.0 / LOAD_UA:g}Meg
 .control
 set num_threads=1
 save v(vout)
-tran 0.2n {stop}u 0 5n
+tran 0.2n {end}u 0 5n
 let vout_early = -1
 let vout_late = -1
 meas tran vout_early avg v(vout) from={stop - 6}u to={stop - 4}u
 meas tran vout_late avg v(vout) from={stop - 2}u to={stop}u
 print vout_early vout_late
+set filetype=binary
+write loop.raw v(vout)
 .endc
 .end
 """
@@ -355,9 +431,6 @@ def environment():
 def measure(env, root):
     corner, vdd, folder = env["corner"], env["vdd"], env["folder"]
     header, netlist = env["header"], env["netlist"]
-    if corner not in LOOP:
-        raise ModelError(f"no measured loop crossover for corner {corner}")
-
     # PUMP
     points = []
     for level in PUMP_LEVELS:
@@ -381,18 +454,29 @@ def measure(env, root):
     found = ngspice(folder, "amplifier", amplifier_deck(header, netlist, vdd, env["vref"]), names)
     offset, gain = fit_amplifier([(found[f"vreg_{index}"], found[f"offset_{index}"]) for index in range(len(AMPLIFIER_TOPS))])
 
-    crossover, margin = LOOP[corner]
     params = {
         "corner": corner, "vdd": vdd, "temp": env["temp"],
         "ALPHA": alpha, "C_EFF": c_eff, "R_DIV": r_div, "OFFSET": offset, "GAIN": gain,
-        "F_CROSS": crossover, "PHASE_MARGIN": margin, "ratios": ratios,
+        "ratios": ratios,
         "pump_residual_mv": residual_mv,
         "source": f"{corner}: model bench at {vdd:g} V and {env['temp']:g} C, pump core extracted, "
                   "amplifier and divider schematic",
     }
-    with open(os.path.join(folder, "model_params.json"), "w") as handle:
-        json.dump(params, handle, indent=1)
     return params
+
+
+def fit_loop(env, params, step_response):
+    """The model's F_CROSS and PHASE_MARGIN from the transistor loop's VREF step, into params."""
+    natural, damping, residual = fit_step(*step_response)
+    gain = loop_gain(params["GAIN"], params["ALPHA"], params["C_EFF"], params["R_DIV"], params["ratios"][CODE])
+    dominant, output = loop_poles(natural, damping, gain)
+    crossover, margin = crossover_and_margin(dominant, output, gain)
+    params["F_CROSS"], params["PHASE_MARGIN"] = float(crossover), float(margin)
+    params["step_natural_khz"] = natural / (2 * math.pi * 1e3)
+    params["step_damping"] = damping
+    params["step_residual"] = residual
+    with open(os.path.join(env["folder"], "model_params.json"), "w") as handle:
+        json.dump(params, handle, indent=1)
 
 
 def simulate_model(env, root, params):
@@ -408,9 +492,27 @@ def simulate_model(env, root, params):
 
 
 def simulate_loop(env, root):
-    """The closed loop's output, last 2 us, and its drift in mV from 2 to 4 us, which a spec row bounds."""
+    """The closed loop's output over its last 2 us before the step, its drift in mV from 2 to 4 us,
+    which a spec row bounds, and its response to the VREF step scaled from 0 to 1."""
     found = ngspice(env["folder"], "loop", loop_deck(env["header"], env["netlist"], root), ("vout_early", "vout_late"))
-    return found["vout_late"], 1000 * (found["vout_late"] - found["vout_early"])
+    from measure import rawfile, waveform
+    vectors = rawfile.read_raw(os.path.join(env["folder"], "loop.raw"))
+    if "time" not in vectors or "v(vout)" not in vectors:
+        raise ModelError("loop.raw holds no output")
+    step = LOOP_STOP_US * 1e-6
+    centres, averages = waveform.period_average(vectors["time"], vectors["v(vout)"], PERIOD, step,
+                                                step + LOOP_STEP_US * 1e-6)
+    return found["vout_late"], 1000 * (found["vout_late"] - found["vout_early"]), \
+        step_response(centres - step, averages, found["vout_late"])
+
+
+def step_response(time, averages, before):
+    """Period averages after the step scaled from the level before it (0) to the mean of the last 1 us (1)."""
+    averages = np.asarray(averages, dtype=float)
+    final = float(np.mean(averages[-10:]))
+    if abs(final - before) < 1e-3:
+        raise ModelError(f"the output moved {1000 * (final - before):.3g} mV after the VREF step")
+    return np.asarray(time, dtype=float), (averages - before) / (final - before)
 
 
 def main():
@@ -418,9 +520,10 @@ def main():
     try:
         env = environment()
         params = measure(env, root)
+        transistor_vout, loop_drift_mv, response = simulate_loop(env, root)
+        fit_loop(env, params, response)
         model_vout = simulate_model(env, root, params)
-        transistor_vout, loop_drift_mv = simulate_loop(env, root)
-    except (ModelError, OSError) as error:
+    except (ModelError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -433,6 +536,11 @@ def main():
     print(f"ratio_31 = {params['ratios'][31]:.6f}")
     print(f"offset_mv = {1000 * params['OFFSET']:.4f}")
     print(f"gain = {params['GAIN']:.5g}")
+    print(f"step_natural_khz = {params['step_natural_khz']:.4g}")
+    print(f"step_damping = {params['step_damping']:.4g}")
+    print(f"step_residual = {params['step_residual']:.4f}")
+    print(f"loop_crossover_khz = {params['F_CROSS'] / 1e3:.4g}")
+    print(f"loop_margin_deg = {params['PHASE_MARGIN']:.4g}")
     print(f"vout_model_v = {model_vout:.5f}")
     print(f"vout_transistors_v = {transistor_vout:.5f}")
     print(f"loop_drift_mv = {loop_drift_mv:.3f}")

@@ -52,8 +52,8 @@ module alfhiv_model #(
   parameter real OFFSET = 0.0,           // V at FB, extrapolated to VREG = 0
   parameter real OFFSET_DRIFT = 0.0,     // V/C
   parameter real GAIN = 3000.0,          // VREG per volt of error at FB
-  parameter real F_CROSS = 213.0e3,      // Hz, loop crossover at code 16
-  parameter real PHASE_MARGIN = 67.3     // deg
+  parameter real F_CROSS = 60.0e3,       // Hz, loop crossover at code 16
+  parameter real PHASE_MARGIN = 74.0     // deg
 ) (
   input  real        vdd,      // V
   input  logic       en,
@@ -92,7 +92,7 @@ module alfhiv_model #(
 
   // LOOP POLES
   // The output pole sets the phase margin at the crossover, and the dominant pole puts the
-  // crossover where it was measured with the loop's DC gain at code 16.
+  // crossover where the model bench fitted it, with the loop's DC gain at code 16.
   function automatic real loop_gain_at_code_16();
     return GAIN * STAGES * ALPHA * RATIO_16 / (1.0 + STAGES / (F_CLK * C_EFF * R_DIV));
   endfunction

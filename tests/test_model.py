@@ -1,5 +1,7 @@
 import json
+import math
 
+import numpy as np
 import pytest
 
 from measure import model, model_params
@@ -104,3 +106,78 @@ def test_params_refuse_missing_corner_or_garbled_file(tmp_path):
     garbled.write_text("{\"corner\": \"tt\", ")
     with pytest.raises(model_params.ParamsError):
         model_params.load(str(garbled))
+
+
+def test_second_order_step_overshoot_and_end():
+    time = np.linspace(0, 100e-6, 100001)
+    natural = 2 * math.pi * 200e3
+    underdamped = model.second_order_step(time, natural, 0.5)
+    assert np.max(underdamped) - 1 == pytest.approx(math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=1e-3)
+    for damping in (1.0, 3.0):
+        response = model.second_order_step(time, natural, damping)
+        assert np.all(np.diff(response) >= -1e-12)
+        assert response[-1] == pytest.approx(1, abs=1e-3)
+    # heavier damping is slower: the slow pole of damping 3 is natural / 5.83
+    slow = natural * (3 - math.sqrt(8))
+    at = 1 / slow
+    assert model.second_order_step(np.array([at]), natural, 3.0)[0] == pytest.approx(1 - math.exp(-1) * 1.03, abs=0.02)
+
+
+@pytest.mark.parametrize("frequency, damping", [(80e3, 0.7), (30e3, 2.5)])
+def test_step_fit_finds_frequency_and_damping(frequency, damping):
+    time = np.arange(80) * 100e-9 + 50e-9
+    response = model.second_order_step(time, 2 * math.pi * frequency, damping)
+    natural, fitted, residual = model.fit_step(time, response)
+    assert natural / (2 * math.pi) == pytest.approx(frequency, rel=0.03)
+    assert fitted == pytest.approx(damping, rel=0.03)
+    assert residual < 0.01
+
+
+def test_step_fit_refuses_garbled_or_unfitting_responses():
+    time = np.arange(80) * 100e-9
+    response = model.second_order_step(time, 2 * math.pi * 80e3, 0.7)
+    garbled = response.copy()
+    garbled[5] = np.nan
+    with pytest.raises(model.ModelError):
+        model.fit_step(time, garbled)
+    with pytest.raises(model.ModelError):
+        model.fit_step(time[:5], response[:5])
+    square = np.where((time // 1e-6) % 2 == 0, 0.0, 1.0)
+    with pytest.raises(model.ModelError):
+        model.fit_step(time, square)
+
+
+@pytest.mark.parametrize("crossover, margin", [(213e3, 67.3), (60e3, 45.0)])
+def test_loop_poles_round_trip_through_the_model_formulas(crossover, margin):
+    gain = 2500.0
+    # alfhiv_model.sv: p_output = wc tan(PM), p_amplifier = wc sqrt(1 + (wc/p_output)^2) / gain
+    wc = 2 * math.pi * crossover
+    output = wc * math.tan(math.radians(margin))
+    dominant = wc * math.sqrt(1 + (wc / output) ** 2) / gain
+    natural = math.sqrt(dominant * output * (1 + gain))
+    damping = (dominant + output) / (2 * natural)
+    found_dominant, found_output = model.loop_poles(natural, damping, gain)
+    assert found_dominant == pytest.approx(dominant, rel=1e-6)
+    assert found_output == pytest.approx(output, rel=1e-6)
+    found_crossover, found_margin = model.crossover_and_margin(found_dominant, found_output, gain)
+    assert found_crossover == pytest.approx(crossover, rel=1e-6)
+    assert found_margin == pytest.approx(margin, rel=1e-6)
+
+
+def test_loop_gain_matches_the_model():
+    # GAIN * 3 * ALPHA * RATIO_16 / (1 + 3 / (f C_EFF R_DIV))
+    expected = 3000 * 3 * 0.95 * 0.1333 / (1 + 3 / (10e6 * 4.2e-12 * 9e6))
+    assert model.loop_gain(3000, 0.95, 4.2e-12, 9e6, 0.1333) == pytest.approx(expected, rel=1e-9)
+
+
+def test_step_response_scaled_both_ways():
+    time = np.arange(5) * 1e-7
+    rising = np.array([9.0, 9.05] + [9.075] * 13)
+    scaled_time, scaled = model.step_response(np.arange(15) * 1e-7, rising, 9.0)
+    assert scaled[0] == pytest.approx(0.0) and scaled[-1] == pytest.approx(1.0)
+    assert scaled[1] == pytest.approx(2 / 3)
+    falling = 18.0 - rising
+    _, scaled = model.step_response(np.arange(15) * 1e-7, falling, 9.0)
+    assert scaled[1] == pytest.approx(2 / 3)
+    with pytest.raises(model.ModelError):
+        model.step_response(time, np.full(5, 9.0), 9.0)

@@ -155,16 +155,20 @@ that the locked corners leave out (configurations in `crossings/`, which CI does
 `model/alfhiv_model.sv` is a real-number model for Icarus (`iverilog -g2012`) that advances on its own
 5 ns step. Each stage adds α·VREG − I/(f·C_eff) to its input, with I the load and the divider's own
 current; the pass device holds VREG between 0 and VDD less its dropout; each code has its measured tap
-ratio; the amplifier adds its offset and finite gain; and the loop has two poles placed for the measured
-crossover and phase margin. The pump only sources charge, so a falling target and EN low let VOUT fall
+ratio; the amplifier adds its offset and finite gain; and the loop has two poles placed for a crossover
+and phase margin fitted at the corner. The pump only sources charge, so a falling target and EN low let VOUT fall
 through its load. ELEC follows VOUT while SEL is high and is grounded otherwise. The dropout (0.05 V) is not
 fitted: by the fitted stage equation, the 11.45 V of `pump_headroom` at slow_cold with the pass device fully
 on (whole run of 6bb857b) puts VREG within about 0.05 V of VDD. It acts only while the loop is clamped.
 
 The `model` bench fits the parameters at its corner from block runs (the extracted pump core open loop at
 two VREG levels and two loads, the divider's 32 taps at 9 V, the amplifier's DC offset at two VREG
-levels), takes the crossover and phase margin of `ea_loop` from the whole run of 6bb857b, runs the model
-at code 16 and 10 uA, runs one settled closed loop on transistors for 8 us, and prints `error_mv`.
+levels), runs one settled closed loop on transistors for 8 us and then steps VREF by 10 mV for 8 us more,
+fits the second-order step nearest to the period-averaged response, and turns its natural frequency and
+damping into the model's two poles (printed as `loop_crossover_khz` and `loop_margin_deg`). It then runs
+the model at code 16 and 10 uA and prints `error_mv`, the model's output less the transistors' before the
+step. The fitted crossover describes the loop's large, slow part (59 kHz and 74 deg at tt, where `ea_loop`
+reads 213 kHz and 67 deg), since the step response carries the nulling zero's slow tail.
 `make model-params` runs it at the three corners and writes `model/corners.svh`, whose macros a testbench
 passes to the model:
 
