@@ -21,16 +21,18 @@ signoff:
 sequencer-bench:
 	$(PYTHON) -m measure.sequencer_bench
 
-# pump core drawn in Magic from the kit's device generators
+# drawn blocks, each from its own Magic script on the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := pump_core error_amp
 
-layout: build/layout/pump_core.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/pump_core.gds: layout/pump_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(dir $@)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pump_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s $@ || (tail -20 build/layout/magic.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || (tail -20 build/layout/$*.log; exit 1)
+
 # settled starts of the closed-loop benches at every corner, into tests/cases
 settled:
 	$(PYTHON) -m measure.settle

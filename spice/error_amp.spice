@@ -60,7 +60,8 @@ XPREBUF PRESETB PRESET VDD VSS error_amp_inverter wn=0.42 wp=0.84 l=0.5
 * VREF is disconnected during the preset so that it never feeds the divider.
 XMSSREF VREF PRESETB SSR VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRSS SSR SS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=174
-XCSS SS VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCSS1 SS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=15.93 ; two units for 31 by 31, the generator's limit being 30 um
+XCSS2 SS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=15.93
 XMSSFB SS PRESET FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * INPUT STAGE
@@ -69,8 +70,10 @@ XMSSFB SS PRESET FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.
 * pair of two devices in series each side matched better, but its middle node floated while VDD
 * rose and the run took it to -5.6 V.
 XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM1 D1 SS TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2 V1 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1_1 D1 SS TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of two units in a common-centroid row
+XM1_2 D1 SS TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2_1 V1 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2_2 V1 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM3A M3S D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM3B D1 D1 M3S VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4A M4S D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,10 +84,14 @@ XM4B V1 D1 M4S VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 * 60 mV of error) is mirrored four times into V1. The boost enters ahead of XRZ so it sees the same
 * zero as the input stage: fed into CZ it bypassed the zero and the loop limit-cycled at 240 kHz.
 XMAT ATAIL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAS UPX SS ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAF DNX FB ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTHU UPX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=6.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTHD DNX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=6.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAS1 UPX SS ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of two units in a common-centroid row
+XMAS2 UPX SS ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAF1 DNX FB ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAF2 DNX FB ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTHU1 UPX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of two units in a common-centroid row
+XMTHU2 UPX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTHD1 DNX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTHD2 DNX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDU UPX UPX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDD DNX DNX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUZ V1 UPX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -102,8 +109,8 @@ XM7 PG VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 * XRZ (1.26 Mohm) and XCC (1.9 pF) put the zero near 56 kHz. With 3.9 pF the zero sat at 28 kHz and
 * the output crept back 29 mV over the 10 us after a load step at tt.
 XRZ V1 CZ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=220
-XCC CZ PG sky130_fd_pr__cap_mim_m3_1 w=30 l=32
-CWCC PG VSS 30f ; estimated wire load, metal3 plate of XCC to substrate
+XCC1 CZ PG sky130_fd_pr__cap_mim_m3_1 w=30 l=15.92 ; two units for 30 by 32, the generator's limit being 30 um
+XCC2 CZ PG sky130_fd_pr__cap_mim_m3_1 w=30 l=15.92
 
 * OUTPUT CLAMP
 * The follower XMCL stops PG near VCLS, the lowest pass gate that slow_cold needs.
@@ -134,8 +141,10 @@ XMCZ CZ PRESET VG6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.1
 
 * OVERVOLTAGE COMPARATOR
 XMCT CS VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC1 CD1 VREF CS CS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 CO1 OVTAP CS CS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1_1 CD1 VREF CS CS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one of two units in a common-centroid row
+XMC1_2 CD1 VREF CS CS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2_1 CO1 OVTAP CS CS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2_2 CO1 OVTAP CS CS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC3 CD1 CD1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMC4 CO1 CD1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMC6 CO2 CO1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -146,9 +155,9 @@ XOVNOR CO2 HOLD OVB VDD VSS error_amp_nor2 wn=0.42 wp=1 l=0.5
 XOVINV OVB OV VDD VSS error_amp_inverter wn=1 wp=2 l=0.5
 
 * DEEP N-WELL
-* One DNW holds every NMOS of the block, p-well on VSS, DNW tied to VDD.
-XDPW VSS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=2400 perim=200
-XDSUB VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=2400 perim=200
+* One DNW holds every NMOS of the block, p-well on VSS, DNW tied to VDD. Its junction diodes are left
+* out since Magic extracts no pw2dn and no ps2dn outside the photodiode layer; the extracted netlist
+* carries the DNW's area capacitance and the wiring.
 
 .ends error_amp
 

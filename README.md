@@ -235,6 +235,35 @@ because the kit's generator draws at most 30 um a side.
 The extracted PA and PB lines each carry 856 fF, and every flying node 250 fF, of which 233 fF couple it to
 its own plate line around the MIM edges.
 
+The error amplifier is drawn the same way by `layout/error_amp.tcl`, which shares its small drawing
+helpers with the pump core in `layout/draw.tcl`; `signoff run signoff/error_amp.toml` checks it.
+
+![error amplifier layout](doc/error_amp_layout.png)
+
+Its NMOS rows meet in the middle of the block, all in one deep n-well on VDD with an n-well tap ring and
+a substrate guard ring on VSS. The PMOS rows lie beyond a routing channel on either side, and the
+capacitors and resistors form the outermost rows. The input pair, the boost pair, the boost's threshold
+sinks, the XM3/XM4 mirror and the comparator pair are each a common-centroid row of units between
+dummies. FB and VREF run in the lower channel between VSS lines to the right edge, beside OVTAP; CLK, EN
+and OV leave through the top edge, and PG through the left edge above XCC and XRZ. XCC and XCSS are two
+30 um units each, because the kit's generator draws at most 30 um a side. The unit widths, lengths and
+counts of the boost devices, XM7 and XMG6P are set at the top of the script.
+
+| Figure | Specification | Extracted | Schematic |
+|---|---|---|---|
+| DRC errors, KLayout deck and Magic full rules | 0 | 0 and 0 | |
+| LVS | match | 111 devices and 9 ports match | |
+| PG slew upwards on a large error, slow_cold | at least 0.5 V/us | 0.92 V/us | 1.01 V/us |
+| Same at tt (reported) | | 1.47 V/us | 1.80 V/us |
+| Same at fast_hot (reported) | | 5.54 V/us | 9.84 V/us |
+| Area | reported | 29,857 um2 | |
+| Extracted wiring capacitance | reported | 3.65 pF | |
+
+Besides XCC, the extracted PG carries 139 fF: 90 fF across XCC's own plates, which the kit's Magic rules
+add at about 42 fF for each 30 by 16 um unit on top of the MIM device, and 31 fF from the metal3 plate to
+the substrate. V1 carries 51 fF, and CZ 114 fF with the same 90 fF. That load is most of the slew lost
+against the schematic.
+
 ## Notes
 
 - The kit's combined `diode_pw2dn` model can't be simulated on a floating node (see `doc/failures.md`), and

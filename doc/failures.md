@@ -258,3 +258,24 @@ last solution, and nodes that no `.ic` holds settle by that start. Fix: the firs
 7.99 and 9.99 us, 40 ns into the low half of a period; the held run at that corner then reads 9.0048 V
 with 1.28 mV of drift (`signoff sim` at slow_cold, -40 C), against 9.0047 V and -0.12 mV from the fixed
 run. Which node keeps the edge's state has not been traced.
+
+## The drawn amplifier's devices came out empty
+The first GDS of `layout/error_amp.tcl` held every generated cell without a shape, and LVS found no device.
+The script had procs named `units`, `snap` and `tag`, which replace Magic's own commands of those names,
+and the device generators call `units` while they draw. Fix: the procs are named apart from Magic's
+commands.
+
+## Two fingers moved the amplifier's bias
+On the first extracted amplifier the upward PG slew at tt read 1.17 V/us against 1.80 V/us on the
+schematic. With the wiring capacitance taken out it still read 1.31 V/us, and drawing only XMB2 of the
+schematic as two 4 um fingers gave the same 1.32 V/us: the kit's models are binned by width, so two 4 um
+fingers are not one 8 um device, and the constant-gm bias came out about 25% low (VBP 10 mV higher). Fix:
+every device is drawn as one finger, as the schematic writes it. The slew then reads 1.47 V/us at tt, with
+DC points that agree with the schematic's, and the rest is the drawn PG, V1 and CZ wiring.
+
+## Resistor lengths off the 0.01 um grid
+The snake resistors of the amplifier were first given segment lengths on a 0.005 um grid, and Magic
+extracted some of them about 1.5 um long: 12.975 um for XRB against 12 um in the schematic, which LVS
+refuses. A segment of 5.335 um extracted 12.175 um and one of 5.34 um extracted 12.01 um. Fix: segment
+lengths on the 0.01 um grid, chosen so that the extracted length, about 0.2 um more for each bend,
+matches the schematic within 0.05%.
