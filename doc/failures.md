@@ -279,3 +279,21 @@ extracted some of them about 1.5 um long: 12.975 um for XRB against 12 um in the
 refuses. A segment of 5.335 um extracted 12.175 um and one of 5.34 um extracted 12.01 um. Fix: segment
 lengths on the 0.01 um grid, chosen so that the extracted length, about 0.2 um more for each bend,
 matches the schematic within 0.05%.
+
+## A supply ramp moved the output by half a volt
+The first line-regulation bench moved VDD from 3.3 to 3.0 V and on to 3.6 V at 0.05 V/us, each level held
+8 us (`signoff sim` of `line` at tt, amplifier as a schematic). The output fell to 8.47 V on the way down
+and stood at 9.47 to 9.53 V while the supply rose, and 8 us after each ramp it was still 30 to 35 mV/us
+away from 9 V, so the printed "regulation" of 117 mV was the tracking error. The output follows VDD one for
+one, and the loop moves PG only as fast as the input pair's 0.9 uS charges the Miller capacitor: holding PG
+on a ramp of 0.05 V/us needs about 100 mV at FB, which the boost cuts to its threshold of about 60 mV, or
+0.47 V at VOUT. An earlier try with 1 us supply edges left the output 0.55 V low and 0.73 V high. Fix: the
+bench reads the output at 3.0 V and at 3.6 V from settled states of their own, one run after the other, so
+the figure is the DC line regulation. The response to a supply ramp is a property of the design, which
+the specification does not bound; it is reported in the review table.
+
+## The drawn amplifier lowered the phase margin
+With the amplifier extracted, `ea_loop` read 65.2, 61.8 and 67.7 deg at tt, slow_cold and fast_hot,
+against 67.8, 65.0 and 69.3 deg on its schematic. The kit's Magic rules add about 42 fF across each
+30 by 16 um MIM unit, 90 fF across XCC, and PG and V1 gained 49 and 51 fF to the substrate. At slow_cold a
+longer XRZ raised the margin: 60.5 deg with 200 um, 61.8 with 220 um and 62.7 with 240 um.
