@@ -34,7 +34,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@test -s $@ || (tail -20 build/layout/$*.log; exit 1)
 
 # settled starts of the closed-loop benches at every corner, into tests/cases
-settled:
+settled: layout
 	$(PYTHON) -m measure.settle
 
 # kit model headers for the block benches in benches/blocks
@@ -52,32 +52,35 @@ blocks: kit
 	done
 
 # CROSSINGS
-# The shortest bench of each block at the crossings of the specification's ranges, outside CI.
-# Every simulation runs on one thread, two at a time, and a failed run is written into the record
-# rather than stopping the others.
+# The shortest bench of each block, and the closed-loop benches that start from a settled state, at
+# crossings of the specification's ranges, outside CI. Every simulation runs on one thread, two at a
+# time, and a failed run is written into the record rather than stopping the others. CROSSING_ONLY
+# reruns some of the runs; the record keeps the others from its last version.
 CROSSINGS          := slow_hot fast_cold fast_hot_low_vdd fast_hot_low_passives slow_cold_high_passives
 CROSSINGS_LOW_VDD  := slow_hot fast_hot_low_vdd slow_cold_high_passives
+CROSSINGS_STARTED  := slow_hot fast_hot_low_vdd
 CROSSING_RUNS      := $(foreach corner,$(CROSSINGS),startup/$(corner)) \
                       $(foreach corner,$(CROSSINGS_LOW_VDD),pump_headroom/$(corner)) \
-                      $(foreach bench,amplifier bias_startup,$(foreach corner,$(CROSSINGS),$(bench)/$(corner)))
+                      $(foreach bench,amplifier bias_startup,$(foreach corner,$(CROSSINGS),$(bench)/$(corner))) \
+                      $(foreach bench,regulate loadstep electrode,$(foreach corner,$(CROSSINGS_STARTED),$(bench)/$(corner)))
+CROSSING_ONLY      ?= $(CROSSING_RUNS)
 
 crossings: layout
 	rm -rf build/crossings
 	@mkdir -p build/crossings
-	date -u +%s > build/crossings/started
 	$(MAKE) -j 2 crossing-runs
 	$(MAKE) crossing-record
 
-crossing-runs: $(CROSSING_RUNS:%=build/crossings/%.status)
+crossing-runs: $(CROSSING_ONLY:%=build/crossings/%.status)
 
 crossing-record:
-	$(PYTHON) crossings/record.py build/crossings doc/crossings.md $(CROSSING_RUNS)
+	$(PYTHON) -m measure.crossings build/crossings doc/crossings.md $(CROSSING_RUNS)
 
 build/crossings/%.status:
 	@mkdir -p $(dir $@)
 	@echo "== $* started $$(date -u +%H:%M:%S)"
 	@/usr/bin/time -f '%e %U %S' -o build/crossings/$*.time \
-	    signoff sim $(if $(filter pump_headroom,$(*D)),crossings/pump_core.toml,crossings/alfhiv.toml) $(*D) \
+	    signoff sim $(if $(filter pump_headroom,$(*D)),signoff/records/crossings_pump_core.toml,signoff/records/crossings.toml) $(*D) \
 	    --corner $(*F) --samples 0 -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1; \
 	    echo $$? > $@
 	@echo "== $* exit $$(cat $@), $$(tail -1 build/crossings/$*.log)"
@@ -117,5 +120,5 @@ sequencer-flow:
 trim-cosim: layout
 	@mkdir -p build/cosim
 	iverilog -g2012 -o build/cosim/trim_sar_cosim benches/cosim/trim_sar_cosim.sv rtl/trim_sar.sv
-	-( /usr/bin/time -p signoff sim cosim/alfhiv.toml trim_cosim --corner tt -j 1 --out build/cosim/run ) > build/cosim/sim.log 2>&1
-	$(PYTHON) cosim/record.py build/cosim doc/trim_cosim.md
+	-( /usr/bin/time -p signoff sim signoff/records/trim_cosim.toml trim_cosim --corner tt -j 1 --out build/cosim/run ) > build/cosim/sim.log 2>&1
+	$(PYTHON) -m measure.trim_cosim_record build/cosim doc/trim_cosim.md

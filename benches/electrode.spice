@@ -8,22 +8,35 @@ vsup vsupply 0 {vdd}
 
 * CLK stops 1 us after EN falls. The decay of VOUT needs no clock edges, and with them it cost half
 * of the run.
-vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n 210)
+vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n {210 + floor(settled_origin/100n + 0.5)})
 rload vout 0 900k
 
-* SEL up at 4 us and down at 12 us at 9 V; up again at 16 us, EN low at 20 us, SEL down at 74 us
-* The first connection lasts 8 us, so the output's recovery to 0.1% lies inside it.
-vsel selsource 0 pwl(0 0 4u 0 4.001u {vdd} 12u {vdd} 12.001u 0 16u 0 16.001u {vdd} 74u {vdd} 74.001u 0)
-ven ensource 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
+* SEL up at 4 us and down at 12 us at 9 V; up again at 16 us, EN low at 20 us, SEL down at 74 us, all
+* counted from settled_origin. The first connection lasts 8 us, so the output's recovery to 0.1% lies
+* inside it.
+vsel selsource 0 pwl(0 0 {settled_origin+4u} 0 {settled_origin+4.001u} {vdd} {settled_origin+12u} {vdd} {settled_origin+12.001u} 0
++ {settled_origin+16u} 0 {settled_origin+16.001u} {vdd} {settled_origin+74u} {vdd} {settled_origin+74.001u} 0)
+ven ensource 0 pwl(0 {vdd*settled_found} {settled_enable} {vdd*settled_found} {settled_enable+1n} {vdd}
++ {settled_origin+20u} {vdd} {settled_origin+20.001u} 0)
 
-* The corner's settled state at 10 uA from make settled. The clock watch's nodes start empty.
+* The corner's own state at 10 uA from make settled, else a start from EN that ends at settled_origin,
+* where the post's time begins. The clock watch's nodes start empty.
+.param settled_load_ua=10
 .include ../tests/cases/settled_start.spice
 .ic v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0 v(elec)=0
+.csparam run_stop={settled_origin + 80u}
 
 .control
 set num_threads=1
+* The state is picked again once settled_temp holds the run's temperature.
+alterparam settled_temp=$temp
+reset
+echo "settled state $&settled_state of tests/cases/settled_start.spice, origin $&settled_origin s"
+if settled_found lt 0.5
+  echo "note: no settled state for $&settled_supply V, $temp C, VREF $&settled_reference V, $&settled_load uA, vth0 shifts $&settled_nfet and $&settled_pfet V, res_xhigh_po $&settled_sheet ohm/sq, MIM $&settled_area fF/um2 in tests/cases/settled_start.spice, starting from EN"
+end
 save v(vout) v(elec) v(sel) v(vsupply) v(xdut.xamp.hold) v(xdut.xamp.preset)
-tran 0.2n 80u 0 5n
+tran 0.2n $&run_stop 0 5n
 let vout = v(vout)
 let elec = v(elec)
 let sel = v(sel)

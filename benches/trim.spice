@@ -8,7 +8,7 @@ vsup vsupply 0 {vdd}
 .csparam vdd_run={vdd}
 
 vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
-ven ensource 0 {vdd}
+ven ensource 0 pwl(0 {vdd*trim_found} {trim_enable} {vdd*trim_found} {trim_enable+1n} {vdd})
 vsel selsource 0 0
 rload vout 0 900k
 
@@ -20,7 +20,9 @@ btemp temperature 0 v=temper
 * Both runs start from a settled state of the corner's models at the run's supply and temperature.
 * The held one is moved to the output that the chosen code predicts. Each run is preceded by a short
 * probe that reads the sample's own V1, and starts with V1 and CZ there, so that a mismatch sample
-* starts without a kick on PG.
+* starts without a kick on PG. A run with no state of its own starts from EN instead, and its
+* windows are counted from trim_origin, where that start ends.
+.param trim_load_ua=10
 .include ../tests/cases/settled_trim.spice
 .ic v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
 
@@ -40,7 +42,7 @@ save v(vout) v(xdut.xamp.v1) v(xdut.xamp.hold) v(xdut.xamp.preset) v(xdut.xdiv.t
 + v(xdut.xdiv.tap19) v(xdut.xdiv.tap20) v(xdut.xdiv.tap21) v(xdut.xdiv.tap22) v(xdut.xdiv.tap23)
 + v(xdut.xdiv.tap24) v(xdut.xdiv.tap25) v(xdut.xdiv.tap26) v(xdut.xdiv.tap27) v(xdut.xdiv.tap28)
 + v(xdut.xdiv.tap29) v(xdut.xdiv.tap30) v(xdut.xdiv.tap31)
-alterparam trim_supply=$supply_run
+alterparam trim_supply=3.3
 alterparam vdd=3.3
 alterparam code=16
 alterparam trim_temp=27
@@ -48,6 +50,10 @@ alterparam trim_shift=0
 alterparam trim_miller_shift=0
 reset
 option temp=27
+echo "settled state $&trim_state of tests/cases/settled_trim.spice, origin $&trim_origin s"
+if trim_found lt 0.5
+  echo "note: no settled state for $&trim_supply V, $temp C, VREF $&trim_reference V, $&trim_load uA, vth0 shifts $&trim_nfet and $&trim_pfet V, res_xhigh_po $&trim_sheet ohm/sq, MIM $&trim_area fF/um2 in tests/cases/settled_trim.spice, starting from EN"
+end
 
 * PROBE OF THE SAMPLE'S V1
 * Within the first clock period V1 takes the value that the sample's output stage needs for the
@@ -55,25 +61,30 @@ option temp=27
 * charging current, so the output sits off by up to 20 mV for several of the loop's slow time
 * constants (about 3 us). A 0.5 us probe reads the sample's V1, and the run proper starts with V1 and
 * CZ moved there from the state's period average of V1 (trim_v1_average, from settled_trim.spice).
-tran 0.2n 0.5u 0 5n
-let probe_v1 = -1
-meas tran probe_v1 avg v(xdut.xamp.v1) from=0.3u to=0.5u
-if probe_v1 lt 0
-  echo "error: the probe of V1 at 27 C was not measured"
-  quit 1
+if trim_found gt 0.5
+  tran 0.2n 0.5u 0 5n
+  let probe_v1 = -1
+  meas tran probe_v1 avg v(xdut.xamp.v1) from=0.3u to=0.5u
+  if probe_v1 lt 0
+    echo "error: the probe of V1 at 27 C was not measured"
+    quit 1
+  end
+  let probe_shift = probe_v1 - trim_v1_average
+  set probe_first = "$&probe_shift"
+  alterparam trim_miller_shift=$probe_first
+  reset
+  option temp=27
 end
-let probe_shift = probe_v1 - trim_v1_average
-set probe_first = "$&probe_shift"
-alterparam trim_miller_shift=$probe_first
-reset
-option temp=27
 * The run stops at the first of 5.99, 7.99 and 9.99 us where the last three 2 us averages of VOUT
 * agree within 0.5 mV. A run from the corner's own state stops at 5.99 us. Each stop falls while CLK is
 * low: paused on a clock edge, the run left the held run's operating point in another state, and at
 * slow_cold, -40 C its probe read V1 55 mV off.
-stop when time > 5.99u
-tran 0.2n 10u 0 5n
-let first_end = 5.99e-6
+let first_pause = trim_origin + 5.99e-6
+let first_stop = trim_origin + 10e-6
+stop when time > $&first_pause
+tran 0.2n $&first_stop 0 5n
+let first_origin = trim_origin
+let first_end = first_origin + 5.99e-6
 let checking = 1
 while checking gt 0
   let window_late = first_end - 2e-6
@@ -89,7 +100,7 @@ while checking gt 0
     echo "error: the first run was not measured at $&first_end s"
     quit 1
   end
-  if ((abs(late_vout - middle_vout) lt 0.5e-3) & (abs(middle_vout - early_vout) lt 0.5e-3)) | (first_end gt 9.9e-6)
+  if ((abs(late_vout - middle_vout) lt 0.5e-3) & (abs(middle_vout - early_vout) lt 0.5e-3)) | (first_end gt first_origin + 9.9e-6)
     let checking = 0
   else
     delete all
@@ -104,11 +115,11 @@ let settled_v1 = -1
 let tap16 = -1
 let hold_peak = -1
 let preset_peak = -1
-meas tran start_vout find v(vout) at=0
+meas tran start_vout find v(vout) at=$&first_origin
 meas tran settled_v1 avg v(xdut.xamp.v1) from=$&window_late to=$&first_end
 meas tran tap16 avg v(xdut.xdiv.tap16) from=$&window_late to=$&first_end
-meas tran hold_peak max v(xdut.xamp.hold) from=0 to=$&first_end
-meas tran preset_peak max v(xdut.xamp.preset) from=0 to=$&first_end
+meas tran hold_peak max v(xdut.xamp.hold) from=$&first_origin to=$&first_end
+meas tran preset_peak max v(xdut.xamp.preset) from=$&first_origin to=$&first_end
 let untrimmed = late_vout
 let untrimmed_early = middle_vout
 if (start_vout lt 0) | (settled_v1 lt 0) | (tap16 le 0) | (hold_peak lt 0) | (preset_peak lt 0)
@@ -144,8 +155,11 @@ end
 let shift = predicted_v - start_vout
 * trim_v1_average is the state's own period average of V1, from settled_trim.spice.
 let miller_shift = settled_v1 - trim_v1_average
+if trim_found lt 0.5
+  let miller_shift = 0
+end
 let untrimmed_drift_mv = 1000*(untrimmed - untrimmed_early)
-let first_us = 1e6*first_end
+let first_us = 1e6*(first_end - first_origin)
 set first_us_run = "$&first_us"
 set code_held = "$&nearest"
 set shift_held = "$&shift"
@@ -158,34 +172,45 @@ set restarts_run = "$&restarts"
 * HELD AT THE RUN'S SUPPLY AND TEMPERATURE
 save v(vout) v(xdut.xamp.hold) v(xdut.xamp.preset)
 alterparam vdd=$supply_run
+alterparam trim_supply=$supply_run
 alterparam code=$code_held
 alterparam trim_temp=$temp_run
 alterparam trim_shift=$shift_held
 alterparam trim_miller_shift=$miller_held
 reset
 option temp=$temp_run
+echo "settled state $&trim_state of tests/cases/settled_trim.spice, origin $&trim_origin s"
+if trim_found lt 0.5
+  echo "note: no settled state for $&trim_supply V, $temp C, VREF $&trim_reference V, $&trim_load uA, vth0 shifts $&trim_nfet and $&trim_pfet V, res_xhigh_po $&trim_sheet ohm/sq, MIM $&trim_area fF/um2 in tests/cases/settled_trim.spice, starting from EN"
+end
 * The sample's V1 at the held temperature is not its V1 at 27 C moved by the state's change (one
 * sample's differs by 18 mV), so a second probe reads it from the shifted start, and the held run
 * starts with V1 and CZ there, against the held state's own period average of V1.
-tran 0.2n 0.5u 0 5n
-let probe_v1 = -1
-meas tran probe_v1 avg v(xdut.xamp.v1) from=0.3u to=0.5u
-if probe_v1 lt 0
-  echo "error: the probe of V1 at the held temperature was not measured"
-  quit 1
+set probe_held = 0
+if trim_found gt 0.5
+  tran 0.2n 0.5u 0 5n
+  let probe_v1 = -1
+  meas tran probe_v1 avg v(xdut.xamp.v1) from=0.3u to=0.5u
+  if probe_v1 lt 0
+    echo "error: the probe of V1 at the held temperature was not measured"
+    quit 1
+  end
+  let probe_shift = probe_v1 - trim_v1_average
+  set probe_held = "$&probe_shift"
+  alterparam trim_miller_shift=$probe_held
+  reset
+  option temp=$temp_run
 end
-let probe_shift = probe_v1 - trim_v1_average
-set probe_held = "$&probe_shift"
-alterparam trim_miller_shift=$probe_held
-reset
-option temp=$temp_run
 * The sample's PG and output at the held temperature still differ from the moved state's, and the
 * difference decays with the loop's slow tail of about 3 us. The held run is read over its last 10 us,
 * and it stops at the first of 12, 14 and 16 us where that window's drift is within 2.5 mV and its last
 * two 2 us averages agree within 0.5 mV.
-stop when time > 12u
-tran 0.2n 16u 0 5n
-let held_end = 12e-6
+let held_pause = trim_origin + 12e-6
+let held_stop = trim_origin + 16e-6
+stop when time > $&held_pause
+tran 0.2n $&held_stop 0 5n
+let held_origin = trim_origin
+let held_end = held_origin + 12e-6
 let checking = 1
 while checking gt 0
   let window_late = held_end - 2e-6
@@ -202,12 +227,12 @@ while checking gt 0
     echo "error: the held run was not measured at $&held_end s"
     quit 1
   end
-  if ((abs(vout_v - vout_early) lt 2.5e-3) & (abs(vout_v - vout_before) lt 0.5e-3)) | (held_end gt 15.9e-6)
+  if ((abs(vout_v - vout_early) lt 2.5e-3) & (abs(vout_v - vout_before) lt 0.5e-3)) | (held_end gt held_origin + 15.9e-6)
     let checking = 0
   else
     delete all
     let held_end = held_end + 2e-6
-    if held_end lt 15.9e-6
+    if held_end lt held_origin + 15.9e-6
       stop when time > $&held_end
     end
     resume
@@ -216,8 +241,8 @@ end
 delete all
 let hold_peak = -1
 let preset_peak = -1
-meas tran hold_peak max v(xdut.xamp.hold) from=0 to=$&held_end
-meas tran preset_peak max v(xdut.xamp.preset) from=0 to=$&held_end
+meas tran hold_peak max v(xdut.xamp.hold) from=$&held_origin to=$&held_end
+meas tran preset_peak max v(xdut.xamp.preset) from=$&held_origin to=$&held_end
 if (hold_peak lt 0) | (preset_peak lt 0)
   echo "error: the held run was not measured"
   quit 1
@@ -234,7 +259,7 @@ let untrimmed_drift_mv = $untrimmed_drift_run
 let miller_shift_mv = 1000*$miller_held
 let held_miller_shift_mv = 1000*$probe_held
 let first_us = $first_us_run
-let held_us = 1e6*held_end
+let held_us = 1e6*(held_end - held_origin)
 print untrimmed_v untrimmed_drift_mv first_us miller_shift_mv held_miller_shift_mv predicted_v code vout_v held_drift_mv held_us restarts
 .endc
 .end

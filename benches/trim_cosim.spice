@@ -5,7 +5,7 @@ Alfhiv trim search on transistors with the sequencer in Icarus through d_cosim
 .param search_end=85u
 .param stoptime={search_end + 10u}
 .csparam search_end={search_end}
-.csparam stoptime={stoptime}
+.csparam run_stop={settled_origin + stoptime}
 .csparam vdd_run={vdd}
 .include ../spice/alfhiv.spice
 
@@ -16,7 +16,7 @@ vrefsource vrefsource 0 {vref}
 rref vrefsource vref 10k
 vclk clksource 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clksource clk 1k
-ven ensource 0 {vdd}
+ven ensource 0 pwl(0 {vdd*settled_found} {settled_enable} {vdd*settled_found} {settled_enable+1n} {vdd})
 ren ensource en 1k
 vsel selsource 0 0
 rsel selsource sel 1k
@@ -35,8 +35,8 @@ eaverage averagein 0 vout 0 1
 raverage averagein average 100k
 caverage average 0 10p
 bcompare abovelevel 0 v = v(average) > {threshold} ? 1 : 0
-vreset resetlevel 0 pwl(0 0 0.3u 0 0.301u 1)
-vstart startlevel 0 pwl(0 0 0.6u 0 0.601u 1 0.9u 1 0.901u 0)
+vreset resetlevel 0 pwl(0 0 {settled_origin+0.3u} 0 {settled_origin+0.301u} 1)
+vstart startlevel 0 pwl(0 0 {settled_origin+0.6u} 0 {settled_origin+0.601u} 1 {settled_origin+0.9u} 1 {settled_origin+0.901u} 0)
 
 * SEQUENCER
 * The sequencer's 10 MHz clock is a digital oscillator. Taken from CLK through an adc_bridge, its edges
@@ -56,13 +56,23 @@ rtrim0 trim0source trim0 1k
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trim_sar_cosim"]
 
 * SETTLED START AT CODE 16
+* The corner's own state from make settled, else a start from EN that ends at settled_origin, where the
+* post's time begins and the tester releases the sequencer's reset.
+.param settled_load_ua=10
 .include ../tests/cases/settled_start.spice
 .ic v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
 
 .control
 set num_threads=1
+* The state is picked again once settled_temp holds the run's temperature.
+alterparam settled_temp=$temp
+reset
+echo "settled state $&settled_state of tests/cases/settled_start.spice, origin $&settled_origin s"
+if settled_found lt 0.5
+  echo "note: no settled state for $&settled_supply V, $temp C, VREF $&settled_reference V, $&settled_load uA, vth0 shifts $&settled_nfet and $&settled_pfet V, res_xhigh_po $&settled_sheet ohm/sq, MIM $&settled_area fF/um2 in tests/cases/settled_start.spice, starting from EN"
+end
 save v(vout) v(average) v(abovelevel) v(busylevel) v(donelevel) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.xamp.hold) v(xdut.xamp.preset)
-tran 0.2n $&stoptime 0 5n
+tran 0.2n $&run_stop 0 5n
 let code = (v(trim4) gt vdd_run/2)*16 + (v(trim3) gt vdd_run/2)*8 + (v(trim2) gt vdd_run/2)*4 + (v(trim1) gt vdd_run/2)*2 + (v(trim0) gt vdd_run/2)
 let vout = v(vout)
 let average = v(average)

@@ -351,9 +351,13 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - A settled state is picked by the supply alone, so at ss, -40 C, 3.6 V ``regulate`` starts 0.55 V
        off and other corners stop in their posts.
      - blocks any corner beyond the three
-     - Not built yet: states keyed by every corner parameter and a digest of the netlists, a settle from
-       EN or a stop that names the missing state.
-     - Open (``release_review``).
+     - Each state is keyed by the kit's corner parameters (the two vth0 shifts, the res_xhigh_po sheet
+       and the MIM area capacitance), the supply, the temperature, VREF and the bench's load. A bench at
+       a corner with no state of its own starts from EN, settles 80 us in the run with a note, and its
+       sequence and post start at the end of that settling (``doc/simulation_cost.md``).
+     - ``tests/test_settle.py`` (ngspice picks a state only where every key matches, also in mismatch
+       samples); ``regulate``, ``loadstep`` and ``electrode`` from EN at slow_hot and fast_hot_low_vdd
+       (``doc/crossings.md``): CROSSING_RESULT.
    * - G3
      - The planted CZ fault holds the output at 8.457 V at tt, but the ``regulate`` post stops on the VREF
        step, so the fault is a listed miss.
@@ -395,8 +399,13 @@ specification, the plan, the locks and the files. Items not built yet stand in `
    * - L1
      - A state made on one netlist is applied to another without a word once a block is redrawn.
      - blocks the closed-loop rows once drawn
-     - Not built yet (with G2).
-     - Open (``release_review``).
+     - Each state carries a digest of the ``cells.spice`` that made it; each bench that starts from a
+       state checks its own ``cells.spice`` in its post (``measure.states`` for ``trim``, the script for
+       ``model``) and stops with the state file and both digests named. ``make settled`` depends on
+       ``make layout``; a planted fault in a cell marks its copy and starts from the unpatched states.
+     - ``tests/test_states.py`` (a state recorded under one digest stops a run of another, through
+       ngspice); states remade with their digests, and ``regulate`` at tt (9.0059 V) and ``trim`` at
+       slow_cold, -40 C (9.0048 V) meet their rows from them.
    * - L2
      - With every block drawn the run is estimated at 240 to 260 CPU-minutes.
      - risk (CI on 2 cores)

@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+from measure import rawfile, states, waveform
+
 F_CLK = 10e6
 STAGES = 3
 CODE = 16
@@ -38,6 +40,7 @@ PERIOD = 1 / F_CLK
 FIT_FREQUENCIES = np.geomspace(2e3, 2e6, 241)    # Hz, natural frequency
 FIT_DAMPINGS = np.geomspace(0.2, 20.0, 241)
 FIT_MAX_RESIDUAL = 0.05                           # rms, share of the step
+STATE_FILE = "tests/cases/settled_start.spice"
 
 # MODEL RUN
 MODEL_STOP_US = 60
@@ -331,28 +334,42 @@ def loop_deck(header, netlist, root):
 .include {root}/benches/macro.spice
 vsup vsupply 0 {{vdd}}
 vclk clksource 0 pulse(0 {{vdd}} 0 1n 1n 49n 100n)
-ven ensource 0 {{vdd}}
+ven ensource 0 pwl(0 {{vdd*settled_found}} {{settled_enable}} {{vdd*settled_found}} {{settled_enable+1n}} {{vdd}})
 vsel selsource 0 0
 rload vout 0 {9.0 / LOAD_UA:g}Meg
 
 * VREF STEP
 * A current into VREF steps it through the 10 kohm source.
-ivrefstep 0 vref pwl(0 0 {stop}u 0 {stop + 0.01}u {LOOP_STEP_MV * 1e-7:g})
+ivrefstep 0 vref pwl(0 0 {{settled_origin + {stop}u}} 0 {{settled_origin + {stop + 0.01}u}} {LOOP_STEP_MV * 1e-7:g})
 
 * SETTLED START
-* The clock watch's nodes start empty, as a running clock leaves them.
-.include {root}/tests/cases/settled_start.spice
+* The corner's own state, else a start from EN that ends at settled_origin. The clock watch's nodes
+* start empty, as a running clock leaves them.
+.param settled_load_ua={LOAD_UA:g}
+.include {root}/{STATE_FILE}
 .ic v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
 
 .control
 set num_threads=1
+alterparam settled_temp=$temp
+reset
+echo "settled state $&settled_state of {STATE_FILE}, origin $&settled_origin s"
+if settled_found lt 0.5
+  echo "note: no settled state for this corner in {STATE_FILE}, starting from EN"
+end
 save v(vout)
-tran 0.2n {end}u 0 5n
+let loop_stop = settled_origin + {stop}e-6
+let loop_end = settled_origin + {end}e-6
+let early_from = loop_stop - 6e-6
+let early_to = loop_stop - 4e-6
+let late_from = loop_stop - 2e-6
+tran 0.2n $&loop_end 0 5n
 let vout_early = -1
 let vout_late = -1
-meas tran vout_early avg v(vout) from={stop - 6}u to={stop - 4}u
-meas tran vout_late avg v(vout) from={stop - 2}u to={stop}u
-print vout_early vout_late
+meas tran vout_early avg v(vout) from=$&early_from to=$&early_to
+meas tran vout_late avg v(vout) from=$&late_from to=$&loop_stop
+let loop_origin = settled_origin
+print vout_early vout_late loop_origin
 set filetype=binary
 write loop.raw v(vout)
 .endc
@@ -493,13 +510,20 @@ def simulate_model(env, root, params):
 
 def simulate_loop(env, root):
     """The closed loop's output over its last 2 us before the step, its drift in mV from 2 to 4 us,
-    which a spec row bounds, and its response to the VREF step scaled from 0 to 1."""
-    found = ngspice(env["folder"], "loop", loop_deck(env["header"], env["netlist"], root), ("vout_early", "vout_late"))
-    from measure import rawfile, waveform
+    which a spec row bounds, and its response to the VREF step scaled from 0 to 1. The state it
+    started from must come from the netlists of this run."""
+    found = ngspice(env["folder"], "loop", loop_deck(env["header"], env["netlist"], root),
+                    ("vout_early", "vout_late", "loop_origin"))
+    with open(os.path.join(env["folder"], "loop.log"), errors="replace") as handle:
+        log = handle.read()
+    try:
+        states.check(log, env["netlist"], root)
+    except states.StateError as error:
+        raise ModelError(str(error)) from error
     vectors = rawfile.read_raw(os.path.join(env["folder"], "loop.raw"))
     if "time" not in vectors or "v(vout)" not in vectors:
         raise ModelError("loop.raw holds no output")
-    step = LOOP_STOP_US * 1e-6
+    step = found["loop_origin"] + LOOP_STOP_US * 1e-6
     centres, averages = waveform.period_average(vectors["time"], vectors["v(vout)"], PERIOD, step,
                                                 step + LOOP_STEP_US * 1e-6)
     return found["vout_late"], 1000 * (found["vout_late"] - found["vout_early"]), \

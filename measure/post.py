@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from measure import netlist, rawfile, stress, waveform
+from measure import netlist, rawfile, states, stress, waveform
 
 PERIOD = 100e-9
 STEP_BAND = 0.05    # settling band of the VREF step, share of the step
@@ -17,6 +17,26 @@ def load(bench):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, f"{bench}.raw")
     return rawfile.read_raw(path)
+
+
+def from_start(vectors):
+    """The waveforms from the bench's origin on, once the settled state it started from is shown to
+    come from this run's netlists.
+
+    A run with no state of its own settles from EN until its origin, so everything before it is cut
+    off and time starts there again, as it does from a state. A stale state raises states.StateError.
+    """
+    origins = states.check_run(os.environ.get("SIGNOFF_DIR", "."))
+    origin = origins[-1]
+    if origin <= 0:
+        return vectors
+    time = vectors["time"]
+    if time[-1] <= origin:
+        raise PostError(f"the run ends before its origin at {1e6 * origin:g} us")
+    first = int(np.searchsorted(time, origin))
+    shifted = {name: values[first:] for name, values in vectors.items()}
+    shifted["time"] = time[first:] - origin
+    return shifted
 
 
 def lookup(vectors, name):
@@ -114,31 +134,6 @@ def vref_step(vectors):
     figure("step_settle_us", 1e6 * settle)
 
 
-def line(vectors):
-    """Output at 3.6 V less output at 3.0 V, each the mean of a 2 us window at the end of its level.
-
-    The drift is the larger of the two windows' last microsecond less their first, to show that both
-    levels had settled.
-    """
-    time, vout, vsupply = need(vectors, "time", "vout", "vsupply")
-    windows = {}
-    for level, nominal in (("low", 3.0), ("high", 3.6)):
-        start, stop = marker(vectors, f"{level}_from"), marker(vectors, f"{level}_to")
-        if not (time[0] <= start < stop <= time[-1]):
-            raise PostError(f"the {level} supply window {start:g} to {stop:g} lies outside the run")
-        supply = waveform.window_mean(time, vsupply, PERIOD, start, stop)
-        if abs(supply - nominal) > 0.02:
-            raise PostError(f"the supply is {supply:.3f} V in the window meant for {nominal} V")
-        windows[level] = (start, stop)
-    low, high = (waveform.window_mean(time, vout, PERIOD, *windows[level]) for level in ("low", "high"))
-    figure("vout_low_v", low)
-    figure("vout_high_v", high)
-    figure("line_regulation_mv", 1e3 * (high - low))
-    drifts = [waveform.drift(time, vout, PERIOD, start, stop, (stop - start) / 2) for start, stop in windows.values()]
-    figure("line_drift_mv", 1e3 * max(drifts, key=abs))
-    figure("restarts", restarts(vectors, time[0], time[-1]))
-
-
 def startup(vectors):
     time, vout, enable = need(vectors, "time", "vout", "en")
     vdd = marker(vectors, "vdd_level")
@@ -231,14 +226,22 @@ def stress_scan(vectors):
 
 
 BENCHES = {"regulate": regulate, "startup": startup, "loadstep": loadstep,
-           "electrode": electrode, "stress": stress_scan, "line": line}
+           "electrode": electrode, "stress": stress_scan}
+STARTED = ("regulate", "loadstep", "electrode")
 
 
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         print(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    BENCHES[arguments[0]](load(arguments[0]))
+    vectors = load(arguments[0])
+    if arguments[0] in STARTED:
+        try:
+            vectors = from_start(vectors)
+        except states.StateError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+    BENCHES[arguments[0]](vectors)
     return 0
 
 

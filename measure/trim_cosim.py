@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from measure import post, waveform
+from measure import post, states, waveform
 
 PERIOD = post.PERIOD
 TARGET = 9.0
@@ -57,12 +57,12 @@ def search(vectors):
 
 
 def main():
-    search(post.load("trim_cosim"))
+    search(post.from_start(post.load("trim_cosim")))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (post.PostError, CosimError, waveform.MeasureError) as error:
+    except (post.PostError, CosimError, waveform.MeasureError, states.StateError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -237,52 +237,6 @@ def test_vref_step_needs_its_markers():
         post.vref_step(vectors)
 
 
-def line_vectors(slope=0.005, settle_tau=None):
-    """The line deck's supply: 3.3 V, down to 3.0 V by 8 us, up to 3.6 V from 16 to 28 us, to 36 us."""
-    time = np.linspace(0, 36e-6, 360 * 200 + 1)
-    supply = np.interp(time, [0, 2e-6, 8e-6, 16e-6, 28e-6], [3.3, 3.3, 3.0, 3.0, 3.6])
-    phase = (time / PERIOD) % 1.0
-    vout = 9.0 + 0.01 * (0.5 - phase) + slope * (supply - 3.3)
-    zero = np.zeros_like(time)
-    return {"time": time, "v(vout)": vout, "v(vsupply)": supply, "vdd_level": supply, "hold": zero,
-            "preset": zero, "low_from": zero + 14e-6, "low_to": zero + 16e-6, "high_from": zero + 34e-6,
-            "high_to": zero + 36e-6}
-
-
-@pytest.mark.parametrize("slope", [0.005, -0.02])
-def test_line_regulation_over_the_supply_range(capsys, slope):
-    post.line(line_vectors(slope))
-    values = figures(capsys)
-    # the output moves by slope times the 0.6 V between the two levels, with its sign
-    assert values["line_regulation_mv"] == pytest.approx(1e3 * 0.6 * slope, rel=0.01)
-    assert values["vout_low_v"] == pytest.approx(9.0 - 0.3 * slope, abs=5e-5)
-    assert abs(values["line_drift_mv"]) < 0.01
-    assert values["restarts"] == 0
-
-
-def test_line_drift_shows_a_level_still_moving(capsys):
-    vectors = line_vectors()
-    time = vectors["time"]
-    # 1 mV/us rising during the 3.6 V level, so its last microsecond sits 1 mV above its first
-    vectors["v(vout)"] = vectors["v(vout)"] + 1e3 * np.clip(time - 28e-6, 0, None)
-    post.line(vectors)
-    assert figures(capsys)["line_drift_mv"] == pytest.approx(1.0, rel=0.02)
-
-
-def test_line_refuses_a_supply_off_its_level():
-    vectors = line_vectors()
-    vectors["v(vsupply)"] = np.full_like(vectors["time"], 3.3)
-    with pytest.raises(post.PostError, match="3.0 V"):
-        post.line(vectors)
-
-
-def test_line_refuses_a_window_outside_the_run():
-    vectors = line_vectors()
-    vectors["high_to"] = vectors["high_to"] + 5e-6
-    with pytest.raises(post.PostError, match="outside"):
-        post.line(vectors)
-
-
 def electrode_recovery_vectors(dip=0.33, tau=1e-6, damping=1.0):
     """The output steps down by dip at 4 us and recovers to 9 V, then SEL falls at 12 us."""
     time = np.linspace(0, 13e-6, 13 * 200 + 1)

@@ -96,9 +96,12 @@ layout, both sign-offs with their planted faults) took 24.8 minutes and 162 minu
 35.4 minutes and 200 CPU-minutes at 016468b. Where the time went and what each cut saved is in
 `doc/simulation_cost.md`.
 
-The benches that start near their operating point (`regulate`, `electrode`, `loadstep`, `trim`) start
-from settled states in `tests/cases/`, which `make settled` regenerates from the `settle` bench at the
-corners of `settle/alfhiv.toml`. The CPU study behind the bench settings is in `doc/simulation_cost.md`.
+The benches that start near their operating point (`regulate`, `electrode`, `loadstep`, `trim`, and the
+closed loop of `model`) start from settled states in `tests/cases/`, which `make settled` regenerates
+from the `settle` bench at the corners of `signoff/records/settle.toml`. A state is taken only at the
+corner that made it and on the netlists that made it: at any other corner the bench starts from EN
+and settles first, and a state of other netlists stops the bench with both digests named, until
+`make settled` is run again. The CPU study behind the bench settings is in `doc/simulation_cost.md`.
 The crossings of the specification's ranges are run by `make crossings` and recorded in
 `doc/crossings.md`.
 
@@ -146,9 +149,11 @@ missing. Both need the kit, ngspice, Magic and signoff of the design machines.
 
 `make signoff` runs the whole sign-off over every corner, and `.ci/run` does all of it from a fresh clone.
 `make blocks` runs the block benches.
-`make crossings` runs the shortest bench of each block at the crossings of the specification's ranges
-that the locked corners leave out (configurations in `crossings/`, which CI does not read), and writes
-`doc/crossings.md`.
+`make crossings` runs the shortest bench of each block, and `regulate`, `loadstep` and `electrode`,
+at the crossings of the specification's ranges that the locked corners leave out, and writes
+`doc/crossings.md`; `make crossings CROSSING_ONLY="regulate/slow_hot"` reruns some runs and keeps the
+record's other rows. The configurations that only these records and `make settled` use are in
+`signoff/records/`, which CI does not read.
 
 ## Model
 

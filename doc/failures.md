@@ -297,3 +297,12 @@ With the amplifier extracted, `ea_loop` read 65.2, 61.8 and 67.7 deg at tt, slow
 against 67.8, 65.0 and 69.3 deg on its schematic. The kit's Magic rules add about 42 fF across each
 30 by 16 um MIM unit, 90 fF across XCC, and PG and V1 gained 49 and 51 fF to the substrate. At slow_cold a
 longer XRZ raised the margin: 60.5 deg with 200 um, 61.8 with 220 um and 62.7 with 240 um.
+
+## A settle run stopped on a divider overflow under KLU
+With KLU in the settle configuration, the first operating point of the settle bench at ff, 27 C, 3.3 V
+(`fast_hot_27`) put 1.9e159 V on the body of a res_xhigh_po segment of the divider. ngspice recovered
+through gmin stepping and the state drifted only 0.001 mV, but the error line voids the run, so
+`make settled` stopped. The settle bench had no nodeset on the divider, which the other benches take
+from their states. Fix: the settle bench starts the divider's Newton from the tt state's ratios at
+9.0 V, as the other benches do. Rerun at that corner with KLU: no error, and the same V1 average
+(0.88646 V) as the voided run.

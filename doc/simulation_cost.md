@@ -81,23 +81,65 @@ that brings the ripple near its limit is confirmed at the default chgtol. It has
 other corners or on the other benches yet.
 
 ## Settled starts
-Every closed-loop bench that does not start from power-up starts from a settled state, which
-`make settled` writes into `tests/cases/` from the `settle` bench. Its corners are in
-`settle/alfhiv.toml`: the three locked corners at 10 uA, the same at 1 uA for `loadstep`, each corner's
-models at 27 C and 3.3 V for the first run of `trim`, and each corner's models at its own supply at -40 C
-and 125 C for the held run. Each state is run for 80 us (110 us at ff, -40 C, 3.6 V, where the tail is
-slowest) and refused if its output still moves 2 mV in its last 5 us. The state is taken at the end of a
-clock period, where CLK has been low for 49 ns, and holds VOUT, N1, N2, VREG, PG, the amplifier's V1, CZ
-and SS and the six flying nodes through an `.ic`. The divider's nodes get a `.nodeset` only, so each
-mismatch sample still settles its own ratios. A deck sees its supply and not its corner, so the state is
-chosen by the supply (3.0, 3.3 or 3.6 V); `trim` sets the corner's supply and the run's temperature
-itself.
+Every closed-loop bench that does not start from power-up starts from a settled state of its own
+corner, which `make settled` writes into `tests/cases/` from the `settle` bench. Its corners are in
+`signoff/records/settle.toml`: the three locked corners at 10 uA, the same at 1 uA for `loadstep`, each
+corner's models at 27 C and 3.3 V for the first run of `trim`, and each corner's models at its own
+supply at -40 C and 125 C for the held run. Each state is run for 80 us (110 us at ff, -40 C, 3.6 V,
+where the tail is slowest) and refused if its output still moves 2 mV in its last 5 us. The state is
+taken at the end of a clock period, where CLK has been low for 49 ns, and holds VOUT, N1, N2, VREG, PG,
+the amplifier's V1, CZ and SS and the six flying nodes through an `.ic`. The divider's nodes get a
+`.nodeset` only, so each mismatch sample still settles its own ratios.
 
 | File | States | Used by |
 |---|---|---|
-| `settled.spice`, `settled_start.spice` | the locked corners, 10 uA | `regulate`, `electrode` |
+| `settled_start.spice` | the locked corners, 10 uA | `regulate`, `electrode`, `trim_cosim`, `model` |
 | `settled_light.spice` | the locked corners, 1 uA | `loadstep` |
-| `settled_trim.spice` | 27 C and 3.3 V, and the corner's supply at -40 and 125 C | `trim` |
+| `settled_trim.spice` | each locked corner's models at 27 C and 3.3 V, and at its own supply at -40 and 125 C | `trim` |
+
+### Keys and netlists
+A state is picked only where all of its keys equal the run's:
+
+| Key | Read by the deck from |
+|---|---|
+| Process | `sw_vth0_sky130_fd_pr__nfet_g5v0d10v5` and `sw_vth0_sky130_fd_pr__pfet_g5v0d10v5` (tt 0 and 0, ss +0.02 and -0.04, ff -0.02 and +0.04) |
+| Resistor corner | `sw_sky130_fd_pr__res_xhigh_po_rs` (1700, 2000, 2300 ohm/sq) |
+| Capacitor corner | `sw_cap_mim_ca` (1.78, 2.0, 2.23 fF/um2) |
+| Supply | `vdd`, or `trim_supply` in `trim` |
+| Temperature | `settled_temp` (`trim_temp`), which the bench sets to `$temp` before a reset |
+| VREF | `vref` |
+| Load at 9 V | `settled_load_ua` (`trim_load_ua`), which the bench declares |
+
+The kit's corner files set the first four as plain parameters before the deck, and a mismatch sample
+keeps them, since it switches on the kit's mismatch terms alone. ngspice gives `.param` no temperature,
+so the bench resets once it has set its own; the reset costs under a second. A `.if` would pick the
+`.ic` cards more plainly, but any `.if` in a deck that includes the kit stops ngspice on undefined kit
+parameters.
+
+Each state also carries a digest of the netlists that its settle run simulated: the first 16 hex
+digits of the SHA-256 of that run's `cells.spice`, with comment and blank lines, inline comments, case
+and repeated spaces left out, so that signoff's header, which names the bench, does not count. The
+bench echoes the state it picked (`settled state N of FILE, origin T s`), and its post (`measure.post`,
+`measure.trim_cosim`, `measure.states` for `trim`; the model bench checks in its own script) compares
+that state's digest with the digest of its own `cells.spice`. Where they differ the post exits with
+an error that names the state file, the state and both digests, and the bench gives no figure until
+`make settled` has remade the states. `make settled` depends on `make layout`, because the extracted
+pump core is part of the netlists.
+
+A planted fault in a cell changes the netlists too. Its build (`python3 -m measure.states --planted
+NAME`) marks the copy of the project, and there the benches start from the states of the netlists
+without the fault, as they did before states were checked, and print a note with both digests.
+
+### Start from EN
+At a corner with no state of its own the deck picks state 0: every `.ic` node starts discharged, EN is
+low at the operating point and rises at 2 us, and the loop settles until the origin 80 us later, the
+settle bench's length at every corner but ff, -40 C, 3.6 V. Its own sequence (VREF step, load steps,
+SEL and EN edges, trim's windows) is timed from that origin, the post cuts off everything before it and
+starts its time there, so the figures, the drift rows and the restart rows judge the same window as from
+a state. The deck prints `note: no settled state for ..., starting from EN` with the keys it looked for.
+This adds 82 us of the closed loop to a run, about 11 CPU-minutes, so the locked corners and the
+supply, temperature and load variants that `trim` and `loadstep` use keep states of their own, and CI
+runs none of its benches from EN.
 
 With the schematic pump core and the first amplifier, starting `regulate` at tt from its state, the period averages of VOUT stay within 0.4 mV of the final
 value from the first period on, so the run is cut from 40 us to 12 us. Through `signoff sim` at tt the
