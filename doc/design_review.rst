@@ -357,7 +357,7 @@ specification, the plan, the locks and the files. Items not built yet stand in `
        sequence and post start at the end of that settling (``doc/simulation_cost.md``).
      - ``tests/test_settle.py`` (ngspice picks a state only where every key matches, also in mismatch
        samples); ``regulate``, ``loadstep`` and ``electrode`` from EN at slow_hot and fast_hot_low_vdd
-       (``doc/crossings.md``): CROSSING_RESULT.
+       (``doc/crossings.md``): not recorded yet.
    * - G3
      - The planted CZ fault holds the output at 8.457 V at tt, but the ``regulate`` post stops on the VREF
        step, so the fault is a listed miss.
@@ -381,13 +381,19 @@ specification, the plan, the locks and the files. Items not built yet stand in `
    * - G6
      - The model's crossover and damping are constants from the three corners.
      - risk (model off the corners)
-     - Not built yet.
-     - Open (``release_review``).
+     - The model bench's closed loop on transistors steps VREF by 10 mV after its 8 us, and the
+       second-order step that best fits the period-averaged response sets the model's two poles.
+     - ``tests/test_model.py`` (known steps fitted both ways, the poles' round trip through the model's
+       formulas, garbled and unfitting responses refused); ``signoff sim`` of ``model`` at tt with the amplifier as a schematic: the fit's natural frequency 112 kHz and damping 0.91 (1% rms residual) give 59.3 kHz and 73.9 deg, and ``error_mv`` reads -0.102 mV. The crossing run is not made.
    * - G7
      - The electrode edge's dip and recovery and the load and line regulation are not printed.
      - risk (the chip's timing)
-     - Not built yet.
-     - Open (``release_review``).
+     - ``electrode`` holds SEL high 8 us and prints the dip, the rebound and the recovery to 0.1%;
+       ``loadstep`` prints the load regulation from its settled 1 and 10 uA levels, which a second run in
+       ``regulate`` would repeat at 26 us a run; a ``line`` bench at tt reads the output from settled
+       states at 3.0 and 3.6 V. A supply ramp of 0.05 V/us moved the output by 0.5 V, which no row
+       bounds (``doc/failures.md``).
+     - ``tests/test_post.py``; ``signoff sim`` at tt: ``electrode`` (amplifier as a schematic) dips 337 mV and sits 10.4 mV low 8 us later; ``line`` (amplifier extracted) reads 0.22 mV with 0.38 mV of drift. The whole run's figures are not recorded here yet.
    * - G8
      - The whole ``.ci/run`` took 35.4 minutes and 200 to 210 CPU-minutes.
      - risk (CI time)
@@ -425,5 +431,8 @@ specification, the plan, the locks and the files. Items not built yet stand in `
    * - L5
      - XCTOP, XCUPPER, XCBOT, XCC and XCSS are larger than the kit's MIM generator draws.
      - blocks DRC and LVS of the drawn blocks
-     - With the drawings: unit instances, and the ladder and the nulling zero set again.
-     - Open (``error_amp_layout``, ``fb_divider_layout``).
+     - XCC and XCSS are two 30 by 16 um units each in the schematic and the drawing. The nulling zero is
+       not set again yet: XRZ of 200, 220 and 240 um gave 60.5, 61.8 and 62.7 deg at slow_cold on the
+       extracted amplifier (``signoff sim`` of ``ea_loop``).
+     - ``signoff/error_amp.toml`` (DRC 0, LVS match); ``signoff run signoff/error_amp.toml``: SIGNOFF PASS, 111 devices and 9 ports match. Open for the zero and the divider
+       (``release_review``, ``fb_divider_layout``).
