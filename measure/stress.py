@@ -12,7 +12,7 @@ class StressError(ValueError):
 NMOS = ("sky130_fd_pr__nfet_g5v0d10v5",)
 PMOS = ("sky130_fd_pr__pfet_g5v0d10v5",)
 MIM = ("sky130_fd_pr__cap_mim_m3_1",)
-RESISTORS = ("sky130_fd_pr__res_xhigh_po",)
+RESISTORS = ("sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__res_xhigh_po_0p35")  # the drawn amplifier extracts the fixed-width form
 
 
 def node_voltage(vectors, node):
