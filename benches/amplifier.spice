@@ -27,6 +27,13 @@ rload vreg 0 36.7k
 rtop vreg tap 1Meg
 rbottom tap 0 1.2Meg
 
+* TAIL COPY
+* A copy of XMT with its drain held 1 V below VDD gives the tail's current in saturation. Its gate
+* follows VBP through a buffer, so it adds no load to the bias.
+etailgate tailgate 0 xamp.vbp 0 1
+xtailcopy tailcopy tailgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+vtailcopy tailcopy 0 {vdd - 1}
+
 * ERROR STEPS
 * 15 mV steps stay under the boost threshold. The 1.2 V steps ask for a VREG outside 0 to VDD, so
 * the loop opens and PG slews from rail to clamp.
@@ -37,6 +44,13 @@ set num_threads=1
 op
 let offset_mv = 1000*(v(fb) - v(vref) - v(fb, tap))
 print offset_mv
+
+* INPUT TAIL HEADROOM
+* XMT's drain-source voltage beyond the model's saturation voltage, and its current against the copy's.
+let tail_headroom_mv = 1000*(v(vdd) - v(xamp.tail) - abs(@m.xamp.xmt.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+let tail_ua = 1e6*abs(@m.xamp.xmt.msky130_fd_pr__pfet_g5v0d10v5[id])
+let tail_current_pct = 100*abs(@m.xamp.xmt.msky130_fd_pr__pfet_g5v0d10v5[id])/abs(@m.xtailcopy.msky130_fd_pr__pfet_g5v0d10v5[id])
+print tail_headroom_mv tail_ua tail_current_pct
 save v(pg)
 tran 5n 37u 0 5n
 let dpg = deriv(v(pg))

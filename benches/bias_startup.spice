@@ -15,9 +15,10 @@ rload vout 0 900k
 
 .control
 set num_threads=1
-save v(vsupply) v(xdut.xamp.nb) v(xdut.xamp.biasok) @m.xdut.xamp.xmb1.msky130_fd_pr__nfet_g5v0d10v5[id]
+* IB is the sum of the top row of XMB1's nine units.
+save v(vsupply) v(xdut.xamp.nb) v(xdut.xamp.biasok) @m.xdut.xamp.xmb11.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xamp.xmb12.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xamp.xmb13.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 0.1u 540u 0 0.5u uic
-let ibias = @m.xdut.xamp.xmb1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ibias = @m.xdut.xamp.xmb11.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xamp.xmb12.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xamp.xmb13.msky130_fd_pr__nfet_g5v0d10v5[id]
 let ibias_average = -1
 meas tran ibias_average avg ibias from=520u to=540u
 let ibias_ua = ibias_average*1e6

@@ -5,10 +5,11 @@ Alfhiv loop gain by injected tones at code 16 and 10 uA
 .include ../spice/alfhiv.spice
 
 * TONES AND TIMING
-* The tones are 3, 4, 5 and 11 times fbase, so the window of one base period holds whole periods of
-* every tone and no tone sits on a harmonic or a sum of two others. fbase must divide the 10 MHz
-* clock, so the clock's ripple also fills the window with whole periods. Move fbase with the
-* crossover and keep two tones on either side of it.
+* The tones are 3, 4, 5, 11, 17, 23, 31, 41 and 59 times fbase, so the window of one base period holds
+* whole periods of every tone and no tone sits on a harmonic or a sum of two others. fbase must divide
+* the 10 MHz clock, so the clock's ripple also fills the window with whole periods. Move fbase with the
+* crossover and keep two tones on either side of it. The five upper tones, 0.85 to 2.95 MHz, find
+* where the phase passes -180 deg for the gain margin.
 .param fbase=50k ; tones at 150, 200, 250 and 550 kHz around the 190 to 230 kHz crossover
 .param tauslow=4u ; the loop's slow tail after a load step decays with 3.0 us at fast_hot
 .param tonestop={5*tauslow + 1/fbase} ; the run ends with the window
@@ -59,13 +60,27 @@ binj fbamp fbdiv v =
 + 4m*sin(6.283185307*3*{fbase}*time) +
 + 3m*sin(6.283185307*4*{fbase}*time) +
 + 3m*sin(6.283185307*5*{fbase}*time) +
-+ 2m*sin(6.283185307*11*{fbase}*time)
++ 2m*sin(6.283185307*11*{fbase}*time) +
++ 2m*sin(6.283185307*17*{fbase}*time) +
++ 2m*sin(6.283185307*23*{fbase}*time) +
++ 2m*sin(6.283185307*31*{fbase}*time) +
++ 2m*sin(6.283185307*41*{fbase}*time) +
++ 2m*sin(6.283185307*59*{fbase}*time)
+
+* BOOST FORCED ON
+* The second run pushes 0.25 uA into UPX, so XMDU conducts beyond what XMTHU sinks and the PG-raising
+* mirror is on at the operating point. The 0.3 uA into V1 takes up most of what XMUZ then sinks, so
+* the loop settles near its usual error instead of walking the boost pair off its balance.
+.param boost=0
+iupx 0 xamp.upx {boost*0.25u}
+iv1 0 xamp.v1 {boost*0.3u}
 
 * NEAR THE OPERATING POINT
 .ic v(vout)=9.0 v(xpump.n2)=7.09 v(xpump.n1)=5.19 v(vreg)=2.05 v(pg)={vdd-1.09} v(xamp.v1)=0.94 v(xamp.cz)=0.94 v(xamp.idlea)=0 v(xamp.idleb)=0
 
 .control
 set num_threads=1
+set filetype=binary
 save v(fbdiv) v(fbamp) v(vout)
 tran 0.2n $&tonestop 0 5n
 let vdiv = v(fbdiv)
@@ -76,9 +91,35 @@ let tone1_hz = zero + 3*fbase
 let tone2_hz = zero + 4*fbase
 let tone3_hz = zero + 5*fbase
 let tone4_hz = zero + 11*fbase
+let tone5_hz = zero + 17*fbase
+let tone6_hz = zero + 23*fbase
+let tone7_hz = zero + 31*fbase
+let tone8_hz = zero + 41*fbase
+let tone9_hz = zero + 59*fbase
 let slow_tau = zero + tauslow
 let tones_off = zero + tonestop
-set filetype=binary
-write ea_loop.raw vdiv vamp vout tone1_hz tone2_hz tone3_hz tone4_hz slow_tau tones_off
+write ea_loop.raw vdiv vamp vout tone1_hz tone2_hz tone3_hz tone4_hz tone5_hz tone6_hz tone7_hz tone8_hz tone9_hz slow_tau tones_off
+
+* BOOST ON
+alterparam boost=1
+reset
+save v(fbdiv) v(fbamp) v(vout)
+tran 0.2n $&tonestop 0 5n
+let vdiv = v(fbdiv)
+let vamp = v(fbamp)
+let vout = v(vout)
+let zero = time*0
+let tone1_hz = zero + 3*fbase
+let tone2_hz = zero + 4*fbase
+let tone3_hz = zero + 5*fbase
+let tone4_hz = zero + 11*fbase
+let tone5_hz = zero + 17*fbase
+let tone6_hz = zero + 23*fbase
+let tone7_hz = zero + 31*fbase
+let tone8_hz = zero + 41*fbase
+let tone9_hz = zero + 59*fbase
+let slow_tau = zero + tauslow
+let tones_off = zero + tonestop
+write ea_loop_boost.raw vdiv vamp vout tone1_hz tone2_hz tone3_hz tone4_hz tone5_hz tone6_hz tone7_hz tone8_hz tone9_hz slow_tau tones_off
 .endc
 .end

@@ -270,9 +270,12 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
      - Mismatch at ff, -40 C, 3.6 V: the boost threshold (46 mV nominal) spreads by 18 mV per side, so
        about 0.7% of parts would boost at zero error and raise the first stage's gm from 0.92 to 10.8 uS.
      - high
-     - Not fixed yet. Larger threshold sinks, boost tail and their bias references, or degeneration,
-       then a mismatch run of the threshold at that corner.
-     - Open (``amplifier_review`` in ``signoff/pending``). No bench of the project measures the threshold.
+     - Device area along the threshold's path: the boost pair as four w=1 l=8 units a side, the sinks as
+       four w=1.25 l=17.5 units, and XMAT, XMB1 and XMB3 each as nine w=2 l=4 units in three series rows.
+       Most of the spread came from XMB1, XMB3 and XMAT (``doc/failures.md``).
+     - ``boost`` bench, 30 samples: sigma 5.1 to 5.6 mV (PG-raising side) and 7.1 to 7.4 mV (other side)
+       at tt, slow_cold, fast_hot and ff, -40 C, 3.6 V, at most 0.131 of the mean (own rows
+       ``boost_up_clearance`` and ``boost_down_clearance``, at most 0.2).
        A related case, not traced: in the whole run of 6bb857b, mismatch sample 6 of ``trim`` at tt needs
        V1 18.5 mV below the nominal at 27 C and 20.7 mV below at 125 C, but 1.2 mV above at -40 C, where
        the other five samples keep their V1 within 1.0 mV of their 27 C value. Its trimmed output stays
@@ -281,10 +284,11 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
      - With the boost engaged the gain from FB to PG rises 9 to 14 times; against assumed plants with
        the measured phase margin the gain margin is 9 to 25 times, so a limit cycle near 1 MHz is possible.
      - medium (risk)
-     - Not fixed yet. Measure the loop's gain margin with tones up to 3 MHz and keep the boost's extra
-       gain below half of it.
-     - Open (``amplifier_review``). No large-step ringing was seen in ``startup`` or ``stress``, which is
-       not a measurement of the margin.
+     - ``ea_loop`` adds tones up to 2.95 MHz and a second run with the PG-raising mirror held on by a
+       bench current into UPX. At four times the mirrors left 2.6 dB at slow_cold, so they are two times.
+     - Gain margin 29.3, 28.4 and 28.8 dB at tt, slow_cold and fast_hot; with the boost held on at least
+       10.1, 8.3 and 12.0 dB (read at 2.95 MHz, where the phase is still above -180 deg) with 62, 58 and
+       65 deg (own rows ``gain_margin`` and ``gain_margin_boost``, at least 6 dB).
    * - A3
      - The zero at 28 kHz leaves a slow tail (5 to 8.5 us) after a code change, a VREF step or a load
        step.
@@ -299,11 +303,10 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
    * - A4
      - PG rising from the clamp at 0.33 V/us at slow_cold, because XM7 sources only 1.44 uA into XCC.
      - medium
-     - Not fixed yet. The reviewer's estimate had halving XCC double that rate, but the ``amplifier``
-       bench's upward slew at slow_cold fell from 2.6 V/us with 3.9 pF to 0.99 V/us with 1.9 pF, and to
-       0.45 V/us at the slow_cold_high_passives crossing, below 0.5 V/us.
-     - Open (``amplifier_review``, ``crossings``). XM7 at 4 uA or more needs new settled states, since
-       it moves V1.
+     - XM7 and XMG6P at w=6. XM7's current times XRZ then exceeds CZ's lead over V1, so CZ rises with
+       PG (``doc/failures.md``).
+     - ``amplifier`` upward slew 8.2 V/us at slow_cold_high_passives and 11.9 to 36 V/us at the other
+       crossings and corners (single runs). The settled states predate it and are not made again yet.
    * - A5
      - Start-up creeps more than 1 mV in 5 us for 31 to 42 us (linear estimate).
      - low
@@ -312,9 +315,9 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
    * - A6
      - XMT has 90 mV above saturation at ss, 125 C, 3.0 V.
      - low
-     - Not changed.
-     - The ``amplifier`` bench meets its rows at the slow_hot crossing (``doc/crossings.md``); the
-       headroom itself is not measured by any bench.
+     - Not changed. The bench compares XMT's current with a saturated copy's.
+     - At ss, 125 C, 3.0 V XMT sits 46 mV under the model's saturation voltage but keeps 96.2% of the
+       copy's current (own row ``amplifier_tail_current``, at least 90%).
    * - A7
      - The netlist comments gave 1.6 Mohm, a 20 kHz zero and a quarter-size preset copy.
      - low
@@ -367,13 +370,17 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - The boost threshold (about 46 mV) spreads 18 mV per side at ff, -40 C, 3.6 V, near the electrode
        edge's 42 to 47 mV at FB.
      - risk (stability over mismatch)
-     - Not built yet: the threshold's window by device area (L3).
-     - Open (``release_review``, ``amplifier_review`` A1 and A2).
+     - The window by device area (A1); the loop held stable with the boost on (A2). At code 31 the
+       PG-raising threshold (61 to 69 mV, 55 mV at ff, -40 C, 3.6 V) lies above the overvoltage trip
+       (about 57 mV), so the comparator acts first except near ff, -40 C.
+     - Threshold and margins as A1 and A2. ``stress`` at the three corners: output peaks 9.46 to 9.50 V
+       at power-up and 9.61 to 9.67 V in the sequence (own rows, at most 10.3 V). The electrode edge's
+       dip, rebound and recovery are not printed yet (with G7, ``release_review``).
    * - G5
      - PG rises from the clamp at 0.33 to 0.45 V/us at slow_cold with high resistance.
      - risk (own slew row)
-     - Not built yet.
-     - Open (``crossings``, ``amplifier_review`` A4).
+     - As A4.
+     - As A4; ``make crossings`` is not run again yet (``crossings``).
    * - G6
      - The model's crossover and damping are constants from the three corners.
      - risk (model off the corners)
@@ -406,8 +413,8 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - Common centroid moves no simulated sigma, and five sigma clear of the electrode edge lies above
        the overvoltage trip at code 31.
      - risk (G4)
-     - Not built yet: the window of G4 met by device area.
-     - Open (``release_review``).
+     - As A1, with the mismatch decomposed by device group.
+     - As A1.
    * - L4
      - The divider's flatness set without its loads could leave 1.7 dB in the macro.
      - risk (load step, electrode recovery)

@@ -7,6 +7,7 @@ import numpy as np
 from measure import post, rawfile, waveform
 
 BENCH = "ea_loop"
+RUNS = (("ea_loop", ""), ("ea_loop_boost", "_boost"))   # waveform file and figure suffix
 SETTLING = 5                # slowest time constants before the window
 INJECTION_FLOOR = 0.2e-3    # V at a tone, below which the tone is taken as absent
 
@@ -91,7 +92,25 @@ def falling_crossing(frequencies, gain):
     return crossover, math.degrees(angle), len(crossings)
 
 
-def loop_gain(vectors):
+def gain_margin(frequencies, gain):
+    """Margin in dB where the phase first falls through -180 deg, interpolated on log f, and that frequency.
+
+    When the phase stays above -180 deg up to the highest tone, the margin is read at the highest
+    tone and the frequency is None, so the figure is a lower bound.
+    """
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * math.ceil(phase[0] / 360)
+    logf = np.log(frequencies)
+    for index in range(len(gain) - 1):
+        if phase[index] > -180 >= phase[index + 1]:
+            share = (phase[index] + 180) / (phase[index] - phase[index + 1])
+            frequency = math.exp(logf[index] + share * (logf[index + 1] - logf[index]))
+            return -(magnitude[index] + share * (magnitude[index + 1] - magnitude[index])), frequency
+    return -magnitude[-1], None
+
+
+def loop_gain(vectors, suffix=""):
     time, divider, amplifier, vout = post.need(vectors, "time", "vdiv", "vamp", "vout")
     if np.any(np.diff(time) < 0):
         raise LoopGainError("time is not monotonic")
@@ -127,28 +146,39 @@ def loop_gain(vectors):
     crossover, angle, count = falling_crossing(frequencies, gain)
     margin = (180 + angle + 180) % 360 - 180
 
+    margin_db, phase_crossing = gain_margin(frequencies, gain)
+
     print(f"window {start * 1e6:.3f} to {stop * 1e6:.3f} us, {periods} base period(s) of {1e6 / base:.3f} us")
     for frequency, value, injection in zip(frequencies, gain, injected):
         print(f"tone {frequency / 1e3:8.3f} kHz  |T| {20 * np.log10(abs(value)):+7.2f} dB  "
               f"phase {np.degrees(np.angle(value)):+8.2f} deg  injected {injection * 1e3:.3f} mV")
     if count > 1:
         print(f"note: {count} falling crossings, the lowest is taken")
-    post.figure("pm_deg", margin)
-    post.figure("crossover_khz", crossover / 1e3)
-    post.figure("drift_mv", 1e3 * vout_slope * (stop - start))
+    if phase_crossing is None:
+        print(f"note: the phase stays above -180 deg up to {frequencies[-1] / 1e3:.4g} kHz, "
+              f"so gain_margin{suffix}_db is read at that tone and is a lower bound")
+    post.figure(f"pm{suffix}_deg", margin)
+    post.figure(f"crossover{suffix}_khz", crossover / 1e3)
+    post.figure(f"drift{suffix}_mv", 1e3 * vout_slope * (stop - start))
+    post.figure(f"gain_margin{suffix}_db", margin_db)
+    if phase_crossing is not None:
+        post.figure(f"phase_crossing{suffix}_khz", phase_crossing / 1e3)
 
 
 def main(arguments):
     if arguments:
         print("usage: python3 -m measure.loopgain", file=sys.stderr)
         return 2
-    try:
-        vectors = post.load(BENCH)
-        loop_gain(vectors)
-    except (OSError, rawfile.RawError, post.PostError, waveform.MeasureError, LoopGainError) as error:
-        print(f"{BENCH}: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    # each run is read and printed before the other is judged
+    status = 0
+    for name, suffix in RUNS:
+        try:
+            loop_gain(post.load(name), suffix)
+        except (OSError, rawfile.RawError, post.PostError, waveform.MeasureError, LoopGainError) as error:
+            print(f"{name}: {error}", file=sys.stderr)
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

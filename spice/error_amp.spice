@@ -5,9 +5,28 @@ XENINV EN ENB VDD VSS error_amp_inverter wn=0.42 wp=0.84 l=0.5
 
 * CONSTANT-GM BIAS
 * XMB1 carries the bias current IB, about 1 uA at tt.
-XMB1 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XMB1 and XMB3 are each nine w=2 l=4 units, three rows of three in series, for the W/L and unit
+* length of one such device at nine times its area. They set the ratio of the boost's sinks to its
+* tail, and as single devices gave most of the boost threshold's spread.
+XMB11 NB NB B1MID1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB12 NB NB B1MID1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB13 NB NB B1MID1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB14 B1MID1 NB B1MID2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB15 B1MID1 NB B1MID2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB16 B1MID1 NB B1MID2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB17 B1MID2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB18 B1MID2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB19 B1MID2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2 VBP NB RB VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB3 NB VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB31 NB VBP B3MID1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB32 NB VBP B3MID1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB33 NB VBP B3MID1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB34 B3MID1 VBP B3MID2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB35 B3MID1 VBP B3MID2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB36 B3MID1 VBP B3MID2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB37 B3MID2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB38 B3MID2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB39 B3MID2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB4 VBP VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRB RB VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12
 
@@ -75,28 +94,61 @@ XM3A M3S D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.5
 XM3B D1 D1 M3S VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4A M4S D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B V1 D1 M4S VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The stacks' middle nodes get their wire load: with none, the model's transcapacitances lifted M3S and
+* M4S to 7 V during a 1 us VDD ramp (6.3 V of gate oxide in `stress`), and 0.5 fF already held them to 5 V.
+CWM3S M3S VSS 1f ; estimated wire load, metal1 between the stacked units
+CWM4S M4S VSS 1f ; estimated wire load, metal1 between the stacked units
 
 * SLEW BOOST
-* A second pair at 1 uA senses FB - SS. Each side's current beyond what XMTHU or XMTHD sinks (about
-* 60 mV of error) is mirrored four times into V1. The boost enters ahead of XRZ so it sees the same
-* zero as the input stage: fed into CZ it bypassed the zero and the loop limit-cycled at 240 kHz.
-XMAT ATAIL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAS UPX SS ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAF DNX FB ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTHU UPX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=6.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTHD DNX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=6.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A second pair senses FB - SS. Each side's current beyond what XMTHU or XMTHD sinks is mirrored twice
+* into V1, from about 65 mV of error at tt and 55 mV at ff, -40 C, 3.6 V. The boost enters ahead of
+* XRZ so it sees the same zero as the input stage: fed into CZ it bypassed the zero and the loop
+* limit-cycled at 240 kHz.
+* The threshold rests on the pair's offset and on the ratio of the sinks to the tail XMAT, which passes
+* through XMB1 and XMB3. Each of these is split into units, so the threshold's sigma is 5 to 7.5 mV,
+* under an eighth of its mean. The mirrors add under 0.5 mV and stay single devices.
+* The mirrors are two times, not four: held on at four times, the boost raised the loop's crossover
+* to 2.3 MHz and left 2.6 dB of gain at 2.95 MHz at slow_cold.
+XMAT1 ATAIL VBP ATMID1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAT2 ATAIL VBP ATMID1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAT3 ATAIL VBP ATMID1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAT4 ATMID1 VBP ATMID2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAT5 ATMID1 VBP ATMID2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAT6 ATMID1 VBP ATMID2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAT7 ATMID2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAT8 ATMID2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAT9 ATMID2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAS1 UPX SS ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAS2 UPX SS ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAS3 UPX SS ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAS4 UPX SS ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAF1 DNX FB ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAF2 DNX FB ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAF3 DNX FB ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAF4 DNX FB ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTHU1 UPX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=17.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMTHU2 UPX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=17.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMTHU3 UPX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=17.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMTHU4 UPX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=17.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMTHD1 DNX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=17.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMTHD2 DNX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=17.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMTHD3 DNX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=17.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMTHD4 DNX NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=17.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMDU UPX UPX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDD DNX DNX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUZ V1 UPX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDM DNM DNX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUZ V1 UPX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDM DNM DNX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDD2 DNM DNM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDZ V1 DNM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT STAGE
 * XM6L limits the pull-down to about 8 uA, so the clamp never fights more than that.
+* XM7 is w=6, not 4. With V1 pulled low its current times XRZ then exceeds CZ's lead over V1, so CZ
+* rises with PG and PG leaves the clamp at several V/us. At w=4 PG rose at XM7's current over XCC,
+* 0.45 V/us at ss, -40 C, 3.0 V with high resistance.
 XM6 PG V1 S6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6L S6 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7 PG VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7 PG VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * MILLER COMPENSATION
 * XRZ (1.26 Mohm) and XCC (1.9 pF) put the zero near 56 kHz. With 3.9 pF the zero sat at 28 kHz and
@@ -124,7 +176,7 @@ XMREPI PREN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=1
 XMPGN PG PRESET PRE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPGP PG PRESETB PRE VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG6EN PG6 TMR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMG6P VG6 VBP PG6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG6P VG6 VBP PG6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; copy of XM7
 XMG6 VG6 VG6 SG6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG6L SG6 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMV1 V1 PRESET VG6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

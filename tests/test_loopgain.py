@@ -7,6 +7,8 @@ from measure import loopgain, post
 
 BASE = 20e3
 MULTIPLES = (3, 5, 7, 11, 13)
+UPPER_MULTIPLES = (3, 5, 7, 11, 13, 17, 23, 31, 41, 59)   # as ea_loop, up to 1.18 MHz here
+UPPER_AMPLITUDES = (4e-3, 3e-3, 3e-3, 2e-3, 2e-3, 2e-3, 2e-3, 2e-3, 2e-3, 2e-3)
 SLOW_TAU = 1e-6
 TONES_OFF = 5 * SLOW_TAU + 1 / BASE
 
@@ -29,10 +31,15 @@ def sawtooth(time, swing):
     return swing * (0.5 - (time / post.PERIOD) % 1.0)
 
 
-def loop_vectors(gain, amplitudes=(4e-3, 3e-3, 3e-3, 2e-3, 2e-3), sign=1, drift=0.0, ripple=0.0):
+def three_poles(unity, first, second):
+    """T(f) = unity / (j f (1 + j f / first) (1 + j f / second)), whose phase passes -180 deg at sqrt(first second)."""
+    return lambda f: unity / (1j * f * (1 + 1j * f / first) * (1 + 1j * f / second))
+
+
+def loop_vectors(gain, amplitudes=(4e-3, 3e-3, 3e-3, 2e-3, 2e-3), sign=1, drift=0.0, ripple=0.0, multiples=MULTIPLES):
     """Steady-state FB on both sides of the injection for a linear loop, and VOUT."""
     time = time_grid(TONES_OFF)
-    frequencies = BASE * np.array(MULTIPLES)
+    frequencies = BASE * np.array(multiples)
     divider = 1.2 + drift * (time - TONES_OFF) * BASE + sawtooth(time, ripple)
     amplifier = divider.copy()
     for frequency, amplitude in zip(frequencies, amplitudes):
@@ -62,7 +69,7 @@ def measure(capsys, vectors):
 
 
 @pytest.mark.parametrize("crossover, margin", [(120e3, 65.0), (120e3, 45.0)])
-def test_known_margin_and_crossover(capsys, crossover, margin):
+def test_known_phase_margin_and_crossover(capsys, crossover, margin):
     values = measure(capsys, loop_vectors(integrator_with_pole(crossover, margin)))
     assert values["pm_deg"] == pytest.approx(margin, abs=1.5)
     assert values["crossover_khz"] == pytest.approx(crossover / 1e3, rel=0.03)
@@ -96,6 +103,38 @@ def test_drift_and_ripple_are_removed(capsys):
     assert values["pm_deg"] == pytest.approx(65.0, abs=1.5)
     assert values["crossover_khz"] == pytest.approx(120.0, rel=0.03)
     assert values["drift_mv"] == pytest.approx(75.0, rel=0.02)
+
+
+def test_known_gain_margin(capsys):
+    # phase -180 deg at 800 kHz, where |T| = 161/(800 sqrt(5) sqrt(1.25)), a margin of 21.9 dB
+    gain = three_poles(161e3, 400e3, 1.6e6)
+    expected = -20 * math.log10(abs(gain(800e3)))
+    values = measure(capsys, loop_vectors(gain, amplitudes=UPPER_AMPLITUDES, multiples=UPPER_MULTIPLES))
+    assert expected == pytest.approx(21.9, abs=0.1)
+    assert values["gain_margin_db"] == pytest.approx(expected, abs=1.0)
+    assert values["phase_crossing_khz"] == pytest.approx(800.0, rel=0.05)
+
+
+def test_gain_margin_at_the_highest_tone(capsys):
+    # one pole: the phase never reaches -180 deg, so the margin is read at 1.18 MHz
+    gain = integrator_with_pole(120e3, 60.0)
+    vectors = loop_vectors(gain, amplitudes=UPPER_AMPLITUDES, multiples=UPPER_MULTIPLES)
+    loopgain.loop_gain(vectors, "_boost")
+    output = capsys.readouterr().out
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
+    assert "lower bound" in output
+    assert "phase_crossing_boost_khz" not in values
+    assert values["gain_margin_boost_db"] == pytest.approx(-20 * math.log10(abs(gain(59 * BASE))), abs=0.3)
+    assert values["pm_boost_deg"] == pytest.approx(60.0, abs=1.5)
+
+
+def test_gain_margin_of_an_unstable_loop_is_negative(capsys):
+    # sixteen times the gain of the stable case puts the -180 deg point 2.2 dB above 0 dB
+    gain = three_poles(16 * 161e3, 400e3, 1.6e6)
+    margin, frequency = loopgain.gain_margin(BASE * np.array(UPPER_MULTIPLES), gain(BASE * np.array(UPPER_MULTIPLES)))
+    assert margin == pytest.approx(-20 * math.log10(abs(gain(800e3))), abs=1.0)
+    assert margin == pytest.approx(-2.2, abs=1.0)
+    assert frequency == pytest.approx(800e3, rel=0.05)
 
 
 def test_swapped_fb_sides_fail():
@@ -156,20 +195,39 @@ def write_raw(path, vectors):
     path.write_bytes(("\n".join(header) + "\n").encode() + table.astype("<f8").tobytes())
 
 
-def test_main_reads_the_raw_file(tmp_path, monkeypatch, capsys):
-    write_raw(tmp_path / "ea_loop.raw", loop_vectors(integrator_with_pole(120e3, 65.0)))
+def write_runs(folder, gain, boosted):
+    write_raw(folder / "ea_loop.raw", loop_vectors(gain, amplitudes=UPPER_AMPLITUDES, multiples=UPPER_MULTIPLES))
+    write_raw(folder / "ea_loop_boost.raw", loop_vectors(boosted, amplitudes=UPPER_AMPLITUDES, multiples=UPPER_MULTIPLES))
+
+
+def test_main_reads_both_runs(tmp_path, monkeypatch, capsys):
+    write_runs(tmp_path, three_poles(161e3, 400e3, 1.6e6), integrator_with_pole(240e3, 50.0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert loopgain.main([]) == 0
     values = figures(capsys)
-    assert values["pm_deg"] == pytest.approx(65.0, abs=1.5)
-    assert values["crossover_khz"] == pytest.approx(120.0, rel=0.03)
+    assert values["gain_margin_db"] == pytest.approx(21.9, abs=1.0)
+    assert values["pm_boost_deg"] == pytest.approx(50.0, abs=2.0)
+    assert values["crossover_boost_khz"] == pytest.approx(240.0, rel=0.04)
+    assert "pm_deg" in values and "gain_margin_boost_db" in values
+
+
+def test_main_prints_the_first_run_when_the_boosted_one_fails(tmp_path, monkeypatch, capsys):
+    write_raw(tmp_path / "ea_loop.raw", loop_vectors(integrator_with_pole(120e3, 65.0)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert loopgain.main([]) == 1
+    captured = capsys.readouterr()
+    assert "pm_deg = " in captured.out
+    assert "ea_loop_boost.raw" in captured.err
 
 
 def test_main_fails_on_a_garbled_raw_file(tmp_path, monkeypatch, capsys):
+    write_runs(tmp_path, integrator_with_pole(120e3, 65.0), integrator_with_pole(240e3, 50.0))
     (tmp_path / "ea_loop.raw").write_bytes(b"Title: case\nNo. Variables: 3\nVariables:\n\t0\ttime\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert loopgain.main([]) == 1
-    assert "ea_loop:" in capsys.readouterr().err
+    captured = capsys.readouterr()
+    assert "ea_loop:" in captured.err
+    assert "pm_boost_deg = " in captured.out
 
 
 def test_main_fails_without_a_raw_file(tmp_path, monkeypatch, capsys):

@@ -34,10 +34,10 @@ VAC FBAC 0 DC 0 AC 1
 
 .control
 set num_threads=1
-save v(pg) v(fb) v(vreg) v(xamp.ss) v(xamp.v1) v(xamp.preset) v(xamp.hold) v(ov) v(xamp.vcls) @m.xamp.xmb1.msky130_fd_pr__nfet_g5v0d10v5[id] i(vdd)
+save v(pg) v(fb) v(vreg) v(xamp.ss) v(xamp.v1) v(xamp.preset) v(xamp.hold) v(ov) v(xamp.vcls) @m.xamp.xmb11.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xamp.xmb12.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xamp.xmb13.msky130_fd_pr__nfet_g5v0d10v5[id] i(vdd)
 op
 print v(pg) v(vreg) v(fb) v(xamp.ss) v(xamp.v1) v(xamp.preset) v(xamp.hold) v(ov) v(xamp.vcls)
-let ibias_ua = @m.xamp.xmb1.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
+let ibias_ua = (@m.xamp.xmb11.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xmb12.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xmb13.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
 let ivdd_ua = -i(vdd)*1e6
 print ibias_ua ivdd_ua
 ac dec 40 10 100e6

@@ -213,6 +213,11 @@ under the 0.5 V/us of the own row there. The fresh review of the amplifier (item
 XM7, which sources only about 1.4 uA at slow_cold; why the smaller capacitor made the bench slower is not
 found. Not fixed: a larger XM7 moves V1, so every settled state must be made again. The crossing stays
 open in `signoff/pending`.
+Later found: from the clamp V1 is pulled low and PG can rise only as fast as XCC charges through XRZ,
+unless XM7's current times XRZ exceeds CZ's lead over V1, in which case CZ rises with PG. With 3.9 pF the
+lead was smaller than that product, with 1.9 pF larger. Fix: XM7 and its preset copy XMG6P at w=6
+(1.5 times). The `amplifier` bench then gives 8.2 V/us at the slow_cold_high_passives crossing (w=5 gave
+2.5 V/us, w=4 0.54 V/us with the new boost).
 
 
 ## Sequencer searched on the complement of the code
@@ -258,3 +263,42 @@ last solution, and nodes that no `.ic` holds settle by that start. Fix: the firs
 7.99 and 9.99 us, 40 ns into the low half of a period; the held run at that corner then reads 9.0048 V
 with 1.28 mV of drift (`signoff sim` at slow_cold, -40 C), against 9.0047 V and -0.12 mV from the fixed
 run. Which node keeps the edge's state has not been traced.
+
+## Boost threshold spread came mostly from the bias
+Thirty fixed-seed samples of the `boost` bench at ff, -40 C, 3.6 V gave a threshold of 47 mV with a
+sigma of 15 mV on the up side and 16.5 mV on the down side, 3 sigmas from zero error. Keeping mismatch
+on one group at a time gave 6.0 mV from the boost pair, 6.0 to 7.5 mV from the sinks, 0.5 mV from the
+mirrors, 6.4 mV from the tail XMAT, 7.9 mV from XMB1 and 6.5 mV from XMB3, and nothing from XMB2 and XMB4.
+The threshold is where the pair's share of XMAT's current meets the sink's copy of IB, so every device
+between VBP and XMAT and between VBP, NB and the sinks sets it, and a 1% ratio error moves it by about
+5%. Area on the pair and sinks alone left 12 mV. Fix: XMAT, XMB1 and XMB3 as three rows of three w=2 l=4
+units in series (the same W/L and unit length at nine times the area), the pair as four w=1 l=8 units a
+side and the sinks as four w=1.25 l=17.5 units. The sigma is then 5.0 to 7.4 mV at the three corners and
+at ff, -40 C, 3.6 V, under 0.14 of the mean on either side.
+
+## Boost held on left 2.6 dB of margin
+`ea_loop` with the PG-raising mirror held on by a bench current into UPX, with the mirrors at four times,
+crossed over at 1.9 MHz (tt) and 2.3 MHz (slow_cold) with 41 and 35 deg, and the phase was still above
+-180 deg at the 2.95 MHz tone, where T was -4.7 and -2.6 dB. The boost raised the gain from FB about
+ten times. Fix: mirrors of two times (XMUZ and XMDM w=2). The same runs then gave 10.1 and 8.3 dB at
+2.95 MHz with 62 and 58 deg. The `amplifier` slew rows hold with the smaller mirrors (8.2 V/us up at
+the slow_cold_high_passives crossing), since XM7 now sets the rise from the clamp.
+
+## The amplifier bench rings at fast and cold corners
+At ff, -40 C, 3.6 V the `amplifier` bench's own loop (pass devices, 30 pF, a resistive tap to FB)
+oscillates at 4 to 5 MHz with 85 mV at FB before the error steps, and did so before the boost was
+resized; since then the boost fires after the 15 mV step and the swing reaches the rails. The bench's tap follows VREG
+directly, so its loop keeps far more gain at MHz than the macro's, where the pump, the output capacitor
+and the FB filter lie between VREG and FB; a tap of 55 kohm in place of 545 kohm rang harder. Not fixed:
+the offset is read at the operating point and the slew on the 1.2 V steps, which open the loop, so only
+`slew_small_vus` (no row) is disturbed there.
+
+## Mirror middle nodes lifted to 7 V at power-up
+With the resized boost and bias, `stress` at tt gave 6.31 V of gate oxide on XM3A in the 1 us VDD ramp,
+and at slow_cold the divider string then ran to about 1000 V. M3S and M4S, the middle nodes of the
+input mirror's two stacked units, rose from 0.2 to 7.3 V in 50 ns while D1 rose from 0.2 to 1.0 V and
+neither unit carried more than 0.1 uA. The same excursion reached 5.9 V with the first amplifier, 0.5 V
+short of the limit, and a 0.1 ns step or a reltol of 1e-5 left it unchanged. The schematic gives these
+nodes only the units' own 0.29 um2 diffusions, so the model's transcapacitances lift them unopposed.
+Fix: an estimated wire load of 1 fF on each middle node (0.5 fF held them to 5.2 V, 1 fF to 4.0 V);
+the drawn amplifier's extraction replaces it.
