@@ -15,8 +15,17 @@ rload vout 0 900k
 
 * BIAS COPY
 * Devices of an extracted block are renumbered, so XMB1 can't be probed by name. A copy of it in the
-* bench, with its gate on NB and its drain held at NB's voltage, carries IB.
-xcopy copydrain xdut.xamp.nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bench, nine units in three rows of three in series as XMB1 is drawn, with its gate on NB and its drain
+* held at NB's voltage, carries IB.
+xcopy1 copydrain xdut.xamp.nb copymid1 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy2 copydrain xdut.xamp.nb copymid1 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy3 copydrain xdut.xamp.nb copymid1 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy4 copymid1 xdut.xamp.nb copymid2 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy5 copymid1 xdut.xamp.nb copymid2 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy6 copymid1 xdut.xamp.nb copymid2 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy7 copymid2 xdut.xamp.nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy8 copymid2 xdut.xamp.nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy9 copymid2 xdut.xamp.nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ecopy copyforce 0 xdut.xamp.nb 0 1
 vcopy copyforce copydrain 0
 

@@ -4,12 +4,12 @@ drc off
 
 # RESIZED GROUPS
 # Unit width, unit length and unit count; rows, channels and columns follow a change here.
-set boostpair   {1 4 2}     ;# XMAS, XMAF
-set boostsink   {1 6.5 2}   ;# XMTHU, XMTHD
+set boostpair   {1 8 4}     ;# XMAS, XMAF
+set boostsink   {1.25 17.5 4}   ;# XMTHU, XMTHD
 set boostdiode  {1 2 1}     ;# XMDU, XMDD
-set boostmirror {4 2 1}     ;# XMUZ, XMDM
-set pullup      {4 4 1}     ;# XM7
-set presetload  {4 4 1}     ;# XMG6P
+set boostmirror {2 2 1}     ;# XMUZ, XMDM
+set pullup      {6 4 1}     ;# XM7
+set presetload  {6 4 1}     ;# XMG6P
 
 # matched pairs
 set inputpair   {1 20 2}    ;# XM1, XM2
@@ -82,7 +82,7 @@ set bandA [concat {{global VDD} {global VSS}} \
     {{tie po TAIL}
      {no dummy_m1 1 20 1 VSS VSS VSS} {no XM3A 1 20 1 M3S D1 VSS} {no XM4A 1 20 1 M4S D1 VSS}
      {no XM4B 1 20 1 V1 D1 M4S -1} {no XM3B 1 20 1 D1 D1 M3S -1} {no dummy_m2 1 20 1 VSS VSS VSS}
-     {pa XMAT 2 4 1 ATAIL VBP VDD} {well pa ATAIL} {tie pa ATAIL}} \
+     {pa XMAT1 2 4 1 ATAIL VBP ATMID1} {pa XMAT2 2 4 1 ATAIL VBP ATMID1} {pa XMAT3 2 4 1 ATAIL VBP ATMID1} {pa XMAT4 2 4 1 ATMID1 VBP ATMID2} {pa XMAT5 2 4 1 ATMID1 VBP ATMID2} {pa XMAT6 2 4 1 ATMID1 VBP ATMID2} {pa XMAT7 2 4 1 ATMID2 VBP VDD} {pa XMAT8 2 4 1 ATMID2 VBP VDD} {pa XMAT9 2 4 1 ATMID2 VBP VDD} {well pa ATAIL} {tie pa ATAIL}} \
     [centroid pa $boostpair ATAIL {XMAS UPX SS ATAIL} {XMAF DNX FB ATAIL}] \
     {{tie pa ATAIL} {well pa VDD} {tie pa VDD}} \
     [centroid na $boostsink VSS {XMTHU UPX NB VSS} {XMTHD DNX NB VSS}] \
@@ -115,7 +115,8 @@ set bandB {
     {nb XOVNORNA 0.42 0.5 1 OVB CO2 VSS} {nb XOVNORNB 0.42 0.5 1 OVB HOLD VSS}
     {pb XOVNORPA 1 0.5 1 OVM CO2 VDD} {pb XOVNORPB 1 0.5 1 OVB HOLD OVM}
     {nb XOVINVN 1 0.5 1 OV OVB VSS} {pb XOVINVP 2 0.5 1 OV OVB VDD} {port OV}
-    {pb XMB4 2 4 1 VBP VBP VDD} {pb XMB3 2 4 1 NB VBP VDD} {nb XMB1 2 4 1 NB NB VSS} {nb XMB2 8 4 1 VBP NB RB}
+    {pb XMB4 2 4 1 VBP VBP VDD} {pb XMB31 2 4 1 NB VBP B3MID1} {pb XMB32 2 4 1 NB VBP B3MID1} {pb XMB33 2 4 1 NB VBP B3MID1} {pb XMB34 2 4 1 B3MID1 VBP B3MID2} {pb XMB35 2 4 1 B3MID1 VBP B3MID2} {pb XMB36 2 4 1 B3MID1 VBP B3MID2} {pb XMB37 2 4 1 B3MID2 VBP VDD} {pb XMB38 2 4 1 B3MID2 VBP VDD} {pb XMB39 2 4 1 B3MID2 VBP VDD}
+    {nb XMB11 2 4 1 NB NB B1MID1} {nb XMB12 2 4 1 NB NB B1MID1} {nb XMB13 2 4 1 NB NB B1MID1} {nb XMB14 2 4 1 B1MID1 NB B1MID2} {nb XMB15 2 4 1 B1MID1 NB B1MID2} {nb XMB16 2 4 1 B1MID1 NB B1MID2} {nb XMB17 2 4 1 B1MID2 NB VSS} {nb XMB18 2 4 1 B1MID2 NB VSS} {nb XMB19 2 4 1 B1MID2 NB VSS} {nb XMB2 8 4 1 VBP NB RB}
     {rb XRB res 5.34 2 RB VSS}
     {pb XMSU1 0.42 20 1 KICK1 ENB VDD} {pb XMSU2 0.42 20 1 KICK2 ENB KICK1} {pb XMSU3 0.42 20 1 KICK ENB KICK2}
     {nb XMSD 2 4 1 KICK NB VSS} {nb XMSOFF 0.42 0.5 1 KICK ENB VSS} {nb XMST 0.42 2 1 VBP KICK VSS}
@@ -600,7 +601,7 @@ foreach net {VDD VSS EN CLK VREF FB OVTAP PG OV} {
     port make $index
     incr index
 }
-foreach net {V1 CZ SS HOLD PRESET BIASOK NB IDLEA IDLEB TAIL UPX DNX VCLS} {
+foreach net {V1 CZ SS HOLD PRESET BIASOK NB VBP IDLEA IDLEB TAIL UPX DNX DNM VCLS} {
     labelat $net metal1 {*}[trackend $net]
 }
 

@@ -40,11 +40,11 @@ PERIOD = 1 / F_CLK
 FIT_FREQUENCIES = np.geomspace(2e3, 2e6, 241)    # Hz, natural frequency
 FIT_DAMPINGS = np.geomspace(0.2, 20.0, 241)
 FIT_MAX_RESIDUAL = 0.05                           # rms, share of the step
+DEFAULT_LOOP = (60.0e3, 74.0)   # Hz and deg, the defaults of F_CROSS and PHASE_MARGIN in alfhiv_model.sv
 STATE_FILE = "tests/cases/settled_start.spice"
 
 # MODEL RUN
 MODEL_STOP_US = 60
-MODEL_MAX_DRIFT_MV = 0.1
 
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 
@@ -133,7 +133,8 @@ def second_order_step(time, natural, damping):
 
 def fit_step(time, response):
     """Natural frequency (rad/s), damping and rms residual of the second-order step nearest to a
-    response already scaled from 0 before the step to 1 at its end."""
+    response already scaled from 0 before the step to 1 at its end, and whether that step sits on the
+    edge of the grid. A poor fit is returned with its residual; the caller judges it."""
     time = np.asarray(time, dtype=float)
     response = np.asarray(response, dtype=float)
     if time.size < 10 or time.shape != response.shape or not np.all(np.isfinite(response)):
@@ -145,12 +146,9 @@ def fit_step(time, response):
             if best is None or residual < best[2]:
                 best = (2 * math.pi * float(frequency), float(damping), residual)
     natural, damping, residual = best
-    if residual > FIT_MAX_RESIDUAL:
-        raise ModelError(f"no second-order step fits the loop's response ({residual:.3f} rms of the step)")
-    if natural in (2 * math.pi * FIT_FREQUENCIES[0], 2 * math.pi * FIT_FREQUENCIES[-1]) \
-            or damping in (FIT_DAMPINGS[0], FIT_DAMPINGS[-1]):
-        raise ModelError(f"the step fit sits on the edge of its grid ({natural / (2 * math.pi):.4g} Hz, {damping:.3g})")
-    return natural, damping, residual
+    edge = natural in (2 * math.pi * FIT_FREQUENCIES[0], 2 * math.pi * FIT_FREQUENCIES[-1]) \
+        or damping in (FIT_DAMPINGS[0], FIT_DAMPINGS[-1])
+    return natural, damping, residual, edge
 
 
 def loop_gain(gain, alpha, c_eff, r_div, ratio):
@@ -483,15 +481,27 @@ def measure(env, root):
 
 
 def fit_loop(env, params, step_response):
-    """The model's F_CROSS and PHASE_MARGIN from the transistor loop's VREF step, into params."""
-    natural, damping, residual = fit_step(*step_response)
-    gain = loop_gain(params["GAIN"], params["ALPHA"], params["C_EFF"], params["R_DIV"], params["ratios"][CODE])
-    dominant, output = loop_poles(natural, damping, gain)
-    crossover, margin = crossover_and_margin(dominant, output, gain)
-    params["F_CROSS"], params["PHASE_MARGIN"] = float(crossover), float(margin)
+    """The model's F_CROSS and PHASE_MARGIN from the transistor loop's VREF step, into params. A step
+    that no second-order loop fits leaves step_fits at 0, which its own row fails, and the model then
+    runs with its default loop: its DC output, which model_agreement judges, does not depend on it."""
+    natural, damping, residual, edge = fit_step(*step_response)
     params["step_natural_khz"] = natural / (2 * math.pi * 1e3)
     params["step_damping"] = damping
     params["step_residual"] = residual
+    gain = loop_gain(params["GAIN"], params["ALPHA"], params["C_EFF"], params["R_DIV"], params["ratios"][CODE])
+    try:
+        if residual > FIT_MAX_RESIDUAL:
+            raise ModelError(f"no second-order step fits the loop's response ({residual:.3f} rms of the step)")
+        if edge:
+            raise ModelError(f"the step fit sits on the edge of its grid ({natural / (2 * math.pi):.4g} Hz, {damping:.3g})")
+        dominant, output = loop_poles(natural, damping, gain)
+        crossover, margin = crossover_and_margin(dominant, output, gain)
+        params["step_fits"] = 1
+    except ModelError as error:
+        crossover, margin = DEFAULT_LOOP
+        params["step_fits"] = 0
+        print(f"note: {error}; the model runs with its default loop, {crossover / 1e3:g} kHz and {margin:g} deg")
+    params["F_CROSS"], params["PHASE_MARGIN"] = float(crossover), float(margin)
     with open(os.path.join(env["folder"], "model_params.json"), "w") as handle:
         json.dump(params, handle, indent=1)
 
@@ -503,9 +513,7 @@ def simulate_model(env, root, params):
     run(["iverilog", "-g2012", "-o", "model_run.vvp", os.path.join(root, "model", "alfhiv_model.sv"), "model_run.sv"],
         folder, "model_compile.log")
     found = figures(run(["vvp", "-n", "model_run.vvp"], folder, "model_run.log"), ("model_vout", "model_drift_mv"))
-    if abs(found["model_drift_mv"]) > MODEL_MAX_DRIFT_MV:
-        raise ModelError(f"the model still moves {found['model_drift_mv']:.3f} mV over its last 2 us")
-    return found["model_vout"]
+    return found["model_vout"], found["model_drift_mv"]
 
 
 def simulate_loop(env, root):
@@ -544,31 +552,33 @@ def main():
     try:
         env = environment()
         params = measure(env, root)
+        print(f"alpha = {params['ALPHA']:.5f}")
+        print(f"c_eff_pf = {params['C_EFF'] * 1e12:.4f}")
+        print(f"pump_residual_mv = {params['pump_residual_mv']:.3f}")
+        print(f"r_div_mohm = {params['R_DIV'] * 1e-6:.4f}")
+        print(f"ratio_0 = {params['ratios'][0]:.6f}")
+        print(f"ratio_16 = {params['ratios'][16]:.6f}")
+        print(f"ratio_31 = {params['ratios'][31]:.6f}")
+        print(f"offset_mv = {1000 * params['OFFSET']:.4f}")
+        print(f"gain = {params['GAIN']:.5g}", flush=True)
         transistor_vout, loop_drift_mv, response = simulate_loop(env, root)
+        print(f"vout_transistors_v = {transistor_vout:.5f}")
+        print(f"loop_drift_mv = {loop_drift_mv:.3f}", flush=True)
         fit_loop(env, params, response)
-        model_vout = simulate_model(env, root, params)
+        print(f"step_natural_khz = {params['step_natural_khz']:.4g}")
+        print(f"step_damping = {params['step_damping']:.4g}")
+        print(f"step_residual = {params['step_residual']:.4f}")
+        print(f"step_fits = {params['step_fits']}")
+        print(f"loop_crossover_khz = {params['F_CROSS'] / 1e3:.4g}")
+        print(f"loop_margin_deg = {params['PHASE_MARGIN']:.4g}", flush=True)
+        model_vout, model_drift_mv = simulate_model(env, root, params)
+        print(f"vout_model_v = {model_vout:.5f}")
+        print(f"model_drift_mv = {model_drift_mv:.4f}")
+        print(f"error_mv = {1000 * (model_vout - transistor_vout):.3f}")
     except (ModelError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"alpha = {params['ALPHA']:.5f}")
-    print(f"c_eff_pf = {params['C_EFF'] * 1e12:.4f}")
-    print(f"pump_residual_mv = {params['pump_residual_mv']:.3f}")
-    print(f"r_div_mohm = {params['R_DIV'] * 1e-6:.4f}")
-    print(f"ratio_0 = {params['ratios'][0]:.6f}")
-    print(f"ratio_16 = {params['ratios'][16]:.6f}")
-    print(f"ratio_31 = {params['ratios'][31]:.6f}")
-    print(f"offset_mv = {1000 * params['OFFSET']:.4f}")
-    print(f"gain = {params['GAIN']:.5g}")
-    print(f"step_natural_khz = {params['step_natural_khz']:.4g}")
-    print(f"step_damping = {params['step_damping']:.4g}")
-    print(f"step_residual = {params['step_residual']:.4f}")
-    print(f"loop_crossover_khz = {params['F_CROSS'] / 1e3:.4g}")
-    print(f"loop_margin_deg = {params['PHASE_MARGIN']:.4g}")
-    print(f"vout_model_v = {model_vout:.5f}")
-    print(f"vout_transistors_v = {transistor_vout:.5f}")
-    print(f"loop_drift_mv = {loop_drift_mv:.3f}")
-    print(f"error_mv = {1000 * (model_vout - transistor_vout):.3f}")
     print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     return 0
 

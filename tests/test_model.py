@@ -127,10 +127,11 @@ def test_second_order_step_overshoot_and_end():
 def test_step_fit_finds_frequency_and_damping(frequency, damping):
     time = np.arange(80) * 100e-9 + 50e-9
     response = model.second_order_step(time, 2 * math.pi * frequency, damping)
-    natural, fitted, residual = model.fit_step(time, response)
+    natural, fitted, residual, edge = model.fit_step(time, response)
     assert natural / (2 * math.pi) == pytest.approx(frequency, rel=0.03)
     assert fitted == pytest.approx(damping, rel=0.03)
     assert residual < 0.01
+    assert not edge
 
 
 def test_step_fit_refuses_garbled_or_unfitting_responses():
@@ -143,8 +144,37 @@ def test_step_fit_refuses_garbled_or_unfitting_responses():
     with pytest.raises(model.ModelError):
         model.fit_step(time[:5], response[:5])
     square = np.where((time // 1e-6) % 2 == 0, 0.0, 1.0)
-    with pytest.raises(model.ModelError):
-        model.fit_step(time, square)
+    assert model.fit_step(time, square)[2] > model.FIT_MAX_RESIDUAL
+
+
+LOOP_PARAMS = {"GAIN": 3000.0, "ALPHA": 0.95, "C_EFF": 4.2e-12, "R_DIV": 9e6, "ratios": [0.1333] * 32}
+
+
+def test_fit_loop_takes_a_fitting_step(tmp_path):
+    time = np.arange(80) * 100e-9 + 50e-9
+    params = dict(LOOP_PARAMS)
+    model.fit_loop({"folder": str(tmp_path)}, params, (time, model.second_order_step(time, 2 * math.pi * 80e3, 0.9)))
+    assert params["step_fits"] == 1
+    assert params["step_natural_khz"] == pytest.approx(80, rel=0.03)
+    assert (params["F_CROSS"], params["PHASE_MARGIN"]) != model.DEFAULT_LOOP
+    assert json.loads((tmp_path / "model_params.json").read_text())["step_fits"] == 1
+
+
+def test_fit_loop_marks_an_unfitting_step_and_keeps_the_model_running(tmp_path, capsys):
+    time = np.arange(80) * 100e-9
+    square = np.where((time // 1e-6) % 2 == 0, 0.0, 1.0)
+    params = dict(LOOP_PARAMS)
+    model.fit_loop({"folder": str(tmp_path)}, params, (time, square))
+    assert params["step_fits"] == 0
+    assert params["step_residual"] > model.FIT_MAX_RESIDUAL
+    assert (params["F_CROSS"], params["PHASE_MARGIN"]) == model.DEFAULT_LOOP
+    assert "default loop" in capsys.readouterr().out
+
+
+def test_default_loop_is_the_models_own():
+    text = open("model/alfhiv_model.sv").read()
+    assert "parameter real F_CROSS = 60.0e3" in text and "parameter real PHASE_MARGIN = 74.0" in text
+    assert model.DEFAULT_LOOP == (60.0e3, 74.0)
 
 
 @pytest.mark.parametrize("crossover, margin", [(213e3, 67.3), (60e3, 45.0)])
