@@ -3,6 +3,7 @@ import datetime
 import os
 import re
 import sys
+import textwrap
 import tomllib
 
 from measure.settle import FROM_EN_US
@@ -248,11 +249,13 @@ def write_record(path, results, corners):
         "resistance and capacitance at fast and hot and high at slow and cold also stand in for the",
         "temperature coefficient of the res_xhigh_po body, which ngspice drops.",
         "",
-        f"We ran the configurations {config_names}, which CI does not read, with `make crossings`. Every",
-        f"simulation ran on one thread, two at a time. {timing}",
-        ("Every row was met at every crossing." if not misses else
-         f"Misses lists {missed_rows} judged {'row that was' if missed_rows == 1 else 'rows that were'}"
-         " missed or got no figure, and every run that failed."),
+    ]
+    verdict = ("Every row was met at every crossing." if not misses else
+               f"Misses lists {missed_rows} judged {'row that was' if missed_rows == 1 else 'rows that were'}"
+               " missed or got no figure, and every run that failed.")
+    lines += textwrap.wrap(f"We ran the configurations {config_names}, which CI does not read, with `make crossings`. "
+                           f"Every simulation ran on one thread, two at a time. {timing} {verdict}", 100)
+    lines += [
         "",
         "The figures come from the schematics of error_amp, fb_divider and out_switch (the amplifier bench",
         "holds error_amp alone) and from the extracted layout of pump_core, built by `make layout`. signoff's",

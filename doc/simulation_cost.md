@@ -89,7 +89,9 @@ supply at -40 C and 125 C for the held run. Each state is run for 80 us (110 us 
 where the tail is slowest) and refused if its output still moves 2 mV in its last 5 us. The state is
 taken at the end of a clock period, where CLK has been low for 49 ns, and holds VOUT, N1, N2, VREG, PG,
 the amplifier's V1, CZ and SS and the six flying nodes through an `.ic`. The divider's nodes get a
-`.nodeset` only, so each mismatch sample still settles its own ratios.
+`.nodeset` only, so each mismatch sample still settles its own ratios. The last `make settled` (12 runs,
+two at a time) took 86 minutes and 165 CPU-minutes, and the run at `fast_hot_27`, made again after an
+operating-point error (`doc/failures.md`), 13.5 more.
 
 | File | States | Used by |
 |---|---|---|
@@ -125,6 +127,9 @@ that state's digest with the digest of its own `cells.spice`. Where they differ 
 an error that names the state file, the state and both digests, and the bench gives no figure until
 `make settled` has remade the states. `make settled` depends on `make layout`, because the extracted
 pump core is part of the netlists.
+Where the new netlists no longer hold a net that a state sets, ngspice stops on the `.ic` card before
+the post runs: `signoff sim ... --schematic` does so today, since the schematic pump core names its
+flying nodes `xstage1.f1` where the extracted one has `xstage1_f1`.
 
 A planted fault in a cell changes the netlists too. Its build (`python3 -m measure.states --planted
 NAME`) marks the copy of the project, and there the benches start from the states of the netlists
@@ -137,7 +142,8 @@ settle bench's length at every corner but ff, -40 C, 3.6 V. Its own sequence (VR
 SEL and EN edges, trim's windows) is timed from that origin, the post cuts off everything before it and
 starts its time there, so the figures, the drift rows and the restart rows judge the same window as from
 a state. The deck prints `note: no settled state for ..., starting from EN` with the keys it looked for.
-This adds 82 us of the closed loop to a run, about 11 CPU-minutes, so the locked corners and the
+This adds 82 us of the closed loop to a run, about 10 CPU-minutes (`regulate` took 13.3 and 14.6
+CPU-minutes at two crossings against 3.7 from a state at tt), so the locked corners and the
 supply, temperature and load variants that `trim` and `loadstep` use keep states of their own, and CI
 runs none of its benches from EN.
 
