@@ -82,3 +82,17 @@ proc dnwblock {x1 y1 x2 y2 hole} {
     tapring [expr {$x1 + 0.75}] [expr {$y1 + 0.75}] [expr {$x2 - 0.75}] [expr {$y2 - 0.75}] mvnsubdiff mvnsubdiffcont
     tapring [expr {$x1 - 1.9}] [expr {$y1 - 1.9}] [expr {$x2 + 1.9}] [expr {$y2 + 1.9}] mvpsubdiff mvpsubdiffcont
 }
+
+# Gate contacts of an nf-finger device at x, centre y, joined on metal1 beyond the diffusion's side
+# (+1 above, -1 below), with one via1 over the first column in the dir order; returns the via's x y.
+proc gatestrap {x y w nf pitch side dir offset} {
+    set edge [expr {$y + $side * ($w / 2.0 + $offset)}]
+    set first [expr {$x - ($nf - 1) * $pitch / 2.0}]
+    set last [expr {$x + ($nf - 1) * $pitch / 2.0}]
+    rect metal1 [expr {$first - 0.23}] $edge [expr {$last + 0.23}] [expr {$edge + $side * 0.23}]
+    set xg [expr {$dir > 0 ? $first : $last}]
+    set yg [expr {$edge + $side * 0.26}]
+    rect metal1 [expr {$xg - 0.23}] $edge [expr {$xg + 0.23}] [expr {$yg + $side * 0.16}]
+    via1 $xg $yg
+    return [list $xg $yg]
+}

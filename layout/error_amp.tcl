@@ -392,14 +392,7 @@ proc fet {item x} {
     }
 
     # gate contacts joined on metal1
-    set edge [expr {$y + $side * ($w / 2.0 + $offset)}]
-    set first [expr {$x - ($nf - 1) * $pitch / 2.0}]
-    set last [expr {$x + ($nf - 1) * $pitch / 2.0}]
-    rect metal1 [expr {$first - 0.23}] $edge [expr {$last + 0.23}] [expr {$edge + $side * 0.23}]
-    set xg [expr {$dir > 0 ? $first : $last}]
-    set yg [expr {$edge + $side * 0.26}]
-    rect metal1 [expr {$xg - 0.23}] $edge [expr {$xg + 0.23}] [expr {$yg + $side * 0.16}]
-    via1 $xg $yg
+    lassign [gatestrap $x $y $w $nf $pitch $side $dir $offset] xg yg
 }
 
 # Snake with both heads towards the channel; the heads and a tie on the guard ring end on metal2.

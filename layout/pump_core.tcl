@@ -38,14 +38,7 @@ proc mos {name type w nf x rail d g s {dir 1}} {
 
     # gate contacts joined on metal1
     set offset [expr {$type eq "n" ? 0.16 : 0.205}]
-    set edge [expr {$y + $side * ($w / 2.0 + $offset)}]
-    set first [expr {$x - ($nf - 1) * $pitch / 2.0}]
-    set last [expr {$x + ($nf - 1) * $pitch / 2.0}]
-    rect metal1 [expr {$first - 0.23}] $edge [expr {$last + 0.23}] [expr {$edge + $side * 0.23}]
-    set xg [expr {$dir > 0 ? $first : $last}]
-    set yg [expr {$edge + $side * 0.26}]
-    rect metal1 [expr {$xg - 0.23}] $edge [expr {$xg + 0.23}] [expr {$yg + $side * 0.16}]
-    via1 $xg $yg
+    lassign [gatestrap $x $y $w $nf $pitch $side $dir $offset] xg yg
     addpin $g $xg $yg
 }
 
