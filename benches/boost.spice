@@ -25,7 +25,7 @@ vv1 xamp.v1 0 0.99
 * in the bench, its gate on the mirror's input and its drain held at V1's level, carries the current
 * that the mirror passes into V1. In a mismatch sample the copies draw their own mismatch, which moves
 * the threshold by under 0.5 mV (the mirrors' share, doc/failures.md).
-xuzcopy uzcopy xamp.upx 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xuzcopy uzcopy xamp.upx 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vuzcopy uzcopy 0 0.99
 xdzcopy dzcopy xamp.dnm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vdzcopy dzcopy 0 0.99

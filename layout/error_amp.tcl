@@ -7,7 +7,7 @@ drc off
 set boostpair   {1 8 4}     ;# XMAS, XMAF
 set boostsink   {1.25 17.5 4}   ;# XMTHU, XMTHD
 set boostdiode  {1 2 1}     ;# XMDU, XMDD
-set boostmirror {1 2 1}     ;# XMUZ, XMDM
+set boostmirror {2 2 1}     ;# XMUZ, XMDM
 set pullup      {6 4 1}     ;# XM7
 set presetload  {6 4 1}     ;# XMG6P
 

@@ -349,15 +349,4 @@ neither unit carried more than 0.1 uA. The same excursion reached 5.9 V with the
 short of the limit, and a 0.1 ns step or a reltol of 1e-5 left it unchanged. The schematic gives these
 nodes only the units' own 0.29 um2 diffusions, so the model's transcapacitances lift them unopposed.
 Fix: an estimated wire load of 1 fF on each middle node (0.5 fF held them to 5.2 V, 1 fF to 4.0 V);
-the drawn amplifier's extraction replaces it. With the amplifier drawn, the estimates left the schematic,
-and `stress` on the extracted amplifier (`signoff sim` at tt and slow_cold, 3.6 V) read 4.86 and 5.06 V
-of gate oxide, against the 5.5 V limit.
-
-## The drawn amplifier left 5.8 dB with the boost held on
-With the amplifier extracted and the mirrors at two times, `ea_loop` at slow_cold (`signoff sim`, one
-run) crossed over at 1.23 MHz with the PG-raising boost held on, with 36 deg, and the phase passed
--180 deg at 2.06 MHz with 5.8 dB of gain margin, against the 6 dB row; the boost-off loop kept 63.9 deg
-and 28.6 dB. The drawing's wiring adds phase lag above 1 MHz that the schematic did not have. Fix: the
-mirrors one to one (XMUZ and XMDM w=1). The same run then read 62.2 deg at 637 kHz and 13.1 dB with the
-boost held on, and 63.9 deg and 28.6 dB without it. The threshold is read where a mirror passes 20 nA,
-so it moves by the log of the halved ratio, a few mV.
+the drawn amplifier's extraction replaces it.
