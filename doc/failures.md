@@ -350,3 +350,23 @@ short of the limit, and a 0.1 ns step or a reltol of 1e-5 left it unchanged. The
 nodes only the units' own 0.29 um2 diffusions, so the model's transcapacitances lift them unopposed.
 Fix: an estimated wire load of 1 fF on each middle node (0.5 fF held them to 5.2 V, 1 fF to 4.0 V);
 the drawn amplifier's extraction replaces it.
+
+## The boost's current against its gain margin when held on
+Figures from single `signoff sim` runs on the extracted amplifier at slow_cold. With the mirrors at two
+times and XRZ at 220 um, `ea_loop` with the PG-raising boost held on read 5.8 dB of gain margin (phase
+through -180 deg at 2.07 MHz) and 36 deg at 1.23 MHz, against the 6 dB row; without the boost it read
+63.9 deg and 28.6 dB. Mirrors one to one gave 13.1 dB and 62 deg held on, but PG's rise from the clamp
+in `amplifier` then read 0.33 V/us at tt and 0.27 V/us at slow_cold, under the locked 0.5 V/us; 1.25 and
+1.5 times read 0.28 and 0.30 V/us at slow_cold. A shorter XRZ with two times raised the held-on margin
+(200 um: 6.7 dB, 180 um: 7.7 dB) and lowered the boost-off phase margin (62.6 and 60.7 deg), but the rise
+then read 0.41 and 0.42 V/us at slow_cold.
+The rise is a Miller slew. Once V1 sits near 1.0 V, PG climbs at the boost's current over XCC: about
+1.2 uA over 1.9 pF, 0.63 V/us, with two times (28 to 29 us of the `amplifier` run at slow_cold) and half
+that with one to one. The row's window, 30 to 70% of the swing up to PG at 32 us, falls on a first jump
+of PG at 220 um (7.98 V/us at slow_cold) and on the slower climb at 200 and 180 um, so the met figure has
+little margin, and one of the 30 mismatch samples at slow_cold read 0.29 V/us (the row judges the
+nominal run). The held-on gain and the boost's large-signal current both scale with the mirror ratio and
+the boost's tail, and their quotient is set by the threshold, so no mirror ratio meets both; the
+architecture's boost of at least 2 uA needs a smaller XCC or a boost whose gain is low near its
+threshold. Not fixed: the mirrors stay at two times and XRZ at 220 um, and the held-on gain margin is a
+listed miss.
