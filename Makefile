@@ -52,29 +52,32 @@ blocks: kit
 	done
 
 # CROSSINGS
-# The shortest bench of each block, and the closed-loop benches that start from a settled state, at
-# crossings of the specification's ranges, outside CI. Every simulation runs on one thread, two at a
-# time, and a failed run is written into the record rather than stopping the others. CROSSING_ONLY
-# reruns some of the runs; the record keeps the others from its last version.
+# The shortest bench of each block, the closed-loop benches that start from a settled state, and the
+# model bench at one crossing, at crossings of the specification's ranges, outside CI. Every simulation
+# runs on one thread, two at a time (CROSSING_JOBS), and a failed run is written into the record rather
+# than stopping the others. CROSSING_ONLY reruns some of the runs; the record keeps the others from its
+# last version.
 CROSSINGS          := slow_hot fast_cold fast_hot_low_vdd fast_hot_low_passives slow_cold_high_passives
 CROSSINGS_LOW_VDD  := slow_hot fast_hot_low_vdd slow_cold_high_passives
 CROSSINGS_STARTED  := slow_hot fast_hot_low_vdd
 CROSSING_RUNS      := $(foreach corner,$(CROSSINGS),startup/$(corner)) \
                       $(foreach corner,$(CROSSINGS_LOW_VDD),pump_headroom/$(corner)) \
                       $(foreach bench,amplifier bias_startup,$(foreach corner,$(CROSSINGS),$(bench)/$(corner))) \
-                      $(foreach bench,regulate loadstep electrode,$(foreach corner,$(CROSSINGS_STARTED),$(bench)/$(corner)))
+                      $(foreach bench,regulate loadstep electrode,$(foreach corner,$(CROSSINGS_STARTED),$(bench)/$(corner))) \
+                      model/slow_hot
 CROSSING_ONLY      ?= $(CROSSING_RUNS)
+CROSSING_JOBS      ?= 2
 
 crossings: layout
 	rm -rf build/crossings
 	@mkdir -p build/crossings
-	$(MAKE) -j 2 crossing-runs
+	$(MAKE) -j $(CROSSING_JOBS) crossing-runs
 	$(MAKE) crossing-record
 
 crossing-runs: $(CROSSING_ONLY:%=build/crossings/%.status)
 
 crossing-record:
-	$(PYTHON) -m measure.crossings build/crossings doc/crossings.md $(CROSSING_RUNS)
+	CROSSING_JOBS=$(CROSSING_JOBS) $(PYTHON) -m measure.crossings build/crossings doc/crossings.md $(CROSSING_RUNS)
 
 build/crossings/%.status:
 	@mkdir -p $(dir $@)

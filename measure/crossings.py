@@ -227,6 +227,16 @@ def misses_of(results):
     return misses
 
 
+def jobs_text():
+    """How many runs ran at a time, from CROSSING_JOBS as the Makefile passes it (2 when unset)."""
+    value = os.environ.get("CROSSING_JOBS", "2")
+    if not value.isdigit() or int(value) < 1:
+        raise ValueError(f"CROSSING_JOBS is {value!r}, not a count")
+    count = int(value)
+    words = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight"}
+    return "one at a time" if count == 1 else f"{words.get(count, str(count))} at a time"
+
+
 def write_record(path, results, corners):
     missed_rows = sum(len(missed(result)) for result in results)
     misses = misses_of(results)
@@ -254,12 +264,13 @@ def write_record(path, results, corners):
                f"Misses lists {missed_rows} judged {'row that was' if missed_rows == 1 else 'rows that were'}"
                " missed or got no figure, and every run that failed.")
     lines += textwrap.wrap(f"We ran the configurations {config_names}, which CI does not read, with `make crossings`. "
-                           f"Every simulation ran on one thread, two at a time. {timing} {verdict}", 100)
+                           f"Every simulation ran on one thread, {jobs_text()}. {timing} {verdict}", 100)
     lines += [
         "",
-        "The figures come from the schematics of error_amp, fb_divider and out_switch (the amplifier bench",
-        "holds error_amp alone) and from the extracted layout of pump_core, built by `make layout`. signoff's",
-        "status reads \"on the schematic\" for any run that holds a schematic block. `pump_headroom` simulates",
+        "The figures come from the extracted layouts of pump_core and error_amp, built by `make layout`, and",
+        "from the schematics of fb_divider and out_switch (the amplifier bench holds error_amp alone). signoff's",
+        "status reads \"on the schematic\" for any run that holds a schematic block. `model` runs at one",
+        "crossing, and its closed loop also starts from EN there. `pump_headroom` simulates",
         "the extracted pump core alone, open loop with the pass device fully on, and runs only at the",
         "crossings at 3.0 V, because at 3.6 V the open-loop pump would run past the junction limit.",
         "`regulate`, `loadstep` and `electrode` keep no settled state at a crossing, so each starts from EN",

@@ -77,3 +77,15 @@ def test_earlier_record_of_the_old_form_is_read(tmp_path):
     assert kept["times"] == (pytest.approx(624.0), pytest.approx(552.0))
     assert kept["views"] == ["pump_core (extracted layout)"]
     assert [row["stretch"] for row in kept["rows"]] == [False, True]
+
+
+def test_jobs_text_follows_the_makefile(monkeypatch):
+    monkeypatch.delenv("CROSSING_JOBS", raising=False)
+    assert crossings.jobs_text() == "two at a time"
+    monkeypatch.setenv("CROSSING_JOBS", "6")
+    assert crossings.jobs_text() == "six at a time"
+    monkeypatch.setenv("CROSSING_JOBS", "1")
+    assert crossings.jobs_text() == "one at a time"
+    monkeypatch.setenv("CROSSING_JOBS", "x")
+    with pytest.raises(ValueError):
+        crossings.jobs_text()
