@@ -273,9 +273,11 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
      - Device area along the threshold's path: the boost pair as four w=1 l=8 units a side, the sinks as
        four w=1.25 l=17.5 units, and XMAT, XMB1 and XMB3 each as nine w=2 l=4 units in three series rows.
        Most of the spread came from XMB1, XMB3 and XMAT (``doc/failures.md``).
-     - ``boost`` bench, 30 samples: sigma 5.1 to 5.6 mV (PG-raising side) and 7.1 to 7.4 mV (other side)
-       at tt, slow_cold, fast_hot and ff, -40 C, 3.6 V, at most 0.131 of the mean (own rows
-       ``boost_up_clearance`` and ``boost_down_clearance``, at most 0.2).
+     - ``boost`` bench, 30 samples, amplifier as a schematic: sigma 5.1 to 5.6 mV (PG-raising side) and
+       7.1 to 7.4 mV (other side) at tt, slow_cold, fast_hot and ff, -40 C, 3.6 V, at most 0.131 of the
+       mean (own rows ``boost_up_clearance`` and ``boost_down_clearance``, at most 0.2). Amplifier
+       extracted (``signoff sim`` of ``boost`` at slow_cold): sigma 6.0 and 6.5 mV, 0.100 and 0.107 of
+       the mean.
        A related case, not traced: in the whole run of 6bb857b, mismatch sample 6 of ``trim`` at tt needs
        V1 18.5 mV below the nominal at 27 C and 20.7 mV below at 125 C, but 1.2 mV above at -40 C, where
        the other five samples keep their V1 within 1.0 mV of their 27 C value. Its trimmed output stays
@@ -286,9 +288,12 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
      - medium (risk)
      - ``ea_loop`` adds tones up to 2.95 MHz and a second run with the PG-raising mirror held on by a
        bench current into UPX. At four times the mirrors left 2.6 dB at slow_cold, so they are two times.
-     - Gain margin 29.3, 28.4 and 28.8 dB at tt, slow_cold and fast_hot; with the boost held on at least
-       10.1, 8.3 and 12.0 dB (read at 2.95 MHz, where the phase is still above -180 deg) with 62, 58 and
-       65 deg (own rows ``gain_margin`` and ``gain_margin_boost``, at least 6 dB).
+       One to one would leave PG's locked upward slew unmet (``doc/failures.md``).
+     - Schematic: gain margin 29.3, 28.4 and 28.8 dB at tt, slow_cold and fast_hot; with the boost held
+       on at least 10.1, 8.3 and 12.0 dB. Amplifier extracted (``signoff sim`` of ``ea_loop``, one run a
+       corner): 27.8, 28.6 and 26.9 dB; held on 6.4, 5.8 and 7.0 dB with 40, 36 and 45 deg (own rows
+       ``gain_margin`` and ``gain_margin_boost``, at least 6 dB). Open: 5.8 dB at slow_cold, listed in
+       ``signoff/pending``.
    * - A3
      - The zero at 28 kHz leaves a slow tail (5 to 8.5 us) after a code change, a VREF step or a load
        step.
@@ -305,8 +310,11 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
      - medium
      - XM7 and XMG6P at w=6. XM7's current times XRZ then exceeds CZ's lead over V1, so CZ rises with
        PG (``doc/failures.md``).
-     - ``amplifier`` upward slew 8.2 V/us at slow_cold_high_passives and 11.9 to 36 V/us at the other
-       crossings and corners (single runs). The settled states predate it and are not made again yet.
+     - ``amplifier`` upward slew, schematic: 8.2 V/us at slow_cold_high_passives and 11.9 to 36 V/us at
+       the other crossings and corners (single runs). Extracted, slow_cold: 7.98 V/us on PG's first jump,
+       while the climb after it runs at the boost's Miller slew, about 0.63 V/us; one of 30 mismatch
+       samples reads 0.29 V/us, and XRZ of 200 um reads 0.41 V/us (``doc/failures.md``). Open
+       (``amplifier_review``).
    * - A5
      - Start-up creeps more than 1 mV in 5 us for 31 to 42 us (linear estimate).
      - low
@@ -317,7 +325,9 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
      - low
      - Not changed. The bench compares XMT's current with a saturated copy's.
      - At ss, 125 C, 3.0 V XMT sits 46 mV under the model's saturation voltage but keeps 96.2% of the
-       copy's current (own row ``amplifier_tail_current``, at least 90%).
+       copy's current on the schematic, and 18 mV under it with 97.3% extracted (own row
+       ``amplifier_tail_current``, at least 90%; copies of XMT in the bench, since the extracted devices
+       are renumbered).
    * - A7
      - The netlist comments gave 1.6 Mohm, a 20 kHz zero and a quarter-size preset copy.
      - low
@@ -374,7 +384,8 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - The boost threshold (about 46 mV) spreads 18 mV per side at ff, -40 C, 3.6 V, near the electrode
        edge's 42 to 47 mV at FB.
      - risk (stability over mismatch)
-     - The window by device area (A1); the loop held stable with the boost on (A2). At code 31 the
+     - The window by device area (A1); the loop held stable with the boost on (A2, 5.8 dB at slow_cold
+       extracted, open). At code 31 the
        PG-raising threshold (61 to 69 mV, 55 mV at ff, -40 C, 3.6 V) lies above the overvoltage trip
        (about 57 mV), so the comparator acts first except near ff, -40 C.
      - Threshold and margins as A1 and A2. ``stress`` at the three corners: output peaks 9.46 to 9.50 V
@@ -384,7 +395,7 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - PG rises from the clamp at 0.33 to 0.45 V/us at slow_cold with high resistance.
      - risk (own slew row)
      - As A4.
-     - As A4; ``make crossings`` is not run again yet (``crossings``).
+     - As A4; ``make crossings`` on the drawn amplifier: see ``doc/crossings.md`` and ``crossings``.
    * - G6
      - The model's crossover and damping are constants from the three corners.
      - risk (model off the corners)
@@ -438,8 +449,11 @@ specification, the plan, the locks and the files. Items not built yet stand in `
    * - L5
      - XCTOP, XCUPPER, XCBOT, XCC and XCSS are larger than the kit's MIM generator draws.
      - blocks DRC and LVS of the drawn blocks
-     - XCC and XCSS are two 30 by 16 um units each in the schematic and the drawing. The nulling zero is
-       not set again yet: XRZ of 200, 220 and 240 um gave 60.5, 61.8 and 62.7 deg at slow_cold on the
-       extracted amplifier (``signoff sim`` of ``ea_loop``).
+     - XCC and XCSS are two 30 by 16 um units each in the schematic and the drawing. The nulling zero set
+       again on the extracted amplifier with the resized boost: XRZ stays at 220 um.
+       ``signoff sim`` of ``ea_loop`` and ``amplifier`` at slow_cold, mirrors at two times: XRZ of 180,
+       200 and 220 um gave 60.7, 62.6 and 63.9 deg, a held-on boost margin of 7.7, 6.7 and 5.8 dB, and
+       PG's upward slew 0.42, 0.41 and 7.98 V/us (locked at least 0.5). With the mirrors one to one,
+       240 um gave 64.8 deg against 63.9 at 220.
      - ``signoff/error_amp.toml`` (DRC 0, LVS match); ``signoff run signoff/error_amp.toml``: SIGNOFF PASS, 111 devices and 9 ports match. Open for the zero and the divider
        (``release_review``, ``fb_divider_layout``).
