@@ -370,3 +370,14 @@ the boost's tail, and their quotient is set by the threshold, so no mirror ratio
 architecture's boost of at least 2 uA needs a smaller XCC or a boost whose gain is low near its
 threshold. Not fixed: the mirrors stay at two times and XRZ at 220 um, and the held-on gain margin is a
 listed miss.
+
+## The load step rang at slow_cold with the first drawn amplifier
+In the whole run of the first drawn amplifier, `loadstep` at slow_cold dipped 180 mV on the 9 uA step and
+then rebounded 41.7% of the dip past its final value, against 15% (tt and fast_hot 0.03 and 0.06%). A
+rerun with PG, V1, CZ and the boost's nodes saved showed the PG-lowering side of the old boost (two w=1
+l=4 units a side, sinks two w=1 l=6.5) firing at 20 mV of error at FB: DNX rose from 0.22 to 0.83 V over
+1.6 us of the dip, then PG fell 84 mV within 0.2 us, VREG jumped 0.25 V and the output ran 75 mV past its
+level. The boost threshold was meant to lie near 60 mV, but at slow_cold the old sizes put it far lower.
+Fix: the boost resized for its mismatch window (above: threshold 49 to 82 mV over 30 samples at
+slow_cold on the extracted amplifier). `signoff sim` of `loadstep` at slow_cold from the states made
+again then read a 182 mV dip and 0.27% rebound.
