@@ -267,10 +267,11 @@ def write_record(path, results, corners):
                            f"Every simulation ran on one thread, {jobs_text()}. {timing} {verdict}", 100)
     lines += [
         "",
-        "The figures come from the extracted layouts of pump_core and error_amp, built by `make layout`, and",
-        "from the schematics of fb_divider and out_switch (the amplifier bench holds error_amp alone). signoff's",
-        "status reads \"on the schematic\" for any run that holds a schematic block. `model` runs at one",
-        "crossing, and its closed loop also starts from EN there. `pump_headroom` simulates",
+        "Each bench's section names the blocks its runs simulated, as extracted layouts built by `make layout`",
+        "or as schematics; a run kept from an earlier record keeps the blocks and the date it had (the",
+        "amplifier bench holds error_amp alone). signoff's status reads \"on the schematic\" for any run that",
+        "holds a schematic block. `model` runs at one crossing, and its closed loop also starts from EN there.",
+        "`pump_headroom` simulates",
         "the extracted pump core alone, open loop with the pass device fully on, and runs only at the",
         "crossings at 3.0 V, because at 3.6 V the open-loop pump would run past the junction limit.",
         "`regulate`, `loadstep` and `electrode` keep no settled state at a crossing, so each starts from EN",

@@ -22,48 +22,61 @@ grounds it. Every device is a g5v0d10v5 transistor, and every NMOS sits in deep 
 
 ## Results
 
-Figures from the whole sign-off run of `.ci/run` on a fresh clone of commit a752b67 (2026-12-24), with the pump core as its
-extracted layout and the error amplifier, divider and output switch as schematics, at the worst of the three
-corners unless the row names a corner. Both configurations ended SIGNOFF PASS. The items still open stand in
-`signoff/pending`.
+Figures from the whole sign-off run of `.ci/run` on a fresh clone of commit cf36b96 (2026-12-24), with the pump core
+and the error amplifier as their extracted layouts and the divider and output switch as schematics, at the worst
+of the three corners unless the row names a corner. `signoff/pump_core.toml` ended SIGNOFF PASS and
+`signoff/alfhiv.toml` SIGNOFF OPEN, with one own row missed and listed in `signoff/pending`
+(`gain_margin_boost`). `signoff/error_amp.toml` failed there only because its planted fault's patch no
+longer applied to the resized script; the patch was written again in b0f9378, and the run of that commit
+is named under it. The items still open stand in `signoff/pending`.
 
 | Figure | Specification | Whole run, worst corner | Bench |
 |---|---|---|---|
-| Output at code 16, 10 uA, tt | 8.865 to 9.135 V | 9.006 V | `regulate` |
-| Output at code 16, every corner | 8.55 to 9.45 V | 9.005 to 9.018 V | `regulate` |
-| Ripple, peak to peak | at most 60 mV | 5.3 mV (slow_cold) | `regulate` |
-| Supply current, tt | at most 250 uA | 102.5 uA | `regulate` |
-| Efficiency, tt (stretch) | at least 20% | 26.6% | `regulate` |
-| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0.21%, 8.9 us | `regulate` |
-| Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 9.005 to 9.020 V (slow_cold, 125 C) | `trim` |
-| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.984 to 9.024 V | `trim` |
-| Untrimmed spread, sigma of six samples (reported) | | 23.5 mV | `trim` |
-| Start-up to 1% | at most 30 us | 14.9 us (fast_hot) | `startup` |
-| Start-up overshoot | under 2% | 0.47% (slow_cold) | `startup` |
-| Load step 1 to 10 uA, rebound | at most 15% | 0.14% (slow_cold) | `loadstep` |
-| Loop phase margin, broken at the amplifier's input | at least 60 deg | 65.0 deg (slow_cold) | `ea_loop` |
-| Loop crossover (reported) | | 192 to 231 kHz | `ea_loop` |
-| Amplifier offset, sigma of 30 samples (own row) | at most 5 mV | 2.7 mV | `amplifier` |
-| PG slew up and down on a large error (own rows) | at least 0.5 V/us | 0.99 V/us (slow_cold) and 68 V/us (tt) | `amplifier` |
-| Bias after a slow supply ramp | at least 0.5 uA | 1.07 uA | `bias_startup` |
+| Output at code 16, 10 uA, tt | 8.865 to 9.135 V | 9.005 V | `regulate` |
+| Output at code 16, every corner | 8.55 to 9.45 V | 9.005 to 9.016 V | `regulate` |
+| Ripple, peak to peak | at most 60 mV | 5.0 mV (slow_cold) | `regulate` |
+| Supply current, tt | at most 250 uA | 103.7 uA | `regulate` |
+| Efficiency, tt (stretch) | at least 20% | 26.3% | `regulate` |
+| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0.10 to 0.61%, 4.7 to 9.0 us | `regulate` |
+| Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 9.004 to 9.017 V (slow_cold, 125 C) | `trim` |
+| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.989 to 9.020 V | `trim` |
+| Untrimmed spread, sigma of six samples (reported) | | 41.3 mV | `trim` |
+| Start-up to 1% | at most 30 us | 14.0 us (fast_hot) | `startup` |
+| Start-up overshoot | under 2% | 0.37% (slow_cold) | `startup` |
+| Load step 1 to 10 uA, rebound | at most 15% | 0.27% (slow_cold) | `loadstep` |
+| Load regulation, 1 to 10 uA (reported) | | -0.02 to 0.68 mV | `loadstep` |
+| Line regulation, 3.0 to 3.6 V, tt (reported) | | 0.25 mV | `line` |
+| Loop phase margin, broken at the amplifier's input | at least 60 deg | 63.9 deg (slow_cold) | `ea_loop` |
+| Loop crossover (reported) | | 172 to 225 kHz | `ea_loop` |
+| Loop gain margin (own row) | at least 6 dB | 26.9 dB (fast_hot) | `ea_loop` |
+| Loop gain margin with the boost held on (own row) | at least 6 dB | 5.85 dB (slow_cold), missed | `ea_loop` |
+| Phase margin with the boost held on (reported) | | 35.6 to 44.6 deg | `ea_loop` |
+| Amplifier offset, sigma of 30 samples (own row) | at most 5 mV | 3.9 mV | `amplifier` |
+| PG slew up and down on a large error (own rows) | at least 0.5 V/us | 7.98 V/us (slow_cold) and 41.7 V/us (slow_cold) | `amplifier` |
+| Input tail's current against a saturated copy, ss, 125 C, 3.0 V (own row) | at least 90% | 97.3% | `amplifier` |
+| Boost threshold, sigma over mean of 30 samples, tt (own rows) | at most 0.2 | 0.093 and 0.102 | `boost` |
+| Bias after a slow supply ramp | at least 0.5 uA | 0.99 uA | `bias_startup` |
 | Electrode charge to 90% | at most 2 us | 12 ns | `electrode` |
 | Electrode discharge below 0.5 V | at most 2 us | 22 ns, 12 ns with EN low | `electrode` |
-| Gate oxide, 3.6 V, code 31 | at most 5.5 V | 5.07 V | `stress` |
-| Drain-source | at most 11 V | 7.23 V | `stress` |
-| Junction | at most 11 V | 9.74 V | `stress` |
-| MIM voltage (reported) | | 8.13 V | `stress` |
-| Power-up peak of VOUT (own row) | at most 10.3 V | 9.51 V | `stress` |
-| Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.67 V | `stress` |
-| Model against transistors, regulated output at code 16 | at most 50 mV | -0.128 to -0.061 mV | `model` |
+| Output dip, rebound and recovery to 0.1% when SEL rises (reported) | | 335 to 340 mV, 2.0 to 4.1%, 2.0 to 3.0 us | `electrode` |
+| Gate oxide, 3.6 V, code 31 | at most 5.5 V | 5.06 V | `stress` |
+| Drain-source | at most 11 V | 7.25 V | `stress` |
+| Junction | at most 11 V | 9.77 V | `stress` |
+| MIM voltage (reported) | | 8.14 V | `stress` |
+| Power-up peak of VOUT (own row) | at most 10.3 V | 9.50 V | `stress` |
+| Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.68 V | `stress` |
+| Model against transistors, regulated output at code 16 | at most 50 mV | -0.406 to -0.049 mV | `model` |
 | Sequencer bench on the model, failures | 0 | 0 of 124 cases | `sequencer_bench` |
 | Sequencer unknown outputs after reset (Icarus) | 0 | 0 | `sequencer_reset` |
 | Sequencer routing violations | 0 | 0 | `sequencer_flow` |
 | Sequencer setup and hold slack, 5% derate | at least 0 ns | 58.2 ns (ss), 0.28 ns (ff) | `sequencer_flow` |
 
 Every drift and restart row is met in the same run, the held runs of the six mismatch samples included
-(-2.2 to +2.2 mV), and the four planted faults are caught: the CZ preset fault by function_typical
-(8.457 V at tt), the bias start-up fault by bias_startup, the trim MSB fault by model_agreement (458 to
-468 mV) and the sequencer fault by sequencer_bench (85 failures).
+(-2.7 to +1.7 mV), and the four planted faults of `alfhiv.toml` are caught: the CZ preset fault by
+function_typical (8.333 V at tt), the bias start-up fault by bias_startup (no bias current), the trim MSB
+fault by model_agreement (460 to 475 mV) and the sequencer fault by sequencer_bench (85 failures). The
+model bench's own rows hold too: its transistor loop's VREF step fits a second-order step at every corner,
+and the model settles.
 
 `ea_loop` breaks the loop at the amplifier's input with the pump in transistors. A source between the
 divider's FB and the amplifier's gate injects nine tones at 3, 4, 5, 11, 17, 23, 31, 41 and 59 times
@@ -76,28 +89,33 @@ holds the PG-raising boost on, whose figures end in `_boost`. When the amplifier
 must follow the crossover so that the tones still bracket it, and `tauslow` the slowest settling. The
 script fails when no falling crossing lies between the tones.
 
-Elapsed time of each run in the same whole run, on an 8-core machine running eight at a time, which
-bounds its CPU time from above:
+Elapsed time of each run in the whole run of cf36b96, on an 8-core machine running eight at a time, which
+bounds its CPU time from above (each run folder's first to last file):
 
-| Bench | Runs | Simulated | Elapsed a run | All runs |
-|---|---|---|---|---|
-| `trim` | 18 | 19 to 27 us in two runs and two probes, each stopping once settled | 2.6 to 3.7 min | 56 min |
-| `loadstep` | 3 | 52 us | 6.2 to 6.8 min | 19 min |
-| `stress` | 3 | 107 us, the sequence at reltol 3e-3 | 5.6 to 6.0 min | 18 min |
-| `startup` | 3 | 40 to 60 us, stopping once settled | 5.2 to 6.3 min | 17 min |
-| `ea_loop` | 3 | 40 us | 4.8 to 5.1 min | 15 min |
-| `regulate` | 3 | 28 us | 3.7 to 4.0 min | 11 min |
-| `electrode` | 3 | 76 us, the clock stopped after EN falls | 2.6 to 2.7 min | 8 min |
-| `model` | 3 | block runs and an 8 us closed loop | 1.5 to 1.8 min | 5 min |
-| `amplifier` | 33 | 37 us, amplifier alone | 0.1 min | 2.5 min |
-| `sequencer_flow` | 1 | OpenROAD flow on 3 cores | 1.4 min | 1.4 min |
-| `sequencer_bench` | 1 | Icarus | 1.0 min | 1.0 min |
-| `bias_startup` | 3 | 540 us, no clock | 0.1 min | 0.2 min |
-| `sequencer_reset` | 1 | Icarus | under 0.1 min | |
+| Bench | Runs | Simulated | Elapsed a run | All runs | At a752b67 |
+|---|---|---|---|---|---|
+| `trim` | 18 | 19 to 27 us in two runs and two probes, each stopping once settled | 3.5 to 6.3 min | 86 min | 56 min |
+| `ea_loop` | 3 | 40 us twice, the boost as built and held on | 11.6 to 11.9 min | 35 min | 15 min (one run) |
+| `stress` | 3 | 107 us, the sequence at reltol 3e-3 | 7.1 to 8.1 min | 23 min | 18 min |
+| `loadstep` | 3 | 52 us | 7.4 to 8.0 min | 23 min | 19 min |
+| `startup` | 3 | 40 to 60 us, stopping once settled | 6.4 to 8.4 min | 22 min | 17 min |
+| `regulate` | 3 | 28 us | 4.8 to 5.1 min | 15 min | 11 min |
+| `electrode` | 3 | 76 us, the clock stopped after EN falls | 3.6 to 3.8 min | 11 min | 8 min |
+| `model` | 3 | block runs, an 8 us closed loop and its VREF step | 3.0 to 3.2 min | 9 min | 5 min |
+| `amplifier` | 34 | 37 us, amplifier alone | 0.1 to 0.2 min | 4.3 min | 2.5 min |
+| `line` | 1 | two 8 us runs from settled states at 3.0 and 3.6 V | 1.8 min | 1.8 min | new |
+| `sequencer_flow` | 1 | OpenROAD flow on 3 cores | 1.6 min | 1.6 min | 1.4 min |
+| `sequencer_bench` | 1 | Icarus | 1.2 min | 1.2 min | 1.0 min |
+| `boost` | 30 | DC sweep, amplifier alone | under 0.1 min | 0.9 min | new |
+| `bias_startup` | 3 | 540 us, no clock | 0.1 min | 0.3 min | 0.2 min |
+| `sequencer_reset` | 1 | Icarus | under 0.1 min | | |
 
-The spec group took 21 minutes of the run and the planted faults 3.1 minutes. The whole `.ci/run` (tests,
-layout, both sign-offs with their planted faults) took 24.8 minutes and 162 minutes of user CPU, against
-35.4 minutes and 200 CPU-minutes at 016468b. Where the time went and what each cut saved is in
+The spec group took 30.5 minutes of the run and the planted faults 5.9 minutes. The whole `.ci/run` (tests,
+layout, the three sign-offs with their planted faults) took 37.8 minutes and 240 minutes of user CPU,
+against 24.8 minutes and 162 CPU-minutes at a752b67 with the amplifier as a schematic: over the 25 minutes
+and 150 CPU-minutes that the review asks for (`signoff/pending`, `release_review`). The drawn amplifier made
+each closed-loop run 20 to 50% slower (`regulate` 3.7 to 4.0 min a run before, 4.8 to 5.1 min with it
+extracted), and the held-on boost run doubled `ea_loop`. Where the time went and what each cut saved is in
 `doc/simulation_cost.md`.
 
 The benches that start near their operating point (`regulate`, `electrode`, `loadstep`, `trim`, and the
@@ -148,15 +166,15 @@ make sim      # the macro at tt, every bench, printing its figures
 make check    # the tests of the measurement scripts
 ```
 
-`make sim` draws the pump core first, and `make check` installs numpy and pytest with pip where they are
+`make sim` draws the pump core and the error amplifier first, and `make check` installs numpy and pytest with pip where they are
 missing. Both need the kit, ngspice, Magic and signoff of the design machines.
 
 `make signoff` runs the whole sign-off over every corner, and `.ci/run` does all of it from a fresh clone.
 `make blocks` runs the block benches.
-`make crossings` runs the shortest bench of each block, and `regulate`, `loadstep` and `electrode`,
-at the crossings of the specification's ranges that the locked corners leave out, and writes
-`doc/crossings.md`; `make crossings CROSSING_ONLY="regulate/slow_hot"` reruns some runs and keeps the
-record's other rows. The configurations that only these records and `make settled` use are in
+`make crossings` runs the shortest bench of each block, `regulate`, `loadstep` and `electrode`, and the
+model bench at one crossing, at the crossings of the specification's ranges that the locked corners leave
+out, and writes `doc/crossings.md`; `make crossings CROSSING_ONLY="regulate/slow_hot"` reruns some runs
+and keeps the record's other rows, and `CROSSING_JOBS=4` runs four at a time. The configurations that only these records and `make settled` use are in
 `signoff/records/`, which CI does not read.
 
 ## Model
@@ -260,22 +278,24 @@ sinks, the XM3/XM4 mirror and the comparator pair are each a common-centroid row
 dummies. FB and VREF run in the lower channel between VSS lines to the right edge, beside OVTAP; CLK, EN
 and OV leave through the top edge, and PG through the left edge above XCC and XRZ. XCC and XCSS are two
 30 um units each, because the kit's generator draws at most 30 um a side. The unit widths, lengths and
-counts of the boost devices, XM7 and XMG6P are set at the top of the script.
+counts of the boost devices, XM7 and XMG6P are set at the top of the script; XMAT, XMB1 and XMB3 are nine
+units each, three rows of three in series, drawn as the schematic's nine instances.
 
-| Figure | Specification | Extracted | Schematic |
-|---|---|---|---|
-| DRC errors, KLayout deck and Magic full rules | 0 | 0 and 0 | |
-| LVS | match | 111 devices and 9 ports match | |
-| PG slew upwards on a large error, slow_cold | at least 0.5 V/us | 0.92 V/us | 1.01 V/us |
-| Same at tt (reported) | | 1.47 V/us | 1.80 V/us |
-| Same at fast_hot (reported) | | 5.54 V/us | 9.84 V/us |
-| Area | reported | 29,857 um2 | |
-| Extracted wiring capacitance | reported | 3.65 pF | |
+| Figure | Specification | Extracted |
+|---|---|---|
+| DRC errors, KLayout deck and Magic full rules | 0 | 0 and 0 |
+| LVS | match | 143 devices and 9 ports match |
+| PG slew upwards on a large error, slow_cold | at least 0.5 V/us | 7.98 V/us |
+| Same at tt and fast_hot (reported) | | 10.5 and 12.7 V/us |
+| Area | reported | 45,202 um2 |
+| Extracted wiring capacitance | reported | 5.31 pF |
 
-Besides XCC, the extracted PG carries 139 fF: 90 fF across XCC's own plates, which the kit's Magic rules
-add at about 42 fF for each 30 by 16 um unit on top of the MIM device, and 31 fF from the metal3 plate to
-the substrate. V1 carries 51 fF, and CZ 114 fF with the same 90 fF. That load is most of the slew lost
-against the schematic.
+Figures from `signoff/error_amp.toml` in the whole run of cf36b96, extracted. The slew rows read PG's
+first jump off the clamp; after it PG climbs at the boost's current over XCC, about 0.63 V/us at
+slow_cold, so the row's margin is smaller than its figure (`doc/failures.md`). The first drawing, with
+the boost's single devices, read 0.92 V/us at slow_cold against 1.01 V/us on its schematic: besides
+XCC, its extracted PG carried 139 fF, 90 fF of it across XCC's own plates, which the kit's Magic rules
+add at about 42 fF for each 30 by 16 um unit on top of the MIM device.
 
 ## Notes
 

@@ -238,3 +238,25 @@ sources charge, so 10 us after the release at fast_hot the output still stands 1
 
 The planted CZ fault is judged on `function_typical`, one `regulate` run at tt, where it holds the output
 at 8.457 V against the row's 8.865 V.
+
+## With the amplifier drawn
+The whole run of cf36b96 simulates the extracted error amplifier in every macro bench, and `ea_loop`
+runs its deck twice, as built and with the PG-raising boost held on. Its spec group took 30.5 minutes on
+8 cores and the whole `.ci/run` 37.8 minutes and 240 CPU-minutes, against 24.8 minutes and 162 at
+a752b67 with the amplifier as a schematic (README, cost table, from each run folder's first and last
+file). Elapsed time a run, before and after:
+
+| Bench | Amplifier as a schematic (a752b67) | Amplifier extracted (cf36b96) |
+|---|---|---|
+| `regulate` | 3.7 to 4.0 min | 4.8 to 5.1 min |
+| `loadstep` | 6.2 to 6.8 min | 7.4 to 8.0 min |
+| `startup` | 5.2 to 6.3 min | 6.4 to 8.4 min |
+| `trim` | 2.6 to 3.7 min | 3.5 to 6.3 min |
+| `ea_loop` | 4.8 to 5.1 min | 11.6 to 11.9 min, two runs |
+
+The extracted amplifier adds its wiring capacitance, and its arrays of units (XMAT, XMB1 and XMB3 are 27
+devices where they were three), and every closed-loop run takes 20 to 50% longer. Which of the two costs
+more was not measured. Not done: the trim cut that the review asks for (one run holding the code at both held
+temperatures), which signoff's one-run-per-temperature rows do not allow without a bench that prints
+both temperatures' figures from one run; shorter `ea_loop` windows with the boost held on. The whole run
+stays over 25 minutes and 150 CPU-minutes (`signoff/pending`, `release_review`).
