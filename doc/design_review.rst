@@ -402,7 +402,14 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - The model bench's closed loop on transistors steps VREF by 10 mV after its 8 us, and the
        second-order step that best fits the period-averaged response sets the model's two poles.
      - ``tests/test_model.py`` (known steps fitted both ways, the poles' round trip through the model's
-       formulas, garbled and unfitting responses refused); ``signoff sim`` of ``model`` at tt with the amplifier as a schematic: the fit's natural frequency 112 kHz and damping 0.91 (1% rms residual) give 59.3 kHz and 73.9 deg, and ``error_mv`` reads -0.102 mV. The crossing run is not made.
+       formulas, garbled and unfitting responses refused, an unfitting step marked and the model run on its
+       default loop); ``signoff sim`` of ``model`` at tt with the amplifier as a schematic: the fit's natural frequency 112 kHz and damping 0.91 (1% rms residual) give 59.3 kHz and 73.9 deg, and ``error_mv`` reads -0.102 mV.
+       Whole run of cf36b96, amplifier extracted: the step fits at every corner (own row
+       ``model_step_fit``), ``error_mv`` -0.406 to -0.049 mV. In the whole run of the first drawn
+       amplifier the step under the planted trim MSB fault did not fit at slow_cold (0.504 rms) and the
+       script stopped, hiding the fault there; now such a step is marked by ``step_fits`` and the model
+       runs on. In cf36b96 the step under the fault fits at every corner (0.012 to 0.028 rms) and
+       model_agreement caught the fault at all three (460 to 475 mV). Crossing run: ``doc/crossings.md`` (``model`` at slow_hot).
    * - G7
      - The electrode edge's dip and recovery and the load and line regulation are not printed.
      - risk (the chip's timing)
@@ -411,7 +418,9 @@ specification, the plan, the locks and the files. Items not built yet stand in `
        ``regulate`` would repeat at 26 us a run; a ``line`` bench at tt reads the output from settled
        states at 3.0 and 3.6 V. A supply ramp of 0.05 V/us moved the output by 0.5 V, which no row
        bounds (``doc/failures.md``).
-     - ``tests/test_post.py``; ``signoff sim`` at tt: ``electrode`` (amplifier as a schematic) dips 337 mV and sits 10.4 mV low 8 us later; ``line`` (amplifier extracted) reads 0.22 mV with 0.38 mV of drift. The whole run's figures are not recorded here yet.
+     - ``tests/test_post.py``; whole run of cf36b96, amplifier extracted: the electrode edge dips 335 to
+       340 mV, rebounds 2.0 to 4.1% of the dip and is back within 0.1% in 2.0 to 3.0 us; load regulation
+       -0.02 to 0.68 mV; line regulation 0.25 mV at tt (reported rows; README and datasheet).
    * - G8
      - The whole ``.ci/run`` took 35.4 minutes and 200 to 210 CPU-minutes.
      - risk (CI time)
@@ -419,7 +428,9 @@ specification, the plan, the locks and the files. Items not built yet stand in `
        ``stress`` sequence at reltol 3e-3, the ``electrode`` clock stopped with EN low, the CZ fault on
        one corner (``doc/simulation_cost.md``).
      - ``.ci/run`` on a fresh clone of a752b67: 24.8 minutes on 8 cores and 162 minutes of user CPU, spec group
-       21 minutes, planted faults 3.1 minutes, both configurations SIGNOFF PASS (README).
+       21 minutes, planted faults 3.1 minutes, both configurations SIGNOFF PASS (README). With the
+       amplifier drawn and the held-on boost run (cf36b96): 37.8 minutes and 240 CPU-minutes, spec group
+       30.5 minutes (``doc/simulation_cost.md``). Open (``release_review``).
    * - L1
      - A state made on one netlist is applied to another without a word once a block is redrawn.
      - blocks the closed-loop rows once drawn
@@ -428,13 +439,15 @@ specification, the plan, the locks and the files. Items not built yet stand in `
        ``model``) and stops with the state file and both digests named. ``make settled`` depends on
        ``make layout``; a planted fault in a cell marks its copy and starts from the unpatched states.
      - ``tests/test_states.py`` (a state recorded under one digest stops a run of another, through
-       ngspice); states remade with their digests, and ``regulate`` at tt (9.0059 V) and ``trim`` at
-       slow_cold, -40 C (9.0048 V) meet their rows from them.
+       ngspice); states remade with their digests on the drawn amplifier with the resized boost
+       (cf36b96, 14 corners, 55 minutes and 260 CPU-minutes on six cores), and every closed-loop row of
+       the whole run of cf36b96 is met from them.
    * - L2
      - With every block drawn the run is estimated at 240 to 260 CPU-minutes.
      - risk (CI on 2 cores)
-     - The cuts of G8 first; the rate with the amplifier extracted is not measured yet.
-     - Open (``release_review``).
+     - The cuts of G8 first; the rate with the amplifier extracted measured in the whole run of cf36b96:
+       each closed-loop run 20 to 50% slower (``regulate`` 4.8 to 5.1 min a run against 3.7 to 4.0).
+     - Open (``release_review``): 240 CPU-minutes with two blocks drawn.
    * - L3
      - Common centroid moves no simulated sigma, and five sigma clear of the electrode edge lies above
        the overvoltage trip at code 31.
