@@ -359,7 +359,11 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - ``make sim`` depends on ``make layout``; ``make check`` installs numpy and pytest where they are
        missing; ``.ci/run`` calls ``make check``.
      - ``make check`` on a fresh clone of 52f45c8 stopped on pytest; with the fix, ``.ci/run`` on a fresh
-       clone of a752b67 with an empty HOME: ``make check`` installed nothing new there (the machine had the packages), 130 tests passed. ``make sim`` on a fresh clone has not been run.
+       clone of a752b67 with an empty HOME: ``make check`` installed nothing new there (the machine had the packages), 130 tests passed. ``make sim`` on a fresh clone of b0f9378
+       with an empty HOME built both layouts, then its first bench, ``regulate`` at tt, hit signoff's
+       30-minute limit: it ran at low priority beside a whole ``.ci/run`` and ``make crossings`` and got
+       3.6 CPU-minutes in that time (the same run takes 4.8 to 5.1 minutes in CI). A clean ``make sim``
+       is not shown yet (``release_review``).
    * - G2
      - A settled state is picked by the supply alone, so at ss, -40 C, 3.6 V ``regulate`` starts 0.55 V
        off and other corners stop in their posts.
