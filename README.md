@@ -27,8 +27,10 @@ and the error amplifier as their extracted layouts and the divider and output sw
 of the three corners unless the row names a corner. `signoff/pump_core.toml` ended SIGNOFF PASS and
 `signoff/alfhiv.toml` SIGNOFF OPEN, with one own row missed and listed in `signoff/pending`
 (`gain_margin_boost`). `signoff/error_amp.toml` failed there only because its planted fault's patch no
-longer applied to the resized script; the patch was written again in b0f9378, and the run of that commit
-is named under it. The items still open stand in `signoff/pending`.
+longer applied to the resized script. The patch was written again in b0f9378, whose `.ci/run` on a fresh
+clone exited 0 with error_amp and pump_core SIGNOFF PASS and alfhiv SIGNOFF OPEN with the same 47 of 48
+spec items and 4 of 4 faults (42.3 minutes and 257 CPU-minutes, run beside `make crossings` and a
+`make sim`, so its time is not the cost figure). The items still open stand in `signoff/pending`.
 
 | Figure | Specification | Whole run, worst corner | Bench |
 |---|---|---|---|
