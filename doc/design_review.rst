@@ -374,7 +374,7 @@ specification, the plan, the locks and the files. Items not built yet stand in `
        sequence and post start at the end of that settling (``doc/simulation_cost.md``).
      - ``tests/test_settle.py`` (ngspice picks a state only where every key matches, also in mismatch
        samples); ``regulate``, ``loadstep`` and ``electrode`` from EN at slow_hot and fast_hot_low_vdd
-       (``doc/crossings.md``): not recorded yet.
+       (``doc/crossings.md``, 2026-12-25, amplifier extracted): every row met, each run settling from EN.
    * - G3
      - The planted CZ fault holds the output at 8.457 V at tt, but the ``regulate`` post stops on the VREF
        step, so the fault is a listed miss.
