@@ -234,7 +234,7 @@ def jobs_text():
         raise ValueError(f"CROSSING_JOBS is {value!r}, not a count")
     count = int(value)
     words = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight"}
-    return "one at a time" if count == 1 else f"{words.get(count, str(count))} at a time"
+    return f"{words.get(count, str(count))} at a time"
 
 
 def write_record(path, results, corners):
