@@ -77,11 +77,12 @@ crossings: layout
 crossing-runs: $(CROSSING_ONLY:%=build/crossings/%.status)
 
 crossing-record:
-	CROSSING_JOBS=$(CROSSING_JOBS) $(PYTHON) -m measure.crossings build/crossings doc/crossings.md $(CROSSING_RUNS)
+	$(PYTHON) -m measure.crossings build/crossings doc/crossings.md $(CROSSING_RUNS)
 
 build/crossings/%.status:
 	@mkdir -p $(dir $@)
 	@echo "== $* started $$(date -u +%H:%M:%S)"
+	@echo $(CROSSING_JOBS) > build/crossings/$*.jobs
 	@/usr/bin/time -f '%e %U %S' -o build/crossings/$*.time \
 	    signoff sim $(if $(filter pump_headroom,$(*D)),signoff/records/crossings_pump_core.toml,signoff/records/crossings.toml) $(*D) \
 	    --corner $(*F) --samples 0 -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1; \

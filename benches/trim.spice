@@ -24,6 +24,7 @@ btemp temperature 0 v=temper
 * windows are counted from trim_origin, where that start ends.
 .param trim_load_ua=10
 .include ../tests/cases/settled_trim.spice
+.csparam trim_mismatch={MC_MM_SWITCH}
 .ic v(xdut.xamp.idlea)=0 v(xdut.xamp.idleb)=0
 
 .control
@@ -75,17 +76,33 @@ if trim_found gt 0.5
   reset
   option temp=27
 end
-* The run stops at the first of 5.99, 7.99 and 9.99 us where the last three 2 us averages of VOUT
-* agree within 0.5 mV. A run from the corner's own state stops at 5.99 us. Each stop falls while CLK is
-* low: paused on a clock edge, the run left the held run's operating point in another state, and at
-* slow_cold, -40 C its probe read V1 55 mV off.
-let first_pause = trim_origin + 5.99e-6
+* A nominal run (no mismatch) starts from its own corner's settled state at 27 C, which the settle bench
+* ran for 80 us on the same netlists, so one 2 us average after the probe reads its output and taps:
+* it stops at 1.99 us. A mismatch sample starts from the nominal state and settles to its own output,
+* so its run stops at the first of 5.99, 7.99 and 9.99 us where the last three 2 us averages of VOUT
+* agree within 0.5 mV. Each stop falls while CLK is low: paused on a clock edge, the run left the held
+* run's operating point in another state, and at slow_cold, -40 C its probe read V1 55 mV off.
+* Vectors made before a tran are not seen in its plot, so the choice is carried in a variable.
+let nominal_start = trim_found * (1 - trim_mismatch)
+set nominal_run = "$&nominal_start"
+let first_pause = trim_origin + 5.99e-6 - 4e-6*nominal_start
 let first_stop = trim_origin + 10e-6
 stop when time > $&first_pause
 tran 0.2n $&first_stop 0 5n
+let nominal_start = $nominal_run
 let first_origin = trim_origin
-let first_end = first_origin + 5.99e-6
+let first_end = first_origin + 5.99e-6 - 4e-6*nominal_start
 let checking = 1
+if nominal_start gt 0.5
+  let checking = 0
+  let window_late = first_end - 2e-6
+  let late_vout = -1
+  meas tran late_vout avg v(vout) from=$&window_late to=$&first_end
+  if late_vout lt 0
+    echo "error: the first run was not measured at $&first_end s"
+    quit 1
+  end
+end
 while checking gt 0
   let window_late = first_end - 2e-6
   let window_middle = first_end - 4e-6
@@ -121,7 +138,6 @@ meas tran tap16 avg v(xdut.xdiv.tap16) from=$&window_late to=$&first_end
 meas tran hold_peak max v(xdut.xamp.hold) from=$&first_origin to=$&first_end
 meas tran preset_peak max v(xdut.xamp.preset) from=$&first_origin to=$&first_end
 let untrimmed = late_vout
-let untrimmed_early = middle_vout
 if (start_vout lt 0) | (settled_v1 lt 0) | (tap16 le 0) | (hold_peak lt 0) | (preset_peak lt 0)
   echo "error: code 16 was not measured"
   quit 1
@@ -158,13 +174,17 @@ let miller_shift = settled_v1 - trim_v1_average
 if trim_found lt 0.5
   let miller_shift = 0
 end
-let untrimmed_drift_mv = 1000*(untrimmed - untrimmed_early)
+* The drift of the first run is printed where it ran three windows, a mismatch sample's.
+set untrimmed_drift_run = "none"
+if nominal_start lt 0.5
+  let untrimmed_drift_mv = 1000*(late_vout - middle_vout)
+  set untrimmed_drift_run = "$&untrimmed_drift_mv"
+end
 let first_us = 1e6*(first_end - first_origin)
 set first_us_run = "$&first_us"
 set code_held = "$&nearest"
 set shift_held = "$&shift"
 set miller_held = "$&miller_shift"
-set untrimmed_drift_run = "$&untrimmed_drift_mv"
 set untrimmed_run = "$&untrimmed"
 set predicted_run = "$&predicted_v"
 set restarts_run = "$&restarts"
@@ -202,37 +222,36 @@ if trim_found gt 0.5
   option temp=$temp_run
 end
 * The sample's PG and output at the held temperature still differ from the moved state's, and the
-* difference decays with the loop's slow tail of about 3 us. The held run is read over its last 10 us,
-* and it stops at the first of 12, 14 and 16 us where that window's drift is within 2.5 mV and its last
-* two 2 us averages agree within 0.5 mV.
-let held_pause = trim_origin + 12e-6
-let held_stop = trim_origin + 16e-6
+* difference decays with the loop's slow tail of about 3 us. The held run is read over its last 6 us,
+* and it stops at the first of 8, 10, 12 and 14 us where that window's drift (last 2 us less first 2 us)
+* is within 1.25 mV and its last two 2 us averages agree within 0.5 mV.
+let held_pause = trim_origin + 8e-6
+let held_stop = trim_origin + 14e-6
 stop when time > $&held_pause
 tran 0.2n $&held_stop 0 5n
 let held_origin = trim_origin
-let held_end = held_origin + 12e-6
+let held_end = held_origin + 8e-6
 let checking = 1
 while checking gt 0
   let window_late = held_end - 2e-6
   let window_before = held_end - 4e-6
-  let window_first = held_end - 10e-6
-  let window_second = held_end - 8e-6
+  let window_first = held_end - 6e-6
   let vout_v = -1
   let vout_before = -1
   let vout_early = -1
   meas tran vout_v avg v(vout) from=$&window_late to=$&held_end
   meas tran vout_before avg v(vout) from=$&window_before to=$&window_late
-  meas tran vout_early avg v(vout) from=$&window_first to=$&window_second
+  meas tran vout_early avg v(vout) from=$&window_first to=$&window_before
   if (vout_v lt 0) | (vout_before lt 0) | (vout_early lt 0)
     echo "error: the held run was not measured at $&held_end s"
     quit 1
   end
-  if ((abs(vout_v - vout_early) lt 2.5e-3) & (abs(vout_v - vout_before) lt 0.5e-3)) | (held_end gt held_origin + 15.9e-6)
+  if ((abs(vout_v - vout_early) lt 1.25e-3) & (abs(vout_v - vout_before) lt 0.5e-3)) | (held_end gt held_origin + 13.9e-6)
     let checking = 0
   else
     delete all
     let held_end = held_end + 2e-6
-    if held_end lt held_origin + 15.9e-6
+    if held_end lt held_origin + 13.9e-6
       stop when time > $&held_end
     end
     resume
@@ -255,11 +274,15 @@ let held_drift_mv = 1000*(vout_v - vout_early)
 let untrimmed_v = $untrimmed_run
 let predicted_v = $predicted_run
 let code = $code_held
-let untrimmed_drift_mv = $untrimmed_drift_run
 let miller_shift_mv = 1000*$miller_held
 let held_miller_shift_mv = 1000*$probe_held
 let first_us = $first_us_run
 let held_us = 1e6*(held_end - held_origin)
-print untrimmed_v untrimmed_drift_mv first_us miller_shift_mv held_miller_shift_mv predicted_v code vout_v held_drift_mv held_us restarts
+let nominal_start = $nominal_run
+if nominal_start lt 0.5
+  let untrimmed_drift_mv = $untrimmed_drift_run
+  print untrimmed_drift_mv
+end
+print untrimmed_v first_us miller_shift_mv held_miller_shift_mv predicted_v code vout_v held_drift_mv held_us restarts
 .endc
 .end

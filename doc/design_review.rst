@@ -169,7 +169,8 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
      - ``startup``: 13.8 us with 0.02% overshoot and -0.1 mV of final drift at tt. A slow tail of the
        zero (28 kHz) remained after that and was removed in part by halving XCC (A3 below). With 1.9 pF
        start-up takes 8.1 to 14.9 us at the three corners with at most 0.10 mV of final drift, and
-       ``make crossings`` (``doc/crossings.md``) leaves 1.08 mV at fast_cold (pending ``crossings``).
+       ``make crossings`` (``doc/crossings.md``, runs of 2026-12-25 on the extracted pump core and
+       amplifier) leaves -1.78 mV at fast_cold against 1 mV (pending ``crossings``).
    * - F4
      - Benches did not show that they settled.
      - risk (every closed-loop row)

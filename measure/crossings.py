@@ -59,6 +59,12 @@ def read_times(path):
     return elapsed, user + system
 
 
+def read_jobs(path):
+    """How many runs ran at a time beside this one, as the Makefile wrote it from CROSSING_JOBS."""
+    text = (read_text(path) or "").strip()
+    return int(text) if text.isdigit() and int(text) > 0 else None
+
+
 def netlists(folder):
     """Each block of the run with the view it was simulated from."""
     views = []
@@ -136,6 +142,7 @@ def collect(root, runs):
             "config": config_for(bench),
             "exit": int(status_text) if status_text and status_text.strip().isdigit() else None,
             "times": read_times(folder + ".time"),
+            "jobs": read_jobs(folder + ".jobs"),
             "rows": rows,
             "views": netlists(folder),
             "words": tool_words(log),
@@ -151,8 +158,13 @@ CORNER = re.compile(r"^### (\S+) \(")
 ROW = re.compile(r"^\| (\S+) \| (.+) \| (.+) \| (.+) \|$")
 VIEWS = re.compile(r"^Simulated from: (.+)\.$")
 PRINTED = re.compile(r"^- `(\S+)` at `(\S+)` (?:exited with status \d+, and signoff printed|did not finish, and its log ends): (.+)$")
-RUN = re.compile(r"^\| (\S+) \| (\S+) \| (\S+) \| ([^|]+) \|(?: ([^|]*) \|)? ([^|]*) \| ([^|]*) \|$")
 RAN_ON = re.compile(r"on (\d{4}-\d{2}-\d{2}) \(UTC\)")
+AT_A_TIME = re.compile(r"ran on one thread, (\w+) at a time")
+COUNTS = {"one": 1, "two": 2, "three": 3, "four": 4, "five": 5, "six": 6, "seven": 7, "eight": 8}
+
+
+def cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
 
 
 def earlier(path):
@@ -162,7 +174,11 @@ def earlier(path):
         return {}
     found, views, words = {}, {}, {}
     bench = corner = None
+    columns = None
     ran_on = RAN_ON.search(text)
+    # a record written before the Runs table had its own column gave one count for every run
+    at_a_time = AT_A_TIME.search(" ".join(text.split()))
+    jobs = COUNTS.get(at_a_time[1]) if at_a_time else None
     for line in text.splitlines():
         match = SECTION.match(line)
         if match:
@@ -176,20 +192,29 @@ def earlier(path):
         if match and bench:
             corner = match[1]
             found[(bench, corner)] = {"bench": bench, "corner": corner, "rows": [], "exit": None, "times": None,
-                                      "config": config_for(bench), "date": ran_on[1] if ran_on else ""}
+                                      "jobs": jobs, "config": config_for(bench),
+                                      "date": ran_on[1] if ran_on else ""}
             continue
         match = PRINTED.match(line)
         if match:
             words[(match[1], match[2])] = match[3].split(" / ")
             continue
-        match = RUN.match(line)
-        if match and match[1] not in ("Bench", "---") and (match[1], match[2]) in found:
-            result = found[(match[1], match[2])]
-            result["exit"] = None if match[4].strip() == "did not finish" else int(match[4])
-            if match[5] is not None and match[5].strip():
-                result["date"] = match[5].strip()
-            if match[6].strip() and match[7].strip():
-                result["times"] = (60 * float(match[6]), 60 * float(match[7]))
+        if line.startswith("| Bench | Crossing |"):
+            columns = cells(line)
+            continue
+        if columns and line.startswith("| "):
+            run = dict(zip(columns, cells(line)))
+            key = (run.get("Bench"), run.get("Crossing"))
+            if len(run) != len(columns) or key not in found:
+                continue
+            result = found[key]
+            result["exit"] = None if run["Exit"] == "did not finish" else int(run["Exit"])
+            if run.get("Date"):
+                result["date"] = run["Date"]
+            if run.get("At a time"):
+                result["jobs"] = int(run["At a time"]) if run["At a time"].isdigit() else None
+            if run["Wall (min)"] and run["CPU (min)"]:
+                result["times"] = (60 * float(run["Wall (min)"]), 60 * float(run["CPU (min)"]))
             continue
         match = ROW.match(line)
         if match and corner and (bench, corner) in found and match[1] not in ("Row", "---"):
@@ -227,16 +252,6 @@ def misses_of(results):
     return misses
 
 
-def jobs_text():
-    """How many runs ran at a time, from CROSSING_JOBS as the Makefile passes it (2 when unset)."""
-    value = os.environ.get("CROSSING_JOBS", "2")
-    if not value.isdigit() or int(value) < 1:
-        raise ValueError(f"CROSSING_JOBS is {value!r}, not a count")
-    count = int(value)
-    words = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight"}
-    return f"{words.get(count, str(count))} at a time"
-
-
 def write_record(path, results, corners):
     missed_rows = sum(len(missed(result)) for result in results)
     misses = misses_of(results)
@@ -264,7 +279,8 @@ def write_record(path, results, corners):
                f"Misses lists {missed_rows} judged {'row that was' if missed_rows == 1 else 'rows that were'}"
                " missed or got no figure, and every run that failed.")
     lines += textwrap.wrap(f"We ran the configurations {config_names}, which CI does not read, with `make crossings`. "
-                           f"Every simulation ran on one thread, {jobs_text()}. {timing} {verdict}", 100)
+                           f"Every simulation ran on one thread, and the Runs table gives how many ran at a time. "
+                           f"{timing} {verdict}", 100)
     lines += [
         "",
         "Each bench's section names the blocks its runs simulated, as extracted layouts built by `make layout`",
@@ -305,13 +321,15 @@ def write_record(path, results, corners):
 
     lines += ["", "## Runs", "",
               "Each run was `signoff sim CONFIG BENCH --corner CROSSING --samples 0 -j 1`.", "",
-              "| Bench | Crossing | Configuration | Exit | Date | Wall (min) | CPU (min) |",
-              "|---|---|---|---|---|---|---|"]
+              "At a time counts the runs that make ran together, this one among them.", "",
+              "| Bench | Crossing | Configuration | Exit | Date | At a time | Wall (min) | CPU (min) |",
+              "|---|---|---|---|---|---|---|---|"]
     for result in results:
         elapsed, used = (f"{time / 60:.1f}" for time in result["times"]) if result["times"] else ("", "")
         exit_text = "did not finish" if result["exit"] is None else str(result["exit"])
+        jobs = str(result["jobs"]) if result.get("jobs") else "not recorded"
         lines.append(f"| {result['bench']} | {result['corner']} | {result['config']} | {exit_text} | "
-                     f"{result['date']} | {elapsed} | {used} |")
+                     f"{result['date']} | {jobs} | {elapsed} | {used} |")
 
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -338,7 +356,7 @@ def main(arguments):
             results.append(kept[key])
         else:
             results.append({"bench": key[0], "corner": key[1], "config": config_for(key[0]), "exit": None,
-                            "times": None, "rows": [], "views": [], "words": ["not run"], "date": ""})
+                            "times": None, "jobs": None, "rows": [], "views": [], "words": ["not run"], "date": ""})
     if write_record(path, results, corners):
         print(f"{path}: some crossings missed a row or failed to run", file=sys.stderr)
         return 1

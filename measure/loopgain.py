@@ -1,14 +1,14 @@
 import math
+import os
 import re
 import sys
 
 import numpy as np
 
-from measure import post, rawfile, waveform
+from measure import post, rawfile, states, waveform
 
 BENCH = "ea_loop"
 RUNS = (("ea_loop", ""), ("ea_loop_boost", "_boost"))   # waveform file and figure suffix
-SETTLING = 5                # slowest time constants before the window
 INJECTION_FLOOR = 0.2e-3    # V at a tone, below which the tone is taken as absent
 
 
@@ -117,19 +117,24 @@ def loop_gain(vectors, suffix=""):
     frequencies = tone_frequencies(vectors)
     base = base_frequency(frequencies)
     slow = post.marker(vectors, "slow_tau")
+    settle_from = post.marker(vectors, "settle_from")
+    settle_count = post.marker(vectors, "settle_count")
     tones_off = post.marker(vectors, "tones_off")
     if slow <= 0:
         raise LoopGainError("slow_tau must be positive")
+    if settle_count <= 0:
+        raise LoopGainError("settle_count must be positive")
 
     # whole base periods ending where the tones stop
     if tones_off > time[-1] + 1e-12:
         raise LoopGainError(f"the run ends at {time[-1] * 1e6:.3f} us, before the tones stop at {tones_off * 1e6:.3f} us")
-    earliest = SETTLING * slow
+    earliest = settle_from + settle_count * slow
     stop = tones_off
     periods = math.floor((stop - earliest) * base * (1 + 1e-9))
     if periods < 1:
         raise LoopGainError(f"window too short: one base period of {1e6 / base:.3f} us does not fit between "
-                            f"{earliest * 1e6:.3f} us ({SETTLING} slowest time constants) and {stop * 1e6:.3f} us")
+                            f"{earliest * 1e6:.3f} us ({settle_count:g} slowest time constants after the start at "
+                            f"{settle_from * 1e6:.3f} us) and {stop * 1e6:.3f} us")
     start = stop - periods / base
 
     grid, (div_window, amp_window, vout_window), weights = window_samples(time, (divider, amplifier, vout), start, stop)
@@ -169,6 +174,13 @@ def main(arguments):
     if arguments:
         print("usage: python3 -m measure.loopgain", file=sys.stderr)
         return 2
+
+    # both runs start from the settled state that the deck echoed, which must come from these netlists
+    try:
+        states.check_run(os.environ.get("SIGNOFF_DIR", "."))
+    except states.StateError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
 
     # each run is read and printed before the other is judged
     status = 0

@@ -52,7 +52,7 @@ def loop_vectors(gain, amplitudes=(4e-3, 3e-3, 3e-3, 2e-3, 2e-3), sign=1, drift=
     vout = 9.0 + 7.5 * (divider - 1.2) + sawtooth(time, 4e-3)
     vectors = {"time": time, "v(vdiv)": divider, "v(vamp)": amplifier, "v(vout)": vout}
     constants = {f"tone{index + 1}_hz": frequency for index, frequency in enumerate(frequencies)}
-    constants.update(slow_tau=SLOW_TAU, tones_off=TONES_OFF)
+    constants.update(slow_tau=SLOW_TAU, settle_from=0.0, settle_count=5.0, tones_off=TONES_OFF)
     for name, value in constants.items():
         vectors[name] = np.full_like(time, value)
     return vectors
@@ -164,6 +164,21 @@ def test_window_too_short_fails():
         loopgain.loop_gain(vectors)
 
 
+def test_window_counts_the_settling_from_the_start():
+    # a start from EN moves the settling, and with it the window's earliest start, to the origin
+    vectors = loop_vectors(integrator_with_pole(120e3, 65.0))
+    vectors["settle_from"][:] = 1e-6
+    with pytest.raises(loopgain.LoopGainError, match="too short"):
+        loopgain.loop_gain(vectors)
+
+
+def test_missing_settle_count_fails():
+    vectors = loop_vectors(integrator_with_pole(120e3, 65.0))
+    del vectors["settle_count"]
+    with pytest.raises(post.PostError, match="settle_count"):
+        loopgain.loop_gain(vectors)
+
+
 def test_run_ending_before_the_tones_stop_fails():
     vectors = loop_vectors(integrator_with_pole(120e3, 65.0))
     vectors["tones_off"][:] = TONES_OFF + 1e-6
@@ -195,7 +210,13 @@ def write_raw(path, vectors):
     path.write_bytes(("\n".join(header) + "\n").encode() + table.astype("<f8").tobytes())
 
 
+def write_start(folder, state="settled state 0 of tests/cases/settled_start.spice, origin 8.2e-05 s"):
+    (folder / "run.log").write_text(f"{state}\n")
+    (folder / "cells.spice").write_text(".subckt pump_core a b\nr1 a b 1k\n.ends\n")
+
+
 def write_runs(folder, gain, boosted):
+    write_start(folder)
     write_raw(folder / "ea_loop.raw", loop_vectors(gain, amplitudes=UPPER_AMPLITUDES, multiples=UPPER_MULTIPLES))
     write_raw(folder / "ea_loop_boost.raw", loop_vectors(boosted, amplitudes=UPPER_AMPLITUDES, multiples=UPPER_MULTIPLES))
 
@@ -212,6 +233,7 @@ def test_main_reads_both_runs(tmp_path, monkeypatch, capsys):
 
 
 def test_main_prints_the_first_run_when_the_boosted_one_fails(tmp_path, monkeypatch, capsys):
+    write_start(tmp_path)
     write_raw(tmp_path / "ea_loop.raw", loop_vectors(integrator_with_pole(120e3, 65.0)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert loopgain.main([]) == 1
@@ -231,6 +253,27 @@ def test_main_fails_on_a_garbled_raw_file(tmp_path, monkeypatch, capsys):
 
 
 def test_main_fails_without_a_raw_file(tmp_path, monkeypatch, capsys):
+    write_start(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert loopgain.main([]) == 1
     assert "ea_loop.raw" in capsys.readouterr().err
+
+
+def test_main_stops_on_a_stale_state(tmp_path, monkeypatch, capsys):
+    write_runs(tmp_path, three_poles(161e3, 400e3, 1.6e6), integrator_with_pole(240e3, 50.0))
+    states_file = tmp_path / "settled.spice"
+    states_file.write_text("* state 1: tt, 3.3 V, 27 C; netlists 0123456789abcdef; tt\n")
+    write_start(tmp_path, f"settled state 1 of {states_file}, origin 0 s")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert loopgain.main([]) == 1
+    captured = capsys.readouterr()
+    assert "0123456789abcdef" in captured.err and "make settled" in captured.err
+    assert "pm_deg" not in captured.out
+
+
+def test_main_fails_without_the_start_line(tmp_path, monkeypatch, capsys):
+    write_runs(tmp_path, three_poles(161e3, 400e3, 1.6e6), integrator_with_pole(240e3, 50.0))
+    (tmp_path / "run.log").write_text("no start here\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert loopgain.main([]) == 1
+    assert "names no settled state" in capsys.readouterr().err

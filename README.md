@@ -83,11 +83,13 @@ and the model settles.
 `ea_loop` breaks the loop at the amplifier's input with the pump in transistors. A source between the
 divider's FB and the amplifier's gate injects nine tones at 3, 4, 5, 11, 17, 23, 31, 41 and 59 times
 `fbase` (50 kHz, so 150 kHz to 2.95 MHz), and `measure.loopgain` reads T = -v(div)/v(amp) at each tone
-over one base period that begins after five of the loop's slowest time constants (`tauslow`), with a
-straight-line trend fitted out of both. It prints the phase margin at the first falling 0 dB crossing
+over one base period that begins two of the loop's slowest time constants (`tauslow`) after the corner's
+settled state, with a straight-line trend fitted out of both. The output's drift over that window has its
+own row (`loop_gain_drift`, within 2 mV). It prints the phase margin at the first falling 0 dB crossing
 and the gain margin where the phase falls through -180 deg, or at the highest tone when it stays above,
 which is then a lower bound. The deck runs twice: as built, and with a bench current into UPX that
-holds the PG-raising boost on, whose figures end in `_boost`. When the amplifier is changed, `fbase`
+holds the PG-raising boost on, whose figures end in `_boost` (there `fbase` is 100 kHz, so the tones reach
+5.9 MHz). When the amplifier is changed, `fbase`
 must follow the crossover so that the tones still bracket it, and `tauslow` the slowest settling. The
 script fails when no falling crossing lies between the tones.
 

@@ -9,8 +9,8 @@ temperature coefficient of the res_xhigh_po body, which ngspice drops.
 
 We ran the configurations signoff/records/crossings.toml and
 signoff/records/crossings_pump_core.toml, which CI does not read, with `make crossings`. Every
-simulation ran on one thread, four at a time. The runs of 2026-12-23 took 46.6 min, and those of
-2026-12-25 took 126.2 min of CPU. Misses lists 1 judged row that was missed or got no figure, and
+simulation ran on one thread, and the Runs table gives how many ran at a time. The runs of
+2026-12-25 took 171.2 min of CPU. Misses lists 1 judged row that was missed or got no figure, and
 every run that failed.
 
 Each bench's section names the blocks its runs simulated, as extracted layouts built by `make layout`
@@ -36,51 +36,51 @@ Rows with no limit are only reported (signoff prints them as stretch).
 
 ## startup
 
-Simulated from: error_amp (schematic), fb_divider (schematic), out_switch (schematic), pump_core (extracted layout).
+Simulated from: error_amp (extracted layout), fb_divider (schematic), out_switch (schematic), pump_core (extracted layout).
 
 ### slow_hot (ss, 3.0 V, 125 C, res low, cap low)
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| startup_time | 7.377 us | at most 30 | met on the schematic |
-| startup_overshoot | 0.6022 % | at most 2 | met on the schematic |
-| startup_drift | -0.00626 mV | at least -1, at most 1 | met on the schematic |
-| startup_final | 9.02 V | no limit | measured on the schematic (stretch) |
+| startup_time | 7.656 us | at most 30 | met on the schematic |
+| startup_overshoot | 0.462 % | at most 2 | met on the schematic |
+| startup_drift | -0.1049 mV | at least -1, at most 1 | met on the schematic |
+| startup_final | 9.018 V | no limit | measured on the schematic (stretch) |
 
 ### fast_cold (ff, 3.6 V, -40 C, res high, cap high)
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| startup_time | 16.37 us | at most 30 | met on the schematic |
-| startup_overshoot | 0.3884 % | at most 2 | met on the schematic |
-| startup_drift | 1.075 mV | at least -1, at most 1 | missed on the schematic |
+| startup_time | 18.16 us | at most 30 | met on the schematic |
+| startup_overshoot | 0.7173 % | at most 2 | met on the schematic |
+| startup_drift | -1.781 mV | at least -1, at most 1 | missed on the schematic |
 | startup_final | 9.007 V | no limit | measured on the schematic (stretch) |
 
 ### fast_hot_low_vdd (ff, 3.0 V, 125 C, res high, cap high)
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| startup_time | 15.05 us | at most 30 | met on the schematic |
-| startup_overshoot | 0.1023 % | at most 2 | met on the schematic |
-| startup_drift | -0.1221 mV | at least -1, at most 1 | met on the schematic |
-| startup_final | 9.017 V | no limit | measured on the schematic (stretch) |
+| startup_time | 14.64 us | at most 30 | met on the schematic |
+| startup_overshoot | 0.09745 % | at most 2 | met on the schematic |
+| startup_drift | -0.29 mV | at least -1, at most 1 | met on the schematic |
+| startup_final | 9.015 V | no limit | measured on the schematic (stretch) |
 
 ### fast_hot_low_passives (ff, 3.6 V, 125 C, res low, cap low)
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| startup_time | 7.275 us | at most 30 | met on the schematic |
-| startup_overshoot | 0.4612 % | at most 2 | met on the schematic |
-| startup_drift | -0.001892 mV | at least -1, at most 1 | met on the schematic |
-| startup_final | 9.019 V | no limit | measured on the schematic (stretch) |
+| startup_time | 6.819 us | at most 30 | met on the schematic |
+| startup_overshoot | 0.3849 % | at most 2 | met on the schematic |
+| startup_drift | -0.09891 mV | at least -1, at most 1 | met on the schematic |
+| startup_final | 9.016 V | no limit | measured on the schematic (stretch) |
 
 ### slow_cold_high_passives (ss, 3.0 V, -40 C, res high, cap high)
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| startup_time | 16.68 us | at most 30 | met on the schematic |
-| startup_overshoot | 0.1143 % | at most 2 | met on the schematic |
-| startup_drift | -0.1813 mV | at least -1, at most 1 | met on the schematic |
+| startup_time | 15.61 us | at most 30 | met on the schematic |
+| startup_overshoot | 0.1188 % | at most 2 | met on the schematic |
+| startup_drift | -0.4082 mV | at least -1, at most 1 | met on the schematic |
 | startup_final | 9.005 V | no limit | measured on the schematic (stretch) |
 
 ## pump_headroom
@@ -273,36 +273,38 @@ Simulated from: error_amp (extracted layout), fb_divider (schematic), out_switch
 
 ## Misses
 
-- `startup` at `fast_cold`: row startup_drift missed, 1.075 mV against at least -1, at most 1.
+- `startup` at `fast_cold`: row startup_drift missed, -1.781 mV against at least -1, at most 1.
 
 ## Runs
 
 Each run was `signoff sim CONFIG BENCH --corner CROSSING --samples 0 -j 1`.
 
-| Bench | Crossing | Configuration | Exit | Date | Wall (min) | CPU (min) |
-|---|---|---|---|---|---|---|
-| startup | slow_hot | signoff/records/crossings.toml | 0 | 2026-12-23 | 10.4 | 9.2 |
-| startup | fast_cold | signoff/records/crossings.toml | 1 | 2026-12-23 | 11.4 | 10.1 |
-| startup | fast_hot_low_vdd | signoff/records/crossings.toml | 0 | 2026-12-23 | 9.9 | 8.8 |
-| startup | fast_hot_low_passives | signoff/records/crossings.toml | 0 | 2026-12-23 | 10.2 | 9.0 |
-| startup | slow_cold_high_passives | signoff/records/crossings.toml | 0 | 2026-12-23 | 8.2 | 8.0 |
-| pump_headroom | slow_hot | signoff/records/crossings_pump_core.toml | 0 | 2026-12-23 | 0.6 | 0.5 |
-| pump_headroom | fast_hot_low_vdd | signoff/records/crossings_pump_core.toml | 0 | 2026-12-23 | 0.6 | 0.5 |
-| pump_headroom | slow_cold_high_passives | signoff/records/crossings_pump_core.toml | 0 | 2026-12-23 | 0.6 | 0.5 |
-| amplifier | slow_hot | signoff/records/crossings.toml | 0 | 2026-12-25 | 0.2 | 0.2 |
-| amplifier | fast_cold | signoff/records/crossings.toml | 0 | 2026-12-25 | 0.3 | 0.3 |
-| amplifier | fast_hot_low_vdd | signoff/records/crossings.toml | 0 | 2026-12-25 | 0.3 | 0.3 |
-| amplifier | fast_hot_low_passives | signoff/records/crossings.toml | 0 | 2026-12-25 | 0.3 | 0.3 |
-| amplifier | slow_cold_high_passives | signoff/records/crossings.toml | 0 | 2026-12-25 | 0.2 | 0.2 |
-| bias_startup | slow_hot | signoff/records/crossings.toml | 0 | 2026-12-25 | 0.2 | 0.2 |
-| bias_startup | fast_cold | signoff/records/crossings.toml | 0 | 2026-12-25 | 0.3 | 0.3 |
-| bias_startup | fast_hot_low_vdd | signoff/records/crossings.toml | 0 | 2026-12-25 | 0.3 | 0.3 |
-| bias_startup | fast_hot_low_passives | signoff/records/crossings.toml | 0 | 2026-12-25 | 0.3 | 0.3 |
-| bias_startup | slow_cold_high_passives | signoff/records/crossings.toml | 0 | 2026-12-25 | 0.3 | 0.3 |
-| regulate | slow_hot | signoff/records/crossings.toml | 0 | 2026-12-25 | 17.2 | 17.3 |
-| regulate | fast_hot_low_vdd | signoff/records/crossings.toml | 0 | 2026-12-25 | 17.0 | 17.0 |
-| loadstep | slow_hot | signoff/records/crossings.toml | 0 | 2026-12-25 | 20.6 | 20.7 |
-| loadstep | fast_hot_low_vdd | signoff/records/crossings.toml | 0 | 2026-12-25 | 19.9 | 19.9 |
-| electrode | slow_hot | signoff/records/crossings.toml | 0 | 2026-12-25 | 16.4 | 16.4 |
-| electrode | fast_hot_low_vdd | signoff/records/crossings.toml | 0 | 2026-12-25 | 16.3 | 16.2 |
-| model | slow_hot | signoff/records/crossings.toml | 0 | 2026-12-25 | 16.0 | 16.0 |
+At a time counts the runs that make ran together, this one among them.
+
+| Bench | Crossing | Configuration | Exit | Date | At a time | Wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| startup | slow_hot | signoff/records/crossings.toml | 0 | 2026-12-25 | 3 | 6.7 | 6.7 |
+| startup | fast_cold | signoff/records/crossings.toml | 1 | 2026-12-25 | 3 | 11.4 | 11.4 |
+| startup | fast_hot_low_vdd | signoff/records/crossings.toml | 0 | 2026-12-25 | 3 | 9.0 | 9.0 |
+| startup | fast_hot_low_passives | signoff/records/crossings.toml | 0 | 2026-12-25 | 3 | 6.7 | 6.7 |
+| startup | slow_cold_high_passives | signoff/records/crossings.toml | 0 | 2026-12-25 | 3 | 9.9 | 9.5 |
+| pump_headroom | slow_hot | signoff/records/crossings_pump_core.toml | 0 | 2026-12-25 | 3 | 0.5 | 0.5 |
+| pump_headroom | fast_hot_low_vdd | signoff/records/crossings_pump_core.toml | 0 | 2026-12-25 | 3 | 0.6 | 0.6 |
+| pump_headroom | slow_cold_high_passives | signoff/records/crossings_pump_core.toml | 0 | 2026-12-25 | 3 | 0.6 | 0.6 |
+| amplifier | slow_hot | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 0.2 | 0.2 |
+| amplifier | fast_cold | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 0.3 | 0.3 |
+| amplifier | fast_hot_low_vdd | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 0.3 | 0.3 |
+| amplifier | fast_hot_low_passives | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 0.3 | 0.3 |
+| amplifier | slow_cold_high_passives | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 0.2 | 0.2 |
+| bias_startup | slow_hot | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 0.2 | 0.2 |
+| bias_startup | fast_cold | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 0.3 | 0.3 |
+| bias_startup | fast_hot_low_vdd | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 0.3 | 0.3 |
+| bias_startup | fast_hot_low_passives | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 0.3 | 0.3 |
+| bias_startup | slow_cold_high_passives | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 0.3 | 0.3 |
+| regulate | slow_hot | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 17.2 | 17.3 |
+| regulate | fast_hot_low_vdd | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 17.0 | 17.0 |
+| loadstep | slow_hot | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 20.6 | 20.7 |
+| loadstep | fast_hot_low_vdd | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 19.9 | 19.9 |
+| electrode | slow_hot | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 16.4 | 16.4 |
+| electrode | fast_hot_low_vdd | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 16.3 | 16.2 |
+| model | slow_hot | signoff/records/crossings.toml | 0 | 2026-12-25 | 4 | 16.0 | 16.0 |

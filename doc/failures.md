@@ -381,3 +381,10 @@ level. The boost threshold was meant to lie near 60 mV, but at slow_cold the old
 Fix: the boost resized for its mismatch window (above: threshold 49 to 82 mV over 30 samples at
 slow_cold on the extracted amplifier). `signoff sim` of `loadstep` at slow_cold from the states made
 again then read a 182 mV dip and 0.27% rebound.
+
+## Start-up drift at fast_cold on the extracted amplifier
+`make crossings` on 2026-12-25, with the pump core and the amplifier extracted, read -1.781 mV of final
+drift in `startup` at fast_cold (ff, 3.6 V, -40 C, high passives) against the ±1 mV row; the same run on
+the schematic amplifier read 1.075 mV on 2026-12-23, and the four other crossings read 0.41 mV or less.
+Start-up there took 18.2 us of the 60 us run. Cause not traced yet: no run with the loop's inner nodes
+saved was made at that crossing. Not fixed; a listed miss (pending `crossings`).

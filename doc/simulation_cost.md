@@ -95,7 +95,7 @@ operating-point error (`doc/failures.md`), 13.5 more.
 
 | File | States | Used by |
 |---|---|---|
-| `settled_start.spice` | the locked corners, 10 uA | `regulate`, `electrode`, `trim_cosim`, `model` |
+| `settled_start.spice` | the locked corners, 10 uA | `regulate`, `electrode`, `ea_loop`, `trim_cosim`, `model` |
 | `settled_light.spice` | the locked corners, 1 uA | `loadstep` |
 | `settled_trim.spice` | each locked corner's models at 27 C and 3.3 V, and at its own supply at -40 and 125 C | `trim` |
 
@@ -122,7 +122,7 @@ Each state also carries a digest of the netlists that its settle run simulated: 
 digits of the SHA-256 of that run's `cells.spice`, with comment and blank lines, inline comments, case
 and repeated spaces left out, so that signoff's header, which names the bench, does not count. The
 bench echoes the state it picked (`settled state N of FILE, origin T s`), and its post (`measure.post`,
-`measure.trim_cosim`, `measure.states` for `trim`; the model bench checks in its own script) compares
+`measure.trim_cosim`, `measure.loopgain`, `measure.states` for `trim`; the model bench checks in its own script) compares
 that state's digest with the digest of its own `cells.spice`. Where they differ the post exits with
 an error that names the state file, the state and both digests, and the bench gives no figure until
 `make settled` has remade the states. `make settled` depends on `make layout`, because the extracted
@@ -160,8 +160,8 @@ the output above the supply, VREG by a 2.85th of it. A mismatch sample needs its
 so each of the two runs begins with a 0.5 us probe from the state, reads the V1 that the sample takes in
 it, and starts again with V1 and CZ moved by that V1 less the state's own period average of V1.
 
-`startup` and `stress` start from power-up by design. `ea_loop` keeps its generic start, since its
-window must begin five of the loop's slowest time constants after the tones start.
+`startup` and `stress` start from power-up by design. `ea_loop` started near the operating point from a
+generic `.ic` until its window cut (below), and now starts from the corner's settled state too.
 
 ## Solver, step and run lengths after the slow tail was measured
 Each comparison below ran through `signoff sim` on the extracted pump core, with the variant and its
@@ -260,3 +260,34 @@ more was not measured. Not done: the trim cut that the review asks for (one run 
 temperatures), which signoff's one-run-per-temperature rows do not allow without a bench that prints
 both temperatures' figures from one run; shorter `ea_loop` windows with the boost held on. The whole run
 stays over 25 minutes and 150 CPU-minutes (`signoff/pending`, `release_review`).
+
+## Windows of trim and ea_loop cut to their settling
+Each figure below comes from `signoff sim` on the extracted pump core and amplifier, with eight or nine
+runs sharing the 8-core machine (as in the whole run); a run's time is its folder's first to last file,
+which bounds its CPU time from above. The references are the whole run of cf36b96 and, for `ea_loop`, a
+run of the old 5 time constants from the settled state whose waveforms were cut at shorter counts.
+
+| Change | Time a run, before and after | Figures, before and after |
+|---|---|---|
+| `trim`, runs without mismatch: the first run reads one 2 us window and stops at 1.99 us instead of 5.99 us | 211 to 259 s (cf36b96) and 107 to 163 s | outputs within 0.3 mV at the three corners (9.00432 and 9.01630 V at tt), code 16 throughout |
+| `trim`, held run read over its last 6 us and stopping at the first of 8, 10, 12 and 14 us, instead of its last 10 us and 12, 14 and 16 us | samples at tt about 311 s (cf36b96) and 164 to 310 s | the twelve held outputs at tt within 0.4 mV of cf36b96; held drift -1.14 to +1.09 mV against the row's 2.5 mV |
+| `ea_loop` from the corner's settled state, window two slow time constants after it instead of five after the generic start | 40 us and 30 us (boost) simulated, 28 us and 18 us | margins within 0.03 deg and 0.02 dB of five time constants as built, 0.2 deg and 0.02 dB with the boost held on; drift as built -0.30 to -0.54 mV |
+
+The held run's drift row now spans the last 6 us of the run, 2.5 mV between its first and last 2 us,
+which bounds the output's rate of change as the 5 mV of the 10 us window did. With 12 us as the last
+stop, six of the twelve sample runs ended there without meeting the stop rule and one read -2.39 mV, so
+the run may go on to 14 us: those six then read -0.85 to +0.56 mV. The first run of a mismatch sample keeps
+5.99 to 9.99 us, since it starts from the nominal state and settles to its own output.
+
+`ea_loop` now includes `tests/cases/settled_start.spice` and its post checks the state's netlist digest,
+like `regulate`. Cut at shorter counts, the same waveforms read, as built, 0.4 deg less phase margin
+after one time constant and within 0.16 deg from 1.5 on; with the boost held on the margins move by
+0.6 deg and 0.04 dB or less from one time constant on, and the drift of its 10 us window wobbles between -3.9 and
++2.9 mV with no trend in the count, so it is only reported (`loop_gain_drift_boost`). From the generic
+start near the operating point, three time constants had left -21 mV of drift at fast_hot and 0.8 deg on
+the phase margin, which is why the state comes first. With the boost held on `fbase` is 100 kHz, so
+the window is 10 us: its gain margin read within 0.05 dB of the 50 kHz tones (5.82, 6.39 and 7.09 dB
+against 5.85, 6.42 and 7.04 dB in cf36b96).
+
+Not cut: `stress` prints no drift, and its sequence ends 13 us after its last SEL edge; `loadstep` keeps
+its windows (above).
