@@ -360,11 +360,15 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - ``make sim`` depends on ``make layout``; ``make check`` installs numpy and pytest where they are
        missing; ``.ci/run`` calls ``make check``.
      - ``make check`` on a fresh clone of 52f45c8 stopped on pytest; with the fix, ``.ci/run`` on a fresh
-       clone of a752b67 with an empty HOME: ``make check`` installed nothing new there (the machine had the packages), 130 tests passed. ``make sim`` on a fresh clone of b0f9378
-       with an empty HOME built both layouts, then its first bench, ``regulate`` at tt, hit signoff's
-       30-minute limit: it ran at low priority beside a whole ``.ci/run`` and ``make crossings`` and got
-       3.6 CPU-minutes in that time (the same run takes 4.8 to 5.1 minutes in CI). A clean ``make sim``
-       is not shown yet (``release_review``).
+       clone of a752b67 with an empty HOME: ``make check`` installed nothing new there (the machine had
+       the packages), 130 tests passed. ``make sim`` on a fresh clone of b0f9378 with an empty HOME
+       built both layouts, then its first bench, ``regulate`` at tt, hit signoff's 30-minute limit: it
+       ran at low priority beside a whole ``.ci/run`` and ``make crossings`` and got 3.6 CPU-minutes in
+       that time (the same run takes 4.8 to 5.1 minutes in CI). On a fresh clone of 49491ae with an
+       empty HOME, beside up to eight other simulations on 8 cores, ``make sim`` built both layouts and
+       ran its eight benches at tt with every row met, exit 0, in 47.1 minutes and 49 CPU-minutes
+       (README, Use); ``.ci/run`` on a fresh clone of 257c95a with an empty HOME and pytest missing:
+       ``make check`` installed it and passed 182 tests.
    * - G2
      - A settled state is picked by the supply alone, so at ss, -40 C, 3.6 V ``regulate`` starts 0.55 V
        off and other corners stop in their posts.
@@ -435,7 +439,9 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - ``.ci/run`` on a fresh clone of a752b67: 24.8 minutes on 8 cores and 162 minutes of user CPU, spec group
        21 minutes, planted faults 3.1 minutes, both configurations SIGNOFF PASS (README). With the
        amplifier drawn and the held-on boost run (cf36b96): 37.8 minutes and 240 CPU-minutes, spec group
-       30.5 minutes (``doc/simulation_cost.md``). Open (``release_review``).
+       30.5 minutes (``doc/simulation_cost.md``). With ``trim`` and ``ea_loop`` cut to their settling
+       (``.ci/run`` on a fresh clone of 257c95a): 33.2 minutes and 200 CPU-minutes, spec group 25.6
+       minutes. Open (``release_review``).
    * - L1
      - A state made on one netlist is applied to another without a word once a block is redrawn.
      - blocks the closed-loop rows once drawn
@@ -452,7 +458,7 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - risk (CI on 2 cores)
      - The cuts of G8 first; the rate with the amplifier extracted measured in the whole run of cf36b96:
        each closed-loop run 20 to 50% slower (``regulate`` 4.8 to 5.1 min a run against 3.7 to 4.0).
-     - Open (``release_review``): 240 CPU-minutes with two blocks drawn.
+     - Open (``release_review``): 200 CPU-minutes with two blocks drawn (257c95a), against 150.
    * - L3
      - Common centroid moves no simulated sigma, and five sigma clear of the electrode edge lies above
        the overvoltage trip at code 31.

@@ -22,15 +22,12 @@ grounds it. Every device is a g5v0d10v5 transistor, and every NMOS sits in deep 
 
 ## Results
 
-Figures from the whole sign-off run of `.ci/run` on a fresh clone of commit cf36b96 (2026-12-24), with the pump core
-and the error amplifier as their extracted layouts and the divider and output switch as schematics, at the worst
-of the three corners unless the row names a corner. `signoff/pump_core.toml` ended SIGNOFF PASS and
-`signoff/alfhiv.toml` SIGNOFF OPEN, with one own row missed and listed in `signoff/pending`
-(`gain_margin_boost`). `signoff/error_amp.toml` failed there only because its planted fault's patch no
-longer applied to the resized script. The patch was written again in b0f9378, whose `.ci/run` on a fresh
-clone exited 0 with error_amp and pump_core SIGNOFF PASS and alfhiv SIGNOFF OPEN with the same 47 of 48
-spec items and 4 of 4 faults (42.3 minutes and 257 CPU-minutes, run beside `make crossings` and a
-`make sim`, so its time is not the cost figure). The items still open stand in `signoff/pending`.
+Figures from the whole sign-off run of `.ci/run` on a fresh clone of commit 257c95a (2026-12-25, empty HOME),
+with the pump core and the error amplifier as their extracted layouts and the divider and output switch as
+schematics, at the worst of the three corners unless the row names a corner. It exited 0:
+`signoff/pump_core.toml` and `signoff/error_amp.toml` ended SIGNOFF PASS, and `signoff/alfhiv.toml` SIGNOFF
+OPEN with 48 of 49 spec items and 4 of 4 faults, the one own row missed being listed in `signoff/pending`
+(`gain_margin_boost`). The items still open stand in `signoff/pending`.
 
 | Figure | Specification | Whole run, worst corner | Bench |
 |---|---|---|---|
@@ -41,18 +38,19 @@ spec items and 4 of 4 faults (42.3 minutes and 257 CPU-minutes, run beside `make
 | Efficiency, tt (stretch) | at least 20% | 26.3% | `regulate` |
 | 10 mV VREF step, overshoot and settling to 5% (reported) | | 0.10 to 0.61%, 4.7 to 9.0 us | `regulate` |
 | Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 9.004 to 9.017 V (slow_cold, 125 C) | `trim` |
-| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.989 to 9.020 V | `trim` |
+| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.989 to 9.022 V | `trim` |
 | Untrimmed spread, sigma of six samples (reported) | | 41.3 mV | `trim` |
 | Start-up to 1% | at most 30 us | 14.0 us (fast_hot) | `startup` |
 | Start-up overshoot | under 2% | 0.37% (slow_cold) | `startup` |
 | Load step 1 to 10 uA, rebound | at most 15% | 0.27% (slow_cold) | `loadstep` |
 | Load regulation, 1 to 10 uA (reported) | | -0.02 to 0.68 mV | `loadstep` |
 | Line regulation, 3.0 to 3.6 V, tt (reported) | | 0.25 mV | `line` |
-| Loop phase margin, broken at the amplifier's input | at least 60 deg | 63.9 deg (slow_cold) | `ea_loop` |
-| Loop crossover (reported) | | 172 to 225 kHz | `ea_loop` |
-| Loop gain margin (own row) | at least 6 dB | 26.9 dB (fast_hot) | `ea_loop` |
-| Loop gain margin with the boost held on (own row) | at least 6 dB | 5.85 dB (slow_cold), missed | `ea_loop` |
-| Phase margin with the boost held on (reported) | | 35.6 to 44.6 deg | `ea_loop` |
+| Loop phase margin, broken at the amplifier's input | at least 60 deg | 63.8 deg (slow_cold) | `ea_loop` |
+| Loop crossover (reported) | | 173 to 225 kHz | `ea_loop` |
+| Loop gain margin (own row) | at least 6 dB | 27.1 dB (fast_hot) | `ea_loop` |
+| Loop gain margin with the boost held on (own row) | at least 6 dB | 5.81 dB (slow_cold), missed | `ea_loop` |
+| Phase margin with the boost held on (reported) | | 35.5 to 41.7 deg | `ea_loop` |
+| Output drift over the loop gain's window (own row) | within 2 mV | -0.54 mV (tt) | `ea_loop` |
 | Amplifier offset, sigma of 30 samples (own row) | at most 5 mV | 3.9 mV | `amplifier` |
 | PG slew up and down on a large error (own rows) | at least 0.5 V/us | 7.98 V/us (slow_cold) and 41.7 V/us (slow_cold) | `amplifier` |
 | Input tail's current against a saturated copy, ss, 125 C, 3.0 V (own row) | at least 90% | 97.3% | `amplifier` |
@@ -74,7 +72,7 @@ spec items and 4 of 4 faults (42.3 minutes and 257 CPU-minutes, run beside `make
 | Sequencer setup and hold slack, 5% derate | at least 0 ns | 58.2 ns (ss), 0.28 ns (ff) | `sequencer_flow` |
 
 Every drift and restart row is met in the same run, the held runs of the six mismatch samples included
-(-2.7 to +1.7 mV), and the four planted faults of `alfhiv.toml` are caught: the CZ preset fault by
+(-1.14 to +1.09 mV over their last 6 us), and the four planted faults of `alfhiv.toml` are caught: the CZ preset fault by
 function_typical (8.333 V at tt), the bias start-up fault by bias_startup (no bias current), the trim MSB
 fault by model_agreement (460 to 475 mV) and the sequencer fault by sequencer_bench (85 failures). The
 model bench's own rows hold too: its transistor loop's VREF step fits a second-order step at every corner,
@@ -93,34 +91,35 @@ holds the PG-raising boost on, whose figures end in `_boost` (there `fbase` is 1
 must follow the crossover so that the tones still bracket it, and `tauslow` the slowest settling. The
 script fails when no falling crossing lies between the tones.
 
-Elapsed time of each run in the whole run of cf36b96, on an 8-core machine running eight at a time, which
+Elapsed time of each run in the whole run of 257c95a, on an 8-core machine running eight at a time, which
 bounds its CPU time from above (each run folder's first to last file):
 
-| Bench | Runs | Simulated | Elapsed a run | All runs | At a752b67 |
+| Bench | Runs | Simulated | Elapsed a run | All runs | At cf36b96 |
 |---|---|---|---|---|---|
-| `trim` | 18 | 19 to 27 us in two runs and two probes, each stopping once settled | 3.5 to 6.3 min | 86 min | 56 min |
-| `ea_loop` | 3 | 40 us twice, the boost as built and held on | 11.6 to 11.9 min | 35 min | 15 min (one run) |
-| `stress` | 3 | 107 us, the sequence at reltol 3e-3 | 7.1 to 8.1 min | 23 min | 18 min |
-| `loadstep` | 3 | 52 us | 7.4 to 8.0 min | 23 min | 19 min |
-| `startup` | 3 | 40 to 60 us, stopping once settled | 6.4 to 8.4 min | 22 min | 17 min |
-| `regulate` | 3 | 28 us | 4.8 to 5.1 min | 15 min | 11 min |
-| `electrode` | 3 | 76 us, the clock stopped after EN falls | 3.6 to 3.8 min | 11 min | 8 min |
-| `model` | 3 | block runs, an 8 us closed loop and its VREF step | 3.0 to 3.2 min | 9 min | 5 min |
-| `amplifier` | 34 | 37 us, amplifier alone | 0.1 to 0.2 min | 4.3 min | 2.5 min |
-| `line` | 1 | two 8 us runs from settled states at 3.0 and 3.6 V | 1.8 min | 1.8 min | new |
-| `sequencer_flow` | 1 | OpenROAD flow on 3 cores | 1.6 min | 1.6 min | 1.4 min |
-| `sequencer_bench` | 1 | Icarus | 1.2 min | 1.2 min | 1.0 min |
-| `boost` | 30 | DC sweep, amplifier alone | under 0.1 min | 0.9 min | new |
-| `bias_startup` | 3 | 540 us, no clock | 0.1 min | 0.3 min | 0.2 min |
+| `trim` | 18 | 11 to 25 us in two runs and two probes, each stopping once settled | 1.7 to 4.2 min | 54 min | 86 min |
+| `stress` | 3 | 107 us, the sequence at reltol 3e-3 | 7.9 to 8.8 min | 25 min | 23 min |
+| `loadstep` | 3 | 52 us | 7.6 to 7.9 min | 23 min | 23 min |
+| `ea_loop` | 3 | 28 us as built and 18 us with the boost held on, from the settled state | 6.9 to 7.2 min | 21 min | 35 min |
+| `startup` | 3 | 40 to 60 us, stopping once settled | 6.0 to 8.2 min | 21 min | 22 min |
+| `regulate` | 3 | 28 us | 4.1 to 4.4 min | 13 min | 15 min |
+| `electrode` | 3 | 76 us, the clock stopped after EN falls | 3.9 to 4.0 min | 12 min | 11 min |
+| `model` | 3 | block runs, an 8 us closed loop and its VREF step | 3.4 to 3.7 min | 11 min | 9 min |
+| `amplifier` | 34 | 37 us, amplifier alone | 0.1 to 0.2 min | 4.8 min | 4.3 min |
+| `sequencer_flow` | 1 | OpenROAD flow on 3 cores | 2.0 min | 2.0 min | 1.6 min |
+| `line` | 1 | two 8 us runs from settled states at 3.0 and 3.6 V | 1.9 min | 1.9 min | 1.8 min |
+| `sequencer_bench` | 1 | Icarus | 1.4 min | 1.4 min | 1.2 min |
+| `boost` | 30 | DC sweep, amplifier alone | under 0.1 min | 1.0 min | 0.9 min |
+| `bias_startup` | 3 | 540 us, no clock | 0.1 min | 0.3 min | 0.3 min |
 | `sequencer_reset` | 1 | Icarus | under 0.1 min | | |
 
-The spec group took 30.5 minutes of the run and the planted faults 5.9 minutes. The whole `.ci/run` (tests,
-layout, the three sign-offs with their planted faults) took 37.8 minutes and 240 minutes of user CPU,
-against 24.8 minutes and 162 CPU-minutes at a752b67 with the amplifier as a schematic: over the 25 minutes
-and 150 CPU-minutes that the review asks for (`signoff/pending`, `release_review`). The drawn amplifier made
-each closed-loop run 20 to 50% slower (`regulate` 3.7 to 4.0 min a run before, 4.8 to 5.1 min with it
-extracted), and the held-on boost run doubled `ea_loop`. Where the time went and what each cut saved is in
-`doc/simulation_cost.md`.
+The spec group took 25.6 minutes of the run and the planted faults 6.2 minutes. The whole `.ci/run` (tests,
+layout, the three sign-offs with their planted faults) took 33.2 minutes and 200 minutes of user CPU,
+with layout work on other blocks sharing the machine for part of it, against 37.8 minutes and 240 at
+cf36b96: still over the 25 minutes and 150 CPU-minutes that the review asks
+for (`signoff/pending`, `release_review`). The cut came from `trim` and `ea_loop`, whose windows now end
+where their printed drift shows the figure settled. The drawn amplifier made each closed-loop run 20 to 50%
+slower than with its schematic (`regulate` 3.7 to 4.0 min a run at a752b67), and the held-on boost run
+doubled `ea_loop`. Where the time went and what each cut saved is in `doc/simulation_cost.md`.
 
 The benches that start near their operating point (`regulate`, `electrode`, `loadstep`, `trim`, and the
 closed loop of `model`) start from settled states in `tests/cases/`, which `make settled` regenerates
@@ -172,6 +171,10 @@ make check    # the tests of the measurement scripts
 
 `make sim` draws the pump core and the error amplifier first, and `make check` installs numpy and pytest with pip where they are
 missing. Both need the kit, ngspice, Magic and signoff of the design machines.
+Both were tried on fresh clones with an empty HOME on 2026-12-25: `make sim` on 49491ae drew both
+layouts and ran its eight benches at tt, every printed row met, and exited 0 after 47.1 minutes and 49
+CPU-minutes, beside other simulations on the same 8 cores; `make check`, as `.ci/run` calls it on a fresh clone of 257c95a, installed pytest, which the
+machine lacked, and passed 182 tests.
 
 `make signoff` runs the whole sign-off over every corner, and `.ci/run` does all of it from a fresh clone.
 `make blocks` runs the block benches.

@@ -37,7 +37,7 @@ deep n-well.
 
 Unless a row says otherwise, each figure is the worst of the tt, slow_cold (ss, 3.0 V, -40 C, low
 passives) and fast_hot (ff, 3.6 V, 125 C, high passives) corners in the whole sign-off run of `.ci/run` on
-a fresh clone of commit cf36b96. In that run the pump core and the error amplifier are their extracted
+a fresh clone of commit 257c95a. In that run the pump core and the error amplifier are their extracted
 layouts and the divider and output switch are schematics with estimated wire loads; the origin column says
 which. Rows with a range and no corner give the range over the three corners.
 
@@ -46,7 +46,7 @@ which. Rows with a range and no corner give the range over the three corners.
 | Output at code 16, 10 uA, untrimmed | 8.865 to 9.135 V at tt | 9.005 V | tt | extracted core and amplifier |
 | Output at code 16, every corner | 8.55 to 9.45 V | 9.005 to 9.016 V | fast_hot | extracted core and amplifier |
 | Output after trim, code held at -40 and 125 C | 8.865 to 9.135 V | 9.017 V | slow_cold, 125 C | extracted core and amplifier |
-| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.989 to 9.020 V | tt, 125 C | extracted core and amplifier |
+| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.989 to 9.022 V | tt, 125 C | extracted core and amplifier |
 | Untrimmed spread, sigma of six samples | reported | 41.3 mV | tt | extracted core and amplifier |
 | Ripple, peak to peak | at most 60 mV | 5.0 mV | slow_cold | extracted core and amplifier |
 | Start-up, EN to within 1% | at most 30 us | 14.0 us | fast_hot | extracted core and amplifier |
@@ -57,10 +57,10 @@ which. Rows with a range and no corner give the range over the three corners.
 | Output dip when SEL connects the electrode at 9 V | reported | 335 to 340 mV |  | extracted core and amplifier |
 | Output's rebound past its level after that dip | reported | 2.0 to 4.1% of the dip |  | extracted core and amplifier |
 | Output back within 0.1% after SEL rises | reported | 2.0 to 3.0 us |  | extracted core and amplifier |
-| Loop phase margin | at least 60 deg | 63.9 deg | slow_cold | extracted core and amplifier |
-| Loop crossover | reported | 172 to 225 kHz |  | extracted core and amplifier |
-| Loop gain margin | at least 6 dB (own row) | 26.9 dB | fast_hot | extracted core and amplifier |
-| Loop gain margin, PG-raising boost held on | at least 6 dB (own row) | 5.85 dB, missed | slow_cold | extracted core and amplifier |
+| Loop phase margin | at least 60 deg | 63.8 deg | slow_cold | extracted core and amplifier |
+| Loop crossover | reported | 173 to 225 kHz |  | extracted core and amplifier |
+| Loop gain margin | at least 6 dB (own row) | 27.1 dB | fast_hot | extracted core and amplifier |
+| Loop gain margin, PG-raising boost held on | at least 6 dB (own row) | 5.81 dB, missed | slow_cold | extracted core and amplifier |
 | Bias current after a 500 us supply ramp | at least 0.5 uA | 0.99 uA | tt | extracted core and amplifier |
 | Electrode charge to 90% | at most 2 us | 12 ns | fast_hot | extracted core and amplifier |
 | Electrode discharge below 0.5 V | at most 2 us | 22 ns | slow_cold | extracted core and amplifier |
@@ -152,9 +152,9 @@ The rows and items still open stand in `signoff/pending`, which CI prints. At th
 
 | Item | Best figure or state |
 |---|---|
-| Loop gain margin with the PG-raising boost held on | 5.85 dB at slow_cold against 6 dB; one-to-one mirrors or a shorter XRZ meet it but leave PG's upward slew under 0.5 V/us (`doc/failures.md`) |
+| Loop gain margin with the PG-raising boost held on | 5.81 dB at slow_cold against 6 dB; one-to-one mirrors or a shorter XRZ meet it but leave PG's upward slew under 0.5 V/us (`doc/failures.md`) |
 | Area of the whole macro | the pump core (52,505 um2) and the error amplifier (45,202 um2) are drawn |
 | Crossings outside the locked corners (`doc/crossings.md`) | see `signoff/pending` for the runs on the drawn amplifier |
 | Review of the amplifier change | gain margin with the boost held on; PG's climb from the clamp after its first jump is the boost's Miller slew, about 0.63 V/us at slow_cold (`doc/design_review.rst`) |
 | Divider, output switch and assembled macro | not drawn; their limits are copied from the lock |
-| Review of the first release | the whole run over 25 minutes and 150 CPU-minutes (37.8 min, 240 CPU-min); the divider's loaded flatness (`doc/design_review.rst`) |
+| Review of the first release | the whole run over 25 minutes and 150 CPU-minutes (33.2 min, 200 CPU-min); the divider's loaded flatness (`doc/design_review.rst`) |

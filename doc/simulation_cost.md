@@ -289,5 +289,10 @@ the phase margin, which is why the state comes first. With the boost held on `fb
 the window is 10 us: its gain margin read within 0.05 dB of the 50 kHz tones (5.82, 6.39 and 7.09 dB
 against 5.85, 6.42 and 7.04 dB in cf36b96).
 
+In the whole `.ci/run` of 257c95a on a fresh clone, `trim` took 54 minutes over its 18 runs (86 at
+cf36b96) and `ea_loop` 21 (35), the spec group 25.6 minutes instead of 30.5, and the whole run 33.2
+minutes and 200 CPU-minutes instead of 37.8 and 240 (README, cost table). Every drift row was met there,
+`loop_gain_drift` with -0.30 to -0.54 mV and the held runs' drift with -1.14 to +1.09 mV.
+
 Not cut: `stress` prints no drift, and its sequence ends 13 us after its last SEL edge; `loadstep` keeps
 its windows (above).
