@@ -382,9 +382,28 @@ Fix: the boost resized for its mismatch window (above: threshold 49 to 82 mV ove
 slow_cold on the extracted amplifier). `signoff sim` of `loadstep` at slow_cold from the states made
 again then read a 182 mV dip and 0.27% rebound.
 
-## Start-up drift at fast_cold on the extracted amplifier
+## A limit cycle near 1 MHz at fast_cold
 `make crossings` on 2026-12-25, with the pump core and the amplifier extracted, read -1.781 mV of final
 drift in `startup` at fast_cold (ff, 3.6 V, -40 C, high passives) against the ±1 mV row; the same run on
 the schematic amplifier read 1.075 mV on 2026-12-23, and the four other crossings read 0.41 mV or less.
-Start-up there took 18.2 us of the 60 us run. Cause not traced yet: no run with the loop's inner nodes
-saved was made at that crossing. Not fixed; a listed miss (pending `crossings`).
+The same deck run for 100 us with the loop's nodes saved (plain ngspice on that run's netlists, the
+divider and switch as schematics) showed why: from 20 us on the output never settles but swings 145 mV
+peak to peak in a limit cycle at 1.05 MHz, whose period averages carry 49 mV at the fundamental and
+18.5 mV at 2.1 MHz, with PG, VREG and V1 moving with it and hold and preset low. The drift row read one
+phase of that swing. The ripple limit of the specification is 60 mV peak to peak. These conditions are
+also those of `trim`'s held run at fast_hot, -40 C, whose waveform was not read.
+
+Four 40 us runs of the same deck narrowed it down (output swing from 25 to 40 us):
+
+| Variant | Output, peak to peak | Largest tone of its period averages above 500 kHz |
+|---|---|---|
+| As built | 158 mV | 1.07 MHz, 43.6 mV |
+| XCC doubled | 151 mV | 1.07 MHz, 43.3 mV |
+| XCC halved | 158 mV | 1.07 MHz, 44.6 mV |
+| 0.5 uA drawn out of UPX and out of DNX, meant to hold both boost sides off | 169 mV | 1.0 MHz, 41.3 mV |
+| PG held at its average, 2.497 V, by a bench source (loop open) | output still rising | 0.53 MHz, 0.15 mV |
+
+So the cycle needs the loop through the amplifier, but neither the Miller capacitor nor the boost sets
+it. Whether the UPX and DNX currents held the boost off was not read, and the cycle's frequency is also a
+tenth of the clock. Cause not traced yet. Not fixed: a listed miss (pending `crossings`).
+
