@@ -406,7 +406,7 @@ Four 40 us runs of the same deck narrowed it down (output swing from 25 to 40 us
 So the cycle needs the loop through the amplifier, but neither the Miller capacitor nor the boost sets
 it. Read in clock-period averages (60 to 63 us of the 100 us run), each cycle starts as FB falls through
 about 1.198 V: PG then rises from 2.50 to 2.66 V within two clock periods, against the sign that a low
-FB asks for, and CZ with it through XCC; VREG falls by 55 to 70 mV and the output by 70 to 80 mV in 0.2 us. PG then
+FB asks for, and CZ with it through XCC; VREG falls by 55 to 95 mV and the output by 70 to 80 mV in 0.2 us. PG then
 drops to 2.40 V, VREG rises to 2.02 V and the output returns 50 mV above its level and decays over
 0.6 us before the next kick. Whether the UPX and DNX currents held the boost off was not read, and the cycle's frequency is also a
 tenth of the clock. Cause not traced yet. Not fixed: a listed miss (pending `crossings`).
