@@ -170,8 +170,8 @@ rerunning its benches at tt and at crossings of the specification's ranges. The 
        zero (28 kHz) remained after that and was removed in part by halving XCC (A3 below). With 1.9 pF
        start-up takes 8.1 to 14.9 us at the three corners with at most 0.10 mV of final drift, and
        ``make crossings`` (``doc/crossings.md``, runs of 2026-12-25 on the extracted pump core and
-       amplifier) leaves -1.78 mV at fast_cold against 1 mV, the trace of a 1.05 MHz limit cycle there
-       (``doc/failures.md``, pending ``crossings``).
+       amplifier) leaves -1.78 mV at fast_cold against 1 mV, the trace of a 1.05 MHz limit cycle of the bias
+       start-up there (``doc/failures.md``, pending ``crossings``).
    * - F4
      - Benches did not show that they settled.
      - risk (every closed-loop row)
@@ -296,8 +296,9 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
        corner): 27.8, 28.6 and 26.9 dB; held on 6.4, 5.8 and 7.0 dB with 40, 36 and 45 deg (own rows
        ``gain_margin`` and ``gain_margin_boost``, at least 6 dB). Open: 5.8 dB at slow_cold, listed in
        ``signoff/pending``. At the fast_cold crossing the loop limit-cycles at 1.05 MHz with 145 mV peak
-       to peak at the output; it stays with XCC halved or doubled and with both boost sides meant to be
-       held off, and goes with PG held fixed, so its cause is not traced yet (``doc/failures.md``).
+       to peak at the output. It is the bias start-up's KICK node relaxing (XMSD too weak against the
+       PMOS stack there), not the boost: XMSD four times wider removed it in a diagnostic run
+       (``doc/failures.md``). Open until XMSD is widened and the states are made again.
    * - A3
      - The zero at 28 kHz leaves a slow tail (5 to 8.5 us) after a code change, a VREF step or a load
        step.

@@ -154,7 +154,7 @@ The rows and items still open stand in `signoff/pending`, which CI prints. At th
 |---|---|
 | Loop gain margin with the PG-raising boost held on | 5.81 dB at slow_cold against 6 dB; one-to-one mirrors or a shorter XRZ meet it but leave PG's upward slew under 0.5 V/us (`doc/failures.md`) |
 | Area of the whole macro | the pump core (52,505 um2) and the error amplifier (45,202 um2) are drawn |
-| Crossings outside the locked corners (`doc/crossings.md`) | at fast_cold (ff, 3.6 V, -40 C) the loop limit-cycles at 1.05 MHz, 145 mV peak to peak at the output (`doc/failures.md`) |
+| Crossings outside the locked corners (`doc/crossings.md`) | at fast_cold (ff, 3.6 V, -40 C) the amplifier's bias start-up relaxes at 1.05 MHz and the output swings 145 mV peak to peak (`doc/failures.md`) |
 | Review of the amplifier change | gain margin with the boost held on; PG's climb from the clamp after its first jump is the boost's Miller slew, about 0.63 V/us at slow_cold (`doc/design_review.rst`) |
 | Divider, output switch and assembled macro | not drawn; their limits are copied from the lock |
 | Review of the first release | the whole run over 25 minutes and 150 CPU-minutes (33.2 min, 200 CPU-min); the divider's loaded flatness (`doc/design_review.rst`) |

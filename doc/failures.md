@@ -393,7 +393,8 @@ peak to peak in a limit cycle at 1.05 MHz, whose period averages carry 49 mV at 
 phase of that swing. The ripple limit of the specification is 60 mV peak to peak. These conditions are
 also those of `trim`'s held run at fast_hot, -40 C, whose waveform was not read.
 
-Four 40 us runs of the same deck narrowed it down (output swing from 25 to 40 us):
+Runs of the same deck narrowed it down (output swing from 25 to 40 us; the first row is the 100 us run,
+the others ran 40 us):
 
 | Variant | Output, peak to peak | Largest tone of its period averages above 500 kHz |
 |---|---|---|
@@ -406,8 +407,19 @@ Four 40 us runs of the same deck narrowed it down (output swing from 25 to 40 us
 So the cycle needs the loop through the amplifier, but neither the Miller capacitor nor the boost sets
 it. Read in clock-period averages (60 to 63 us of the 100 us run), each cycle starts as FB falls through
 about 1.198 V: PG then rises from 2.50 to 2.66 V within two clock periods, against the sign that a low
-FB asks for, and CZ with it through XCC; VREG falls by 55 to 95 mV and the output by 70 to 80 mV in 0.2 us. PG then
-drops to 2.40 V, VREG rises to 2.02 V and the output returns 50 mV above its level and decays over
-0.6 us before the next kick. Whether the UPX and DNX currents held the boost off was not read, and the cycle's frequency is also a
-tenth of the clock. Cause not traced yet. Not fixed: a listed miss (pending `crossings`).
+FB asks for, and CZ with it through XCC; VREG falls by 55 to 95 mV and the output by 70 to 80 mV in 0.2
+us. PG then drops to 2.40 V, VREG rises to 2.02 V and the output returns 50 mV above its level and
+decays over 0.6 us before the next kick.
+
+A 30 us run with 34 of the amplifier's inner nets saved found the cause in the bias start-up. KICK,
+which XMSD (w=2 l=4, gate on NB) should hold low once IB flows, climbs from 0.25 to 1.0 V in the 0.4 us
+before each event, as the three l=20 PMOS above it out-pull XMSD at ff, 3.6 V, -40 C. XMST then pulls
+VBP down by 90 mV, the bias currents rise, the clamp's VCLS jumps from 1.56 to 1.94 V and lifts PG, NB
+rises, XMSD empties KICK to 0.18 V, and the bias relaxes again: a relaxation oscillator of the start-up
+circuit that the loop carries to the output. With XMSD four times wider (w=8 l=4) in the same extracted
+netlist and nothing else changed, KICK stayed at 25 mV, the tone above 500 kHz fell from 34 mV to 0.5 mV
+and the output's swing from 20 to 30 us from 171 to 37 mV, most of the rest being the start-up's own
+settling and the clock ripple. Not fixed yet: XMSD must be widened in the schematic and the drawing,
+with the amplifier's rows, the bias start-up fault and the settled states run again; until then a listed
+miss (pending `crossings`).
 
