@@ -60,7 +60,7 @@ def read_times(path):
 
 
 def read_jobs(path):
-    """How many runs ran at a time beside this one, as the Makefile wrote it from CROSSING_JOBS."""
+    """How many runs make ran at a time, this one among them, as the Makefile wrote it from CROSSING_JOBS."""
     text = (read_text(path) or "").strip()
     return int(text) if text.isdigit() and int(text) > 0 else None
 
