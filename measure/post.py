@@ -138,6 +138,20 @@ def startup(vectors):
     time, vout, enable = need(vectors, "time", "vout", "en")
     vdd = marker(vectors, "vdd_level")
     enabled = waveform.crossing(time, enable, vdd / 2, rising=True)
+    from_enable(time, vout, enabled)
+
+
+def restart(vectors):
+    """The start-up figures from EN's return after it was low, with the output still charged."""
+    time, vout, enable = need(vectors, "time", "vout", "en")
+    vdd = marker(vectors, "vdd_level")
+    disabled = waveform.crossing(time, enable, vdd / 2, rising=False)
+    enabled = waveform.crossing(time, enable, vdd / 2, rising=True, after=disabled)
+    figure("vout_enable_v", float(np.interp(enabled, time, vout)))
+    from_enable(time, vout, enabled)
+
+
+def from_enable(time, vout, enabled):
     centres, averages = waveform.period_average(time, vout, PERIOD, enabled)
     final = float(np.mean(averages[centres > time[-1] - 50 * PERIOD]))
     figure("final_v", final)
@@ -225,9 +239,9 @@ def stress_scan(vectors):
         print(f"worst {key[:-2]} at {device}, {phase} phase, t {when * 1e6:.3f} us")
 
 
-BENCHES = {"regulate": regulate, "startup": startup, "loadstep": loadstep,
+BENCHES = {"regulate": regulate, "startup": startup, "restart": restart, "loadstep": loadstep,
            "electrode": electrode, "stress": stress_scan}
-STARTED = ("regulate", "loadstep", "electrode")
+STARTED = ("regulate", "restart", "loadstep", "electrode")
 
 
 def main(arguments):

@@ -117,6 +117,46 @@ def test_startup_drift_shows_an_unsettled_end(capsys):
     assert slow["drift_mv"] > 0
 
 
+def restart_vectors(response, first=1e-6, fall=3e-6, rise=8e-6, stop=40e-6, low=8.8):
+    """EN rises at first, falls at fall and returns at rise; VOUT sags linearly to low meanwhile."""
+    time = np.linspace(0, stop, int(stop / PERIOD) * 20 + 1)
+    sag = 9.0 - (9.0 - low) * np.clip((time - fall) / (rise - fall), 0, 1)
+    recovery = low + (9.0 - low) * response(np.clip(time - rise, 0, None))
+    vout = np.where(time < rise, sag, recovery)
+    enabled = (time >= first) & ((time < fall) | (time >= rise))
+    return {"time": time, "v(vout)": vout, "v(en)": np.where(enabled, 3.3, 0.0),
+            "vdd_level": np.full_like(time, 3.3)}
+
+
+def test_restart_is_timed_from_the_return_of_en(capsys):
+    post.restart(restart_vectors(first_order(2e-6)))
+    found = figures(capsys)
+    assert found["vout_enable_v"] == pytest.approx(8.8, abs=1e-3)
+    assert found["settle_us"] == pytest.approx(2 * np.log(0.2 / 0.09), rel=0.03)
+    assert found["overshoot_pct"] < 1e-3
+    assert abs(found["drift_mv"]) < 0.05
+
+
+def test_restart_overshoot_of_a_known_response(capsys):
+    damping = 0.5
+    post.restart(restart_vectors(second_order(damping, 2 * math.pi * 200e3)))
+    peak = 0.2 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+    assert figures(capsys)["overshoot_pct"] == pytest.approx(100 * peak / 9.0, rel=0.03)
+
+
+def test_restart_without_en_falling_fails():
+    vectors = restart_vectors(first_order(), fall=50e-6, rise=60e-6)
+    with pytest.raises(waveform.MeasureError):
+        post.restart(vectors)
+
+
+def test_restart_without_en_vector_fails():
+    vectors = restart_vectors(first_order())
+    del vectors["v(en)"]
+    with pytest.raises(post.PostError):
+        post.restart(vectors)
+
+
 def loadstep_vectors(light_slope=0.0):
     time = np.linspace(0, 46e-6, 46 * 200 + 1)
     vout = np.full_like(time, 9.0) + light_slope * time
