@@ -298,7 +298,9 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
        ``signoff/pending``. At the fast_cold crossing the loop limit-cycles at 1.05 MHz with 145 mV peak
        to peak at the output. It is the bias start-up's KICK node relaxing (XMSD too weak against the
        PMOS stack there), not the boost: XMSD four times wider removed it in a diagnostic run
-       (``doc/failures.md``). Open until XMSD is widened and the states are made again.
+       (``doc/failures.md``). XMSD is now w=8 in the schematic and the drawing, and ``startup`` at
+       fast_cold reads -0.21 mV of final drift with no tone over 0.05 mV above 500 kHz; the other
+       crossings have not been run again.
    * - A3
      - The zero at 28 kHz leaves a slow tail (5 to 8.5 us) after a code change, a VREF step or a load
        step.

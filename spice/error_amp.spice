@@ -36,19 +36,22 @@ XMOFFN NB ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.12
 
 * BIAS START-UP
 * KICK is pulled up by a long PMOS stack (a few hundred nA) and pulled down once IB flows.
+* XMSD is w=8. At w=2 the stack out-pulled it at ff, 3.6 V, -40 C, and KICK relaxed at about 1 MHz,
+* kicking VBP through XMST and the output through the loop.
 XMSU1 KICK1 ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSU2 KICK2 ENB KICK1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSU3 KICK ENB KICK2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSD KICK NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSD KICK NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSOFF KICK ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMST VBP KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BIAS VALID AND POWER-UP HOLD
 * BIASOK is held low by XROK until a copy of IB lifts it, so the hold needs no bias of its own.
-* HOLD also rises while CLKOK is low.
+* HOLD also rises while CLKOK or EN is low. EN enters here so that the pass device is off within a
+* gate delay of EN falling, not once BIASOK has decayed.
 XMOK BIASOK VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XROK BIASOK VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=675
-XHOLDNAND BIASOK CLKOK HOLD VDD VSS error_amp_nand2 wn=0.42 wp=0.42 l=2
+XHOLDNAND BIASOK CLKOK EN HOLD VDD VSS error_amp_nand3 wn=0.42 wp=0.42 l=2
 
 * CLOCK WATCH
 * Each phase of CLK empties its own 0.2 pF, which a 0.2 uA copy of IB refills in about 1.5 us.
@@ -62,8 +65,6 @@ XMRESETB IDLEB CLKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 a
 XCIDLEA IDLEA VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCIDLEB IDLEB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCLKOK IDLEA IDLEB CLKOK VDD VSS error_amp_nor2 wn=0.42 wp=1 l=0.5
-XHOLDBUF HOLD HOLDB VDD VSS error_amp_inverter wn=0.42 wp=0.84 l=0.5
-XMHOLD PG HOLDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRESET TIMER
 * About 2 us from the end of the hold: 0.2 uA into 0.66 pF up to the inverter threshold.
@@ -73,6 +74,16 @@ XCTMR TMR VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 XPREINV TMR PRESETS VDD VSS error_amp_inverter wn=0.42 wp=0.42 l=2
 XPREB PRESETS PRESETB VDD VSS error_amp_inverter wn=0.42 wp=0.84 l=0.5
 XPREBUF PRESETB PRESET VDD VSS error_amp_inverter wn=0.42 wp=0.84 l=0.5
+
+* PASS GATE RELEASE
+* The hold resets TMR, so PRESET covers the hold as well. While it is high the pass gate PG is
+* parked at VDD and cut from the output stage's node PGI, and OV stops the clocks, so VREG keeps on
+* its 30 pF the level that the loop last set. The pump restarts only once PGI has been preset, with
+* the loop closed. With the clocks running during the preset, an output still charged was pumped
+* open loop from the replica's level and a restart at 1 uA overshot by 3 to 5%.
+XMHOLD PG PRESETB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRELN PG PRESETB PGI VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRELP PG PRESET PGI VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PG sits within 1 V of VDD at fast_hot, where XMRELN barely conducts
 
 * SOFT START
 * SS follows FB during the preset, then charges towards VREF with a 2.5 us time constant.
@@ -143,37 +154,37 @@ XMDZ V1 DNM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 * OUTPUT STAGE
 * XM6L limits the pull-down to about 8 uA, so the clamp never fights more than that.
 * XM7 is w=6, not 4. With V1 pulled low its current times XRZ then exceeds CZ's lead over V1, so CZ
-* rises with PG and PG leaves the clamp at several V/us. At w=4 PG rose at XM7's current over XCC,
+* rises with PGI and PGI leaves the clamp at several V/us. At w=4 PGI rose at XM7's current over XCC,
 * 0.45 V/us at ss, -40 C, 3.0 V with high resistance.
-XM6 PG V1 S6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6 PGI V1 S6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6L S6 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7 PG VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM7 PGI VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * MILLER COMPENSATION
 * XRZ (1.26 Mohm) and XCC (1.9 pF) put the zero near 56 kHz. With 3.9 pF the zero sat at 28 kHz and
 * the output crept back 29 mV over the 10 us after a load step at tt.
 XRZ V1 CZ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=220
-XCC1 CZ PG sky130_fd_pr__cap_mim_m3_1 w=30 l=15.92 ; two units for 30 by 32, the generator's limit being 30 um
-XCC2 CZ PG sky130_fd_pr__cap_mim_m3_1 w=30 l=15.92
+XCC1 CZ PGI sky130_fd_pr__cap_mim_m3_1 w=30 l=15.92 ; two units for 30 by 32, the generator's limit being 30 um
+XCC2 CZ PGI sky130_fd_pr__cap_mim_m3_1 w=30 l=15.92
 
 * OUTPUT CLAMP
-* The follower XMCL stops PG near VCLS, the lowest pass gate that slow_cold needs.
+* The follower XMCL stops PGI near VCLS, the lowest pass gate that slow_cold needs.
 * VCLS adds a gate-source drop to IB times XRCL, so it stays near 1.5 V over temperature.
 XMCP VCLG VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCR VCLG VCLG VCLS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCD VCLS VCLS VCLR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRCL VCLR VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=80
-XMCL VDD VCLG PG VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCL VDD VCLG PGI VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PG PRESET
-* During the preset PG is tied to the replica finger and V1 to a copy of the output stage,
-* so the Miller capacitor is left charged for PG at the replica level. The copy of the output stage is
+* PGI PRESET
+* During the preset PGI is tied to the replica finger and V1 to a copy of the output stage,
+* so the Miller capacitor is left charged for PGI at the replica level. The copy of the output stage is
 * enabled by TMR itself, so it stays on until XMV1 has opened.
 XMREP PRE PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMREPEN PRE PRESET PREN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMREPI PREN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPGN PG PRESET PRE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPGP PG PRESETB PRE VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPGN PGI PRESET PRE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPGP PGI PRESETB PRE VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG6EN PG6 TMR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG6P VG6 VBP PG6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; copy of XM7
 XMG6 VG6 VG6 SG6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -195,7 +206,7 @@ XMC6 CO2 CO1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 XMC7 CO2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OV OUTPUT
-XOVNOR CO2 HOLD OVB VDD VSS error_amp_nor2 wn=0.42 wp=1 l=0.5
+XOVNOR CO2 HOLD PRESET OVB VDD VSS error_amp_nor3 wn=0.42 wp=1 l=0.5
 XOVINV OVB OV VDD VSS error_amp_inverter wn=1 wp=2 l=0.5
 
 * DEEP N-WELL
@@ -217,9 +228,20 @@ XMPA MID A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.
 XMPB OUT B MID VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends error_amp_nor2
 
-.subckt error_amp_nand2 A B OUT VDD VSS wn=0.42 wp=0.42 l=0.5
-XMNA OUT A MID VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMNB MID B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.subckt error_amp_nand3 A B C OUT VDD VSS wn=0.42 wp=0.42 l=0.5
+XMNA OUT A MID1 VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB MID1 B MID2 VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNC MID2 C VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMPA OUT A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XMPB OUT B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends error_amp_nand2
+XMPC OUT C VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends error_amp_nand3
+
+.subckt error_amp_nor3 A B C OUT VDD VSS wn=0.42 wp=1 l=0.5
+XMNA OUT A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB OUT B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNC OUT C VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA MID1 A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB MID2 B MID1 VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPC OUT C MID2 VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends error_amp_nor3

@@ -136,7 +136,7 @@ The crossings of the specification's ranges are run by `make crossings` and reco
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V | supply and ground |
 | CLK | input | VDD logic | 10 MHz pump clock, 40 to 60% duty |
-| EN | input | VDD logic | high runs the pump; low gates the clocks and turns off the pass device and the bias |
+| EN | input | VDD logic | high runs the pump; low stops the clocks, turns the pass device off at once and the bias off, and VREG keeps its level; each rise restarts through the hold, the PG preset and the soft start |
 | VREF | input | 1.2 V | reference, about 10 kohm source, no DC current drawn |
 | TRIM4..TRIM0 | input | VDD logic | trim code, 16 nominal, a higher code gives a higher output |
 | SEL | input | VDD logic | high connects ELEC to VOUT, low grounds it |
@@ -151,7 +151,7 @@ The crossings of the specification's ranges are run by `make crossings` and reco
 | `spice/pump_core.spice` | three `cp_stage` and the `clk_driver` |
 | `spice/cp_stage.spice` | cross-coupled doubler, two 5 pF MIM |
 | `spice/clk_driver.spice` | clock gating, phase split on VREG, break-before-make plate drivers, pass PMOS, 30 pF VREG decoupling |
-| `spice/error_amp.spice` | Miller amplifier with nulling resistor, constant-gm bias and start-up, bias-free power-up hold, PG preset, soft start, output clamp, overvoltage comparator |
+| `spice/error_amp.spice` | Miller amplifier with nulling resistor, constant-gm bias and start-up, bias-free power-up hold, PG preset, pass-gate release, soft start, output clamp, overvoltage comparator |
 | `spice/fb_divider.spice` | res_xhigh_po string, 32 taps through an NMOS tree, overvoltage tap, VMID tap, compensating MIM ladder |
 | `spice/out_switch.spice` | stacked PMOS and NMOS switches on VMID cascodes, cascoded level shifter |
 

@@ -14,7 +14,7 @@ deep n-well.
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V | supply and ground |
 | CLK | input | VDD logic | 10 MHz pump clock, 40 to 60% duty |
-| EN | input | VDD logic | high runs the pump; low gates the clocks and turns off the pass device and the bias |
+| EN | input | VDD logic | high runs the pump; low stops the clocks, turns the pass device off at once and the bias off, and VREG keeps its level; each rise restarts through the hold, the PG preset and the soft start |
 | VREF | input | 1.2 V | reference, about 10 kohm source, no DC current drawn |
 | TRIM4..TRIM0 | input | VDD logic | trim code; a higher code gives a higher output, about 29 mV a code |
 | SEL | input | VDD logic | high connects ELEC to VOUT, low grounds it |
@@ -154,7 +154,7 @@ The rows and items still open stand in `signoff/pending`, which CI prints. At th
 |---|---|
 | Loop gain margin with the PG-raising boost held on | 5.81 dB at slow_cold against 6 dB; one-to-one mirrors or a shorter XRZ meet it but leave PG's upward slew under 0.5 V/us (`doc/failures.md`) |
 | Area of the whole macro | the pump core (52,505 um2) and the error amplifier (45,202 um2) are drawn |
-| Crossings outside the locked corners (`doc/crossings.md`) | at fast_cold (ff, 3.6 V, -40 C) the amplifier's bias start-up relaxes at 1.05 MHz and the output swings 145 mV peak to peak (`doc/failures.md`) |
+| Crossings outside the locked corners (`doc/crossings.md`) | at fast_cold (ff, 3.6 V, -40 C) the amplifier's bias start-up relaxed at 1.05 MHz, 145 mV peak to peak at the output, until XMSD was widened; the crossings have not been run again since (`doc/failures.md`) |
 | Review of the amplifier change | gain margin with the boost held on; PG's climb from the clamp after its first jump is the boost's Miller slew, about 0.63 V/us at slow_cold (`doc/design_review.rst`) |
 | Divider, output switch and assembled macro | not drawn; their limits are copied from the lock |
 | Review of the first release | the whole run over 25 minutes and 150 CPU-minutes (33.2 min, 200 CPU-min); the divider's loaded flatness (`doc/design_review.rst`) |

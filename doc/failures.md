@@ -419,7 +419,41 @@ rises, XMSD empties KICK to 0.18 V, and the bias relaxes again: a relaxation osc
 circuit that the loop carries to the output. With XMSD four times wider (w=8 l=4) in the same extracted
 netlist and nothing else changed, KICK stayed at 25 mV, the tone above 500 kHz fell from 34 mV to 0.5 mV
 and the output's swing from 20 to 30 us from 171 to 37 mV, most of the rest being the start-up's own
-settling and the clock ripple. Not fixed yet: XMSD must be widened in the schematic and the drawing,
-with the amplifier's rows, the bias start-up fault and the settled states run again; until then a listed
-miss (pending `crossings`).
+settling and the clock ripple. Fix: XMSD at w=8 l=4 in the schematic and the drawing, with the bias
+start-up fault written again for it. The settle run at ff, 3.6 V, -40 C of `make settled` then drifted
+0.000 mV over its last 5 us, against 7.99 mV with XMSD at w=2 and the netlists otherwise the same, and
+`signoff sim` of `startup` at fast_cold read -0.21 mV of final drift, 0.21% overshoot and 16.1 us, with no
+tone above 0.05 mV over 500 kHz in its period averages from 25 to 60 us. The other crossings have not
+been run again (pending `crossings`).
 
+
+## A restart with the output still charged overshot
+`signoff sim` of `restart` (extracted core and amplifier, 1 uA, EN low for 5 us) read 5.3% of overshoot at
+fast_hot, the output rising from 8.81 V when EN returned to a 9.50 V peak, and 1.4% at tt. EN low turned
+the bias off but left PG to the hold, which waited for BIASOK to decay. In the 0.4 us before it did, the
+pass device charged VREG from 1.87 to 2.6 V with nothing loading it, and the plate held at VREG lifted
+the output by 130 mV. At the next enable the preset then ran the pump open loop from that VREG.
+
+Three trials on copies of the extracted netlists at fast_hot, each a plain ngspice run of the restart
+deck with EN low for 5 us, did not meet the 2% row:
+
+| Variant | Peak over final |
+|---|---|
+| EN into the hold, VREG discharged while EN is low | 2.5% |
+| The same with SS held within the boost's threshold of FB | 3.1% |
+| EN into the hold, VREG kept | 3.2% |
+
+With VREG discharged the pump had to climb back through a region where it passes no charge. A sweep of
+the extracted pump core at fast_hot with VOUT held at 8.5 V drew 100 to 235 uA from VREG between about
+0.9 and 1.45 V and none into VOUT. VREG therefore stayed near 1 V until PG had wound 0.17 V below its
+running level, then jumped to 2.0 V, and the loop, which moves PG at about 25 mV/us below the boost's
+threshold, let the output run past. With VREG kept, the preset pumped the charged output open loop at the
+replica's level, which lies below the running PG at fast_hot, and the output was at 9.2 V before the loop
+closed.
+
+Fix: EN enters the hold's NAND, so the pass device is off within a gate delay of EN falling. While the
+preset is asserted, which covers the hold, XMHOLD parks the pass gate at VDD, XMRELN and XMRELP cut it
+from the output stage's node PGI, and OV stops the clocks. VREG keeps the level that the loop last set,
+and the pump restarts only once PGI is preset and the loop is closed. The same deck on the new netlists
+read 0.06% or less at the three corners for both EN-low times, and the ordinary start-up at fast_hot
+0.05%.
