@@ -44,7 +44,7 @@ OPEN with 48 of 49 spec items and 4 of 4 faults, the one own row missed being li
 | Start-up overshoot | under 2% | 0.37% (slow_cold) | `startup` |
 | Load step 1 to 10 uA, rebound | at most 15% | 0.27% (slow_cold) | `loadstep` |
 | Load regulation, 1 to 10 uA (reported) | | -0.02 to 0.68 mV | `loadstep` |
-| Line regulation, 3.0 to 3.6 V, tt (reported) | | 0.25 mV | `line` |
+| Line regulation, 3.0 to 3.6 V between settled outputs, tt (reported) | | 0.25 mV | `line` |
 | Loop phase margin, broken at the amplifier's input | at least 60 deg | 63.8 deg (slow_cold) | `ea_loop` |
 | Loop crossover (reported) | | 173 to 225 kHz | `ea_loop` |
 | Loop gain margin (own row) | at least 6 dB | 27.1 dB (fast_hot) | `ea_loop` |
@@ -63,7 +63,7 @@ OPEN with 48 of 49 spec items and 4 of 4 faults, the one own row missed being li
 | Drain-source | at most 11 V | 7.25 V | `stress` |
 | Junction | at most 11 V | 9.77 V | `stress` |
 | MIM voltage (reported) | | 8.14 V | `stress` |
-| Power-up peak of VOUT (own row) | at most 10.3 V | 9.50 V | `stress` |
+| Power-up peak of VOUT in 1 us, EN tied to VDD (own row) | at most 10.3 V | 9.50 V | `stress` |
 | Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.68 V | `stress` |
 | Model against transistors, regulated output at code 16 | at most 50 mV | -0.406 to -0.049 mV | `model` |
 | Sequencer bench on the model, failures | 0 | 0 of 124 cases | `sequencer_bench` |
@@ -136,7 +136,7 @@ The crossings of the specification's ranges are run by `make crossings` and reco
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V | supply and ground |
 | CLK | input | VDD logic | 10 MHz pump clock, 40 to 60% duty |
-| EN | input | VDD logic | high runs the pump; low stops the clocks, turns the pass device off at once and the bias off, and VREG keeps its level; each rise restarts through the hold, the PG preset and the soft start |
+| EN | input | VDD logic | high runs the pump; low stops the clocks, turns the pass device off at once and the bias off, and VREG keeps its level; each rise restarts through the hold, the PG preset and the soft start; raise it only once VDD has settled within 3.0 to 3.6 V |
 | VREF | input | 1.2 V | reference, about 10 kohm source, no DC current drawn |
 | TRIM4..TRIM0 | input | VDD logic | trim code, 16 nominal, a higher code gives a higher output |
 | SEL | input | VDD logic | high connects ELEC to VOUT, low grounds it |

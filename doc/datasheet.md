@@ -14,7 +14,7 @@ deep n-well.
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V | supply and ground |
 | CLK | input | VDD logic | 10 MHz pump clock, 40 to 60% duty |
-| EN | input | VDD logic | high runs the pump; low stops the clocks, turns the pass device off at once and the bias off, and VREG keeps its level; each rise restarts through the hold, the PG preset and the soft start |
+| EN | input | VDD logic | high runs the pump; low stops the clocks, turns the pass device off at once and the bias off, and VREG keeps its level; each rise restarts through the hold, the PG preset and the soft start; raise it only once VDD has settled within 3.0 to 3.6 V |
 | VREF | input | 1.2 V | reference, about 10 kohm source, no DC current drawn |
 | TRIM4..TRIM0 | input | VDD logic | trim code; a higher code gives a higher output, about 29 mV a code |
 | SEL | input | VDD logic | high connects ELEC to VOUT, low grounds it |
@@ -25,7 +25,7 @@ deep n-well.
 
 | Condition | Range |
 |---|---|
-| Supply VDD | 3.0 to 3.6 V |
+| Supply VDD | 3.0 to 3.6 V, settled |
 | Temperature | -40 to 125 C |
 | Clock | 10 MHz, 40 to 60% duty |
 | Reference VREF | 1.2 V |
@@ -53,7 +53,7 @@ which. Rows with a range and no corner give the range over the three corners.
 | Start-up overshoot | at most 2% | 0.37% | slow_cold | extracted core and amplifier |
 | Load step 1 to 10 uA, rebound of its deviation | at most 15% | 0.27% | slow_cold | extracted core and amplifier |
 | Load regulation, output at 10 uA less output at 1 uA | reported | -0.02 to 0.68 mV |  | extracted core and amplifier |
-| Line regulation, output at 3.6 V less output at 3.0 V, 10 uA | reported | 0.25 mV | tt only | extracted core and amplifier |
+| Line regulation, output at 3.6 V less output at 3.0 V, 10 uA, between settled outputs | reported | 0.25 mV | tt only | extracted core and amplifier |
 | Output dip when SEL connects the electrode at 9 V | reported | 335 to 340 mV |  | extracted core and amplifier |
 | Output's rebound past its level after that dip | reported | 2.0 to 4.1% of the dip |  | extracted core and amplifier |
 | Output back within 0.1% after SEL rises | reported | 2.0 to 3.0 us |  | extracted core and amplifier |
@@ -70,7 +70,7 @@ which. Rows with a range and no corner give the range over the three corners.
 | Drain-source voltage, any device | at most 11 V | 7.25 V | slow_cold, 3.6 V | extracted core and amplifier |
 | Junction reverse bias | at most 11 V | 9.77 V | slow_cold, 3.6 V | extracted core and amplifier |
 | Voltage across a MIM capacitor | reported | 8.12 to 8.14 V | 3.6 V | extracted core and amplifier |
-| Output peak at power-up in 1 us | at most 10.3 V | 9.50 V | slow_cold, 3.6 V | extracted core and amplifier |
+| Output peak at power-up in 1 us, EN tied to VDD | at most 10.3 V | 9.50 V | slow_cold, 3.6 V | extracted core and amplifier |
 | Output peak after a late clock and a clock gap | at most 10.3 V | 9.68 V | tt, 3.6 V | extracted core and amplifier |
 | Amplifier offset at FB, sigma of 30 samples | at most 5 mV | 3.89 mV | tt | extracted amplifier |
 | PG slew on a large error, up and down | at least 0.5 V/us | 7.98 and 41.7 V/us | slow_cold | extracted amplifier |
@@ -85,6 +85,12 @@ which. Rows with a range and no corner give the range over the three corners.
 | Pump core DRC errors (KLayout and Magic), LVS | 0, match | 0, match |  | layout |
 | Error amplifier area | reported | 45,202 um2 |  | layout |
 | Error amplifier DRC errors (KLayout and Magic), LVS | 0, match | 0, match |  | layout |
+
+The start-up figures are from EN with VDD settled. With EN high while VDD ramps more slowly than 1 us,
+the output follows the supply and its overshoot exceeds the 2% start-up limit.
+
+Line regulation is between settled outputs. The loop does not reject a change of VDD: the output
+follows it until the loop catches up, and a supply ramp of 0.05 V/us moved it by about 0.5 V.
 
 Figures of the whole run, the runs behind them and the per-bench CPU are in the README. The untrimmed
 spread is the sigma of six fixed-seed mismatch samples at tt, so it is a coarse estimate.
@@ -154,7 +160,7 @@ The rows and items still open stand in `signoff/pending`, which CI prints. At th
 |---|---|
 | Loop gain margin with the PG-raising boost held on | 5.81 dB at slow_cold against 6 dB; one-to-one mirrors or a shorter XRZ meet it but leave PG's upward slew under 0.5 V/us (`doc/failures.md`) |
 | Area of the whole macro | the pump core (52,505 um2) and the error amplifier (45,202 um2) are drawn |
-| Crossings outside the locked corners (`doc/crossings.md`) | at fast_cold (ff, 3.6 V, -40 C) the amplifier's bias start-up relaxed at 1.05 MHz, 145 mV peak to peak at the output, until XMSD was widened; the crossings have not been run again since (`doc/failures.md`) |
+| Crossings outside the locked corners (`doc/crossings.md`) | at fast_cold (ff, 3.6 V, -40 C) the amplifier's bias start-up relaxed at 1.05 MHz, 145 mV peak to peak at the output, until XMSD was widened, and the 1 to 10 uA load step also missed its 15% limit there; the crossings have not been run again since (`doc/failures.md`) |
 | Review of the amplifier change | gain margin with the boost held on; PG's climb from the clamp after its first jump is the boost's Miller slew, about 0.63 V/us at slow_cold (`doc/design_review.rst`) |
 | Divider, output switch and assembled macro | not drawn; their limits are copied from the lock |
 | Review of the first release | the whole run over 25 minutes and 150 CPU-minutes (33.2 min, 200 CPU-min); the divider's loaded flatness (`doc/design_review.rst`) |
