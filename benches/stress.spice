@@ -27,10 +27,8 @@ linearize
 write stress_power.raw
 alterparam phase=2
 reset
-* The sequence runs at reltol 3e-3: its worst figures and peaks moved by 5 mV or less against 1e-3, for
-* a third less CPU. The power-up phase keeps 1e-3, since its worst drain-source and junction figures are
-* spikes at the SEL edge that moved by up to 0.15 V.
-option reltol=3e-3
+* The sequence keeps reltol 1e-3. At 3e-3 the run at slow_cold stopped on a time step too small in the
+* divider's tree as the pump started after the preset.
 tran 1n 87u 0 5n uic
 linearize
 write stress.raw

@@ -457,3 +457,12 @@ from the output stage's node PGI, and OV stops the clocks. VREG keeps the level 
 and the pump restarts only once PGI is preset and the loop is closed. The same deck on the new netlists
 read 0.06% or less at the three corners for both EN-low times, and the ordinary start-up at fast_hot
 0.05%.
+
+## The stress sequence stopped at slow_cold at a looser tolerance
+With the pass gate parked and the clocks stopped through the preset, the pump in `stress` at slow_cold
+starts at 33.13 us, after the late clock's hold and a 3.1 us preset, with VOUT still at 36 mV. The
+sequence ran at reltol 3e-3 to save CPU, and there ngspice stopped at 33.13 us on a time step too small
+in a body node of the divider's tree (whole run of 9bdb771, and a plain ngspice run of its deck). Moving
+the SEL edge from 33 to 35 us did not help. Fix: the sequence runs at the deck's reltol of 1e-3, as the
+power-up phase does. At 1e-3 the same deck ran through with a power-up peak of 9.49 V, a sequence peak of
+9.67 V and 5.05 V of gate oxide.
