@@ -294,8 +294,9 @@ results in the last column are from ``signoff sim`` on the macro with the extrac
      - Schematic: gain margin 29.3, 28.4 and 28.8 dB at tt, slow_cold and fast_hot; with the boost held
        on at least 10.1, 8.3 and 12.0 dB. Amplifier extracted (``signoff sim`` of ``ea_loop``, one run a
        corner): 27.8, 28.6 and 26.9 dB; held on 6.4, 5.8 and 7.0 dB with 40, 36 and 45 deg (own rows
-       ``gain_margin`` and ``gain_margin_boost``, at least 6 dB). Open: 5.8 dB at slow_cold, listed in
-       ``signoff/pending``. At the fast_cold crossing the loop limit-cycles at 1.05 MHz with 145 mV peak
+       ``gain_margin`` and ``gain_margin_boost``, at least 6 dB). With the pass gate parked through the
+       preset and XMSD widened, the whole run of 5202dc3 read 6.6, 6.3 and 7.1 dB held on, so the row is
+       met. At the fast_cold crossing the loop limit-cycles at 1.05 MHz with 145 mV peak
        to peak at the output. It is the bias start-up's KICK node relaxing (XMSD too weak against the
        PMOS stack there), not the boost: XMSD four times wider removed it in a diagnostic run
        (``doc/failures.md``). XMSD is now w=8 in the schematic and the drawing, and ``startup`` at
@@ -399,8 +400,8 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - The boost threshold (about 46 mV) spreads 18 mV per side at ff, -40 C, 3.6 V, near the electrode
        edge's 42 to 47 mV at FB.
      - risk (stability over mismatch)
-     - The window by device area (A1); the loop held stable with the boost on (A2, 5.8 dB at slow_cold
-       extracted, open). At code 31 the
+     - The window by device area (A1); the loop held stable with the boost on (A2, 6.3 dB at slow_cold
+       extracted in the whole run of 5202dc3). At code 31 the
        PG-raising threshold (61 to 69 mV, 55 mV at ff, -40 C, 3.6 V) lies above the overvoltage trip
        (about 57 mV), so the comparator acts first except near ff, -40 C.
      - Threshold and margins as A1 and A2. ``stress`` at the three corners: output peaks 9.46 to 9.50 V
@@ -440,14 +441,20 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - The whole ``.ci/run`` took 35.4 minutes and 200 to 210 CPU-minutes.
      - risk (CI time)
      - Shorter windows where the printed drift shows the figure settled, runs that stop once settled, the
-       ``stress`` sequence at reltol 3e-3, the ``electrode`` clock stopped with EN low, the CZ fault on
+       ``stress`` sequence at reltol 3e-3 (back at 1e-3 since 3d14e59), the ``electrode`` clock stopped with EN low, the CZ fault on
        one corner (``doc/simulation_cost.md``).
      - ``.ci/run`` on a fresh clone of a752b67: 24.8 minutes on 8 cores and 162 minutes of user CPU, spec group
        21 minutes, planted faults 3.1 minutes, both configurations SIGNOFF PASS (README). With the
        amplifier drawn and the held-on boost run (cf36b96): 37.8 minutes and 240 CPU-minutes, spec group
        30.5 minutes (``doc/simulation_cost.md``). With ``trim`` and ``ea_loop`` cut to their settling
        (``.ci/run`` on a fresh clone of 257c95a): 33.2 minutes and 200 CPU-minutes, spec group 25.6
-       minutes. Open (``release_review``).
+       minutes. With the ``restart`` bench and the ``stress`` sequence back at reltol 1e-3 (5202dc3):
+       46.4 minutes and 296 CPU-minutes, spec group 38.4 minutes. Open (``release_review``).
+   * - G9
+     - fast_hot, 1 uA, EN low 5 us and back: the output still charged overshoots 5.3%.
+     - blocks sign-off (start-up)
+     - EN raises the hold; pass gate parked, clocks stopped through hold and preset.
+     - ``restart``: at most 0.065% (whole run of 5202dc3).
    * - L1
      - A state made on one netlist is applied to another without a word once a block is redrawn.
      - blocks the closed-loop rows once drawn
@@ -464,7 +471,7 @@ specification, the plan, the locks and the files. Items not built yet stand in `
      - risk (CI on 2 cores)
      - The cuts of G8 first; the rate with the amplifier extracted measured in the whole run of cf36b96:
        each closed-loop run 20 to 50% slower (``regulate`` 4.8 to 5.1 min a run against 3.7 to 4.0).
-     - Open (``release_review``): 200 CPU-minutes with two blocks drawn (257c95a), against 150.
+     - Open (``release_review``): 296 CPU-minutes with two blocks drawn (5202dc3), against 150.
    * - L3
      - Common centroid moves no simulated sigma, and five sigma clear of the electrode edge lies above
        the overvoltage trip at code 31.

@@ -22,59 +22,61 @@ grounds it. Every device is a g5v0d10v5 transistor, and every NMOS sits in deep 
 
 ## Results
 
-Figures from the whole sign-off run of `.ci/run` on a fresh clone of commit 257c95a (2026-12-25, empty HOME),
+Figures from the whole sign-off run of `.ci/run` on a fresh clone of commit 5202dc3 (2026-12-25, empty HOME),
 with the pump core and the error amplifier as their extracted layouts and the divider and output switch as
-schematics, at the worst of the three corners unless the row names a corner. It exited 0:
-`signoff/pump_core.toml` and `signoff/error_amp.toml` ended SIGNOFF PASS, and `signoff/alfhiv.toml` SIGNOFF
-OPEN with 48 of 49 spec items and 4 of 4 faults, the one own row missed being listed in `signoff/pending`
-(`gain_margin_boost`). The items still open stand in `signoff/pending`.
+schematics, at the worst of the three corners unless the row names a corner. It exited 0, and
+`signoff/pump_core.toml`, `signoff/error_amp.toml` and `signoff/alfhiv.toml` (52 of 52 spec items, 4 of 4
+faults) each ended SIGNOFF PASS. The parts not built yet stand in `signoff/pending`.
 
 | Figure | Specification | Whole run, worst corner | Bench |
 |---|---|---|---|
 | Output at code 16, 10 uA, tt | 8.865 to 9.135 V | 9.005 V | `regulate` |
-| Output at code 16, every corner | 8.55 to 9.45 V | 9.005 to 9.016 V | `regulate` |
+| Output at code 16, every corner | 8.55 to 9.45 V | 9.004 to 9.016 V | `regulate` |
 | Ripple, peak to peak | at most 60 mV | 5.0 mV (slow_cold) | `regulate` |
 | Supply current, tt | at most 250 uA | 103.7 uA | `regulate` |
 | Efficiency, tt (stretch) | at least 20% | 26.3% | `regulate` |
-| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0.10 to 0.61%, 4.7 to 9.0 us | `regulate` |
-| Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 9.004 to 9.017 V (slow_cold, 125 C) | `trim` |
-| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.989 to 9.022 V | `trim` |
-| Untrimmed spread, sigma of six samples (reported) | | 41.3 mV | `trim` |
-| Start-up to 1% | at most 30 us | 14.0 us (fast_hot) | `startup` |
+| 10 mV VREF step, overshoot and settling to 5% (reported) | | 0.06 to 0.98%, 4.6 to 9.2 us | `regulate` |
+| Output after trim, held at -40 and 125 C | 8.865 to 9.135 V | 9.004 to 9.018 V (slow_cold, 125 C) | `trim` |
+| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.987 to 9.020 V | `trim` |
+| Untrimmed spread, sigma of six samples (reported) | | 74.3 mV | `trim` |
+| Start-up to 1% | at most 30 us | 15.0 us (fast_hot) | `startup` |
 | Start-up overshoot | under 2% | 0.37% (slow_cold) | `startup` |
-| Load step 1 to 10 uA, rebound | at most 15% | 0.27% (slow_cold) | `loadstep` |
-| Load regulation, 1 to 10 uA (reported) | | -0.02 to 0.68 mV | `loadstep` |
-| Line regulation, 3.0 to 3.6 V between settled outputs, tt (reported) | | 0.25 mV | `line` |
-| Loop phase margin, broken at the amplifier's input | at least 60 deg | 63.8 deg (slow_cold) | `ea_loop` |
-| Loop crossover (reported) | | 173 to 225 kHz | `ea_loop` |
+| Restart at 1 uA after EN low for 5 or 20 us, to 1% (own row) | at most 30 us | 10.7 us (fast_hot, 20 us) | `restart` |
+| Restart overshoot, same (own row) | under 2% | 0.065% (slow_cold, 20 us) | `restart` |
+| Output when EN returns (reported) | | 7.36 to 8.68 V | `restart` |
+| Load step 1 to 10 uA, rebound | at most 15% | 0.32% (slow_cold) | `loadstep` |
+| Load regulation, 1 to 10 uA (reported) | | 0.36 to 0.67 mV | `loadstep` |
+| Line regulation, 3.0 to 3.6 V between settled outputs, tt (reported) | | 0.47 mV | `line` |
+| Loop phase margin, broken at the amplifier's input | at least 60 deg | 64.4 deg (slow_cold) | `ea_loop` |
+| Loop crossover (reported) | | 174 to 225 kHz | `ea_loop` |
 | Loop gain margin (own row) | at least 6 dB | 27.1 dB (fast_hot) | `ea_loop` |
-| Loop gain margin with the boost held on (own row) | at least 6 dB | 5.81 dB (slow_cold), missed | `ea_loop` |
-| Phase margin with the boost held on (reported) | | 35.5 to 41.7 deg | `ea_loop` |
-| Output drift over the loop gain's window (own row) | within 2 mV | -0.54 mV (tt) | `ea_loop` |
-| Amplifier offset, sigma of 30 samples (own row) | at most 5 mV | 3.9 mV | `amplifier` |
-| PG slew up and down on a large error (own rows) | at least 0.5 V/us | 7.98 V/us (slow_cold) and 41.7 V/us (slow_cold) | `amplifier` |
+| Loop gain margin with the boost held on (own row) | at least 6 dB | 6.32 dB (slow_cold) | `ea_loop` |
+| Phase margin with the boost held on (reported) | | 38.4 to 44.7 deg | `ea_loop` |
+| Output drift over the loop gain's window (own row) | within 2 mV | -0.62 mV (fast_hot) | `ea_loop` |
+| Amplifier offset, sigma of 30 samples (own row) | at most 5 mV | 3.2 mV | `amplifier` |
+| PG slew up and down on a large error (own rows) | at least 0.5 V/us | 8.79 V/us (slow_cold) and 42.7 V/us (slow_cold) | `amplifier` |
 | Input tail's current against a saturated copy, ss, 125 C, 3.0 V (own row) | at least 90% | 97.3% | `amplifier` |
-| Boost threshold, sigma over mean of 30 samples, tt (own rows) | at most 0.2 | 0.093 and 0.102 | `boost` |
+| Boost threshold, sigma over mean of 30 samples, tt (own rows) | at most 0.2 | 0.102 and 0.066 | `boost` |
 | Bias after a slow supply ramp | at least 0.5 uA | 0.99 uA | `bias_startup` |
 | Electrode charge to 90% | at most 2 us | 12 ns | `electrode` |
 | Electrode discharge below 0.5 V | at most 2 us | 22 ns, 12 ns with EN low | `electrode` |
-| Output dip, rebound and recovery to 0.1% when SEL rises (reported) | | 335 to 340 mV, 2.0 to 4.1%, 2.0 to 3.0 us | `electrode` |
-| Gate oxide, 3.6 V, code 31 | at most 5.5 V | 5.06 V | `stress` |
-| Drain-source | at most 11 V | 7.25 V | `stress` |
-| Junction | at most 11 V | 9.77 V | `stress` |
+| Output dip, rebound and recovery to 0.1% when SEL rises (reported) | | 335 to 339 mV, 1.9 to 4.0%, 1.7 to 3.0 us | `electrode` |
+| Gate oxide, 3.6 V, code 31 | at most 5.5 V | 5.05 V | `stress` |
+| Drain-source | at most 11 V | 7.22 V | `stress` |
+| Junction | at most 11 V | 9.73 V | `stress` |
 | MIM voltage (reported) | | 8.14 V | `stress` |
-| Power-up peak of VOUT in 1 us, EN tied to VDD (own row) | at most 10.3 V | 9.50 V | `stress` |
-| Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.68 V | `stress` |
-| Model against transistors, regulated output at code 16 | at most 50 mV | -0.406 to -0.049 mV | `model` |
+| Power-up peak of VOUT in 1 us, EN tied to VDD (own row) | at most 10.3 V | 9.49 V | `stress` |
+| Peak after a late clock and a clock gap (own row) | at most 10.3 V | 9.67 V | `stress` |
+| Model against transistors, regulated output at code 16 | at most 50 mV | -0.04 to 0.009 mV | `model` |
 | Sequencer bench on the model, failures | 0 | 0 of 124 cases | `sequencer_bench` |
 | Sequencer unknown outputs after reset (Icarus) | 0 | 0 | `sequencer_reset` |
 | Sequencer routing violations | 0 | 0 | `sequencer_flow` |
 | Sequencer setup and hold slack, 5% derate | at least 0 ns | 58.2 ns (ss), 0.28 ns (ff) | `sequencer_flow` |
 
 Every drift and restart row is met in the same run, the held runs of the six mismatch samples included
-(-1.14 to +1.09 mV over their last 6 us), and the four planted faults of `alfhiv.toml` are caught: the CZ preset fault by
-function_typical (8.333 V at tt), the bias start-up fault by bias_startup (no bias current), the trim MSB
-fault by model_agreement (460 to 475 mV) and the sequencer fault by sequencer_bench (85 failures). The
+(-1.09 to +1.04 mV over their last 6 us), and the four planted faults of `alfhiv.toml` are caught: the CZ preset fault by
+function_typical (8.325 V at tt), the bias start-up fault by bias_startup (no bias current), the trim MSB
+fault by model_agreement (461 to 476 mV) and the sequencer fault by sequencer_bench (85 failures). The
 model bench's own rows hold too: its transistor loop's VREF step fits a second-order step at every corner,
 and the model settles.
 
@@ -91,37 +93,39 @@ holds the PG-raising boost on, whose figures end in `_boost` (there `fbase` is 1
 must follow the crossover so that the tones still bracket it, and `tauslow` the slowest settling. The
 script fails when no falling crossing lies between the tones.
 
-Elapsed time of each run in the whole run of 257c95a, on an 8-core machine running eight at a time, which
+Elapsed time of each run in the whole run of 5202dc3, on an 8-core machine running eight at a time, which
 bounds its CPU time from above (each run folder's first to last file):
 
-| Bench | Runs | Simulated | Elapsed a run | All runs | At cf36b96 |
+| Bench | Runs | Simulated | Elapsed a run | All runs | At 257c95a |
 |---|---|---|---|---|---|
-| `trim` | 18 | 11 to 25 us in two runs and two probes, each stopping once settled | 1.7 to 4.2 min | 54 min | 86 min |
-| `stress` | 3 | 107 us, the sequence at reltol 3e-3 | 7.9 to 8.8 min | 25 min | 23 min |
-| `loadstep` | 3 | 52 us | 7.6 to 7.9 min | 23 min | 23 min |
-| `ea_loop` | 3 | 28 us as built and 18 us with the boost held on, from the settled state | 6.9 to 7.2 min | 21 min | 35 min |
-| `startup` | 3 | 40 to 60 us, stopping once settled | 6.0 to 8.2 min | 21 min | 22 min |
-| `regulate` | 3 | 28 us | 4.1 to 4.4 min | 13 min | 15 min |
-| `electrode` | 3 | 76 us, the clock stopped after EN falls | 3.9 to 4.0 min | 12 min | 11 min |
-| `model` | 3 | block runs, an 8 us closed loop and its VREF step | 3.4 to 3.7 min | 11 min | 9 min |
-| `amplifier` | 34 | 37 us, amplifier alone | 0.1 to 0.2 min | 4.8 min | 4.3 min |
-| `sequencer_flow` | 1 | OpenROAD flow on 3 cores | 2.0 min | 2.0 min | 1.6 min |
-| `line` | 1 | two 8 us runs from settled states at 3.0 and 3.6 V | 1.9 min | 1.9 min | 1.8 min |
-| `sequencer_bench` | 1 | Icarus | 1.4 min | 1.4 min | 1.2 min |
-| `boost` | 30 | DC sweep, amplifier alone | under 0.1 min | 1.0 min | 0.9 min |
+| `trim` | 18 | 11 to 25 us in two runs and two probes, each stopping once settled | 2.1 to 7.4 min | 82 min | 54 min |
+| `restart` | 6 | 2 us, EN low for 5 or 20 us, then 20 to 50 us, stopping once settled | 4.7 to 7.5 min | 38 min | |
+| `stress` | 3 | 107 us at reltol 1e-3 | 9.6 to 10.4 min | 30 min | 25 min |
+| `startup` | 3 | 40 to 60 us, stopping once settled | 8.9 to 10.7 min | 30 min | 21 min |
+| `loadstep` | 3 | 52 us | 9.3 to 10.1 min | 29 min | 23 min |
+| `ea_loop` | 3 | 28 us as built and 18 us with the boost held on, from the settled state | 7.1 to 8.6 min | 24 min | 21 min |
+| `regulate` | 3 | 28 us | 5.1 to 5.8 min | 16 min | 13 min |
+| `electrode` | 3 | 76 us, the clock stopped after EN falls | 3.7 to 3.9 min | 12 min | 12 min |
+| `model` | 3 | block runs, an 8 us closed loop and its VREF step | 3.1 to 3.8 min | 10 min | 11 min |
+| `amplifier` | 34 | 37 us, amplifier alone | 0.1 to 0.2 min | 4.4 min | 4.8 min |
+| `line` | 1 | two 8 us runs from settled states at 3.0 and 3.6 V | 2.0 min | 2.0 min | 1.9 min |
+| `sequencer_flow` | 1 | OpenROAD flow on 3 cores | 1.5 min | 1.5 min | 2.0 min |
+| `sequencer_bench` | 1 | Icarus | 1.0 min | 1.0 min | 1.4 min |
+| `boost` | 30 | DC sweep, amplifier alone | under 0.1 min | 1.0 min | 1.0 min |
 | `bias_startup` | 3 | 540 us, no clock | 0.1 min | 0.3 min | 0.3 min |
 | `sequencer_reset` | 1 | Icarus | under 0.1 min | | |
 
-The spec group took 25.6 minutes of the run and the planted faults 6.2 minutes. The whole `.ci/run` (tests,
-layout, the three sign-offs with their planted faults) took 33.2 minutes and 200 minutes of user CPU,
-with layout work on other blocks sharing the machine for part of it, against 37.8 minutes and 240 at
-cf36b96: still over the 25 minutes and 150 CPU-minutes that the review asks
-for (`signoff/pending`, `release_review`). The cut came from `trim` and `ea_loop`, whose windows now end
-where their printed drift shows the figure settled. The drawn amplifier made each closed-loop run 20 to 50%
-slower than with its schematic (`regulate` 3.7 to 4.0 min a run at a752b67), and the held-on boost run
-doubled `ea_loop`. Where the time went and what each cut saved is in `doc/simulation_cost.md`.
+The spec group took 38.4 minutes of the run and the planted faults 6.7 minutes. The whole `.ci/run` (tests,
+layout, the three sign-offs with their planted faults) took 46.4 minutes and 296 minutes of user CPU,
+against 33.2 minutes and 200 at 257c95a: over the 30 minutes of the project's CI budget and the 25 minutes
+and 150 CPU-minutes that the review asks for (`signoff/pending`, `release_review`). The rise came from
+the `restart` bench (38 CPU-minutes) and the `stress` sequence back at reltol 1e-3, and each run's elapsed
+time grew with the longer contention for the cores, `trim` most of all. The drawn amplifier made each
+closed-loop run 20 to 50% slower than with its schematic (`regulate` 3.7 to 4.0 min a run at a752b67),
+and the held-on boost run doubled `ea_loop`. Where the time went and what each cut saved is in
+`doc/simulation_cost.md`.
 
-The benches that start near their operating point (`regulate`, `electrode`, `loadstep`, `trim`, and the
+The benches that start near their operating point (`regulate`, `electrode`, `loadstep`, `restart`, `trim`, and the
 closed loop of `model`) start from settled states in `tests/cases/`, which `make settled` regenerates
 from the `settle` bench at the corners of `signoff/records/settle.toml`. A state is taken only at the
 corner that made it and on the netlists that made it: at any other corner the bench starts from EN
@@ -291,13 +295,13 @@ units each, three rows of three in series, drawn as the schematic's nine instanc
 | Figure | Specification | Extracted |
 |---|---|---|
 | DRC errors, KLayout deck and Magic full rules | 0 | 0 and 0 |
-| LVS | match | 143 devices and 9 ports match |
-| PG slew upwards on a large error, slow_cold | at least 0.5 V/us | 7.98 V/us |
-| Same at tt and fast_hot (reported) | | 10.5 and 12.7 V/us |
-| Area | reported | 45,202 um2 |
-| Extracted wiring capacitance | reported | 5.31 pF |
+| LVS | match | 147 devices and 9 ports match |
+| PG slew upwards on a large error, slow_cold | at least 0.5 V/us | 8.79 V/us |
+| Same at tt and fast_hot (reported) | | 10.7 and 12.6 V/us |
+| Area | reported | 47,126 um2 |
+| Extracted wiring capacitance | reported | 5.55 pF |
 
-Figures from `signoff/error_amp.toml` in the whole run of cf36b96, extracted. The slew rows read PG's
+Figures from `signoff/error_amp.toml` in the whole run of 5202dc3, extracted. The slew rows read PG's
 first jump off the clamp; after it PG climbs at the boost's current over XCC, about 0.63 V/us at
 slow_cold, so the row's margin is smaller than its figure (`doc/failures.md`). The first drawing, with
 the boost's single devices, read 0.92 V/us at slow_cold against 1.01 V/us on its schematic: besides

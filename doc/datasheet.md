@@ -37,53 +37,55 @@ deep n-well.
 
 Unless a row says otherwise, each figure is the worst of the tt, slow_cold (ss, 3.0 V, -40 C, low
 passives) and fast_hot (ff, 3.6 V, 125 C, high passives) corners in the whole sign-off run of `.ci/run` on
-a fresh clone of commit 257c95a. In that run the pump core and the error amplifier are their extracted
+a fresh clone of commit 5202dc3. In that run the pump core and the error amplifier are their extracted
 layouts and the divider and output switch are schematics with estimated wire loads; the origin column says
 which. Rows with a range and no corner give the range over the three corners.
 
 | Figure | Limit | Worst value | Worst corner | Origin |
 |---|---|---|---|---|
 | Output at code 16, 10 uA, untrimmed | 8.865 to 9.135 V at tt | 9.005 V | tt | extracted core and amplifier |
-| Output at code 16, every corner | 8.55 to 9.45 V | 9.005 to 9.016 V | fast_hot | extracted core and amplifier |
-| Output after trim, code held at -40 and 125 C | 8.865 to 9.135 V | 9.017 V | slow_cold, 125 C | extracted core and amplifier |
-| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.989 to 9.022 V | tt, 125 C | extracted core and amplifier |
-| Untrimmed spread, sigma of six samples | reported | 41.3 mV | tt | extracted core and amplifier |
+| Output at code 16, every corner | 8.55 to 9.45 V | 9.004 to 9.016 V | fast_hot | extracted core and amplifier |
+| Output after trim, code held at -40 and 125 C | 8.865 to 9.135 V | 9.018 V | slow_cold, 125 C | extracted core and amplifier |
+| Output after trim, six mismatch samples | 8.865 to 9.135 V | 8.987 to 9.020 V | tt, 125 C | extracted core and amplifier |
+| Untrimmed spread, sigma of six samples | reported | 74.3 mV | tt | extracted core and amplifier |
 | Ripple, peak to peak | at most 60 mV | 5.0 mV | slow_cold | extracted core and amplifier |
-| Start-up, EN to within 1% | at most 30 us | 14.0 us | fast_hot | extracted core and amplifier |
+| Start-up, EN to within 1% | at most 30 us | 15.0 us | fast_hot | extracted core and amplifier |
 | Start-up overshoot | at most 2% | 0.37% | slow_cold | extracted core and amplifier |
-| Load step 1 to 10 uA, rebound of its deviation | at most 15% | 0.27% | slow_cold | extracted core and amplifier |
-| Load regulation, output at 10 uA less output at 1 uA | reported | -0.02 to 0.68 mV |  | extracted core and amplifier |
-| Line regulation, output at 3.6 V less output at 3.0 V, 10 uA, between settled outputs | reported | 0.25 mV | tt only | extracted core and amplifier |
-| Output dip when SEL connects the electrode at 9 V | reported | 335 to 340 mV |  | extracted core and amplifier |
-| Output's rebound past its level after that dip | reported | 2.0 to 4.1% of the dip |  | extracted core and amplifier |
-| Output back within 0.1% after SEL rises | reported | 2.0 to 3.0 us |  | extracted core and amplifier |
-| Loop phase margin | at least 60 deg | 63.8 deg | slow_cold | extracted core and amplifier |
-| Loop crossover | reported | 173 to 225 kHz |  | extracted core and amplifier |
+| Restart at 1 uA after EN low for 5 or 20 us, to within 1% | at most 30 us (own row) | 10.7 us | fast_hot, 20 us | extracted core and amplifier |
+| Restart overshoot, same | at most 2% (own row) | 0.065% | slow_cold, 20 us | extracted core and amplifier |
+| Load step 1 to 10 uA, rebound of its deviation | at most 15% | 0.32% | slow_cold | extracted core and amplifier |
+| Load regulation, output at 10 uA less output at 1 uA | reported | 0.36 to 0.67 mV |  | extracted core and amplifier |
+| Line regulation, output at 3.6 V less output at 3.0 V, 10 uA, between settled outputs | reported | 0.47 mV | tt only | extracted core and amplifier |
+| Output dip when SEL connects the electrode at 9 V | reported | 335 to 339 mV |  | extracted core and amplifier |
+| Output's rebound past its level after that dip | reported | 1.9 to 4.0% of the dip |  | extracted core and amplifier |
+| Output back within 0.1% after SEL rises | reported | 1.7 to 3.0 us |  | extracted core and amplifier |
+| Loop phase margin | at least 60 deg | 64.4 deg | slow_cold | extracted core and amplifier |
+| Loop crossover | reported | 174 to 225 kHz |  | extracted core and amplifier |
 | Loop gain margin | at least 6 dB (own row) | 27.1 dB | fast_hot | extracted core and amplifier |
-| Loop gain margin, PG-raising boost held on | at least 6 dB (own row) | 5.81 dB, missed | slow_cold | extracted core and amplifier |
+| Loop gain margin, PG-raising boost held on | at least 6 dB (own row) | 6.32 dB | slow_cold | extracted core and amplifier |
 | Bias current after a 500 us supply ramp | at least 0.5 uA | 0.99 uA | tt | extracted core and amplifier |
 | Electrode charge to 90% | at most 2 us | 12 ns | fast_hot | extracted core and amplifier |
 | Electrode discharge below 0.5 V | at most 2 us | 22 ns | slow_cold | extracted core and amplifier |
 | Supply current at 10 uA, tt | at most 250 uA | 103.7 uA | tt | extracted core and amplifier |
 | Efficiency at 10 uA, tt | at least 20% | 26.3% | tt | extracted core and amplifier |
-| Gate-oxide voltage, any device | at most 5.5 V | 5.06 V | slow_cold, 3.6 V | extracted core and amplifier |
-| Drain-source voltage, any device | at most 11 V | 7.25 V | slow_cold, 3.6 V | extracted core and amplifier |
-| Junction reverse bias | at most 11 V | 9.77 V | slow_cold, 3.6 V | extracted core and amplifier |
+| Gate-oxide voltage, any device | at most 5.5 V | 5.05 V | slow_cold, 3.6 V | extracted core and amplifier |
+| Drain-source voltage, any device | at most 11 V | 7.22 V | slow_cold, 3.6 V | extracted core and amplifier |
+| Junction reverse bias | at most 11 V | 9.73 V | slow_cold, 3.6 V | extracted core and amplifier |
 | Voltage across a MIM capacitor | reported | 8.12 to 8.14 V | 3.6 V | extracted core and amplifier |
-| Output peak at power-up in 1 us, EN tied to VDD | at most 10.3 V | 9.50 V | slow_cold, 3.6 V | extracted core and amplifier |
-| Output peak after a late clock and a clock gap | at most 10.3 V | 9.68 V | tt, 3.6 V | extracted core and amplifier |
-| Amplifier offset at FB, sigma of 30 samples | at most 5 mV | 3.89 mV | tt | extracted amplifier |
-| PG slew on a large error, up and down | at least 0.5 V/us | 7.98 and 41.7 V/us | slow_cold | extracted amplifier |
-| Boost threshold, sigma over mean of 30 samples | at most 0.2 (own row) | 0.093 and 0.102 | tt | extracted amplifier |
+| Output peak at power-up in 1 us, EN tied to VDD | at most 10.3 V | 9.49 V | slow_cold, 3.6 V | extracted core and amplifier |
+| Output peak after a late clock and a clock gap | at most 10.3 V | 9.67 V | slow_cold, 3.6 V | extracted core and amplifier |
+| Amplifier offset at FB, sigma of 30 samples | at most 5 mV | 3.16 mV | tt | extracted amplifier |
+| PG slew on a large error, up and down | at least 0.5 V/us | 8.79 and 42.7 V/us | slow_cold | extracted amplifier |
+| Boost threshold, sigma over mean of 30 samples | at most 0.2 (own row) | 0.102 and 0.066 | tt | extracted amplifier |
 | Input tail's current against a saturated copy | at least 90% (own row) | 97.3% | ss, 125 C, 3.0 V | extracted amplifier |
-| Model against transistors, regulated output | at most 50 mV | -0.406 to -0.049 mV | tt | model against extracted core and amplifier |
+| Model against transistors, regulated output | at most 50 mV | -0.04 to 0.009 mV | slow_cold | model against extracted core and amplifier |
 | Sequencer bench on the model, failures | 0 | 0 of 124 cases |  | model |
 | Sequencer unknown outputs after reset (Icarus) | 0 | 0 |  | logic |
 | Sequencer routing violations, sky130hd at 10 MHz | 0 | 0 |  | routed logic |
 | Sequencer setup and hold slack, 5% derate | at least 0 | 58.2 ns setup, 0.28 ns hold | ss and ff libraries | routed logic |
 | Pump core area | reported | 52,505 um2 |  | layout |
 | Pump core DRC errors (KLayout and Magic), LVS | 0, match | 0, match |  | layout |
-| Error amplifier area | reported | 45,202 um2 |  | layout |
+| Error amplifier area | reported | 47,126 um2 |  | layout |
 | Error amplifier DRC errors (KLayout and Magic), LVS | 0, match | 0, match |  | layout |
 
 The start-up figures are from EN with VDD settled. With EN high while VDD ramps more slowly than 1 us,
@@ -158,9 +160,8 @@ The rows and items still open stand in `signoff/pending`, which CI prints. At th
 
 | Item | Best figure or state |
 |---|---|
-| Loop gain margin with the PG-raising boost held on | 5.81 dB at slow_cold against 6 dB; one-to-one mirrors or a shorter XRZ meet it but leave PG's upward slew under 0.5 V/us (`doc/failures.md`) |
-| Area of the whole macro | the pump core (52,505 um2) and the error amplifier (45,202 um2) are drawn |
+| Area of the whole macro | the pump core (52,505 um2) and the error amplifier (47,126 um2) are drawn |
 | Crossings outside the locked corners (`doc/crossings.md`) | at fast_cold (ff, 3.6 V, -40 C) the amplifier's bias start-up relaxed at 1.05 MHz, 145 mV peak to peak at the output, until XMSD was widened, and the 1 to 10 uA load step also missed its 15% limit there; the crossings have not been run again since (`doc/failures.md`) |
-| Review of the amplifier change | gain margin with the boost held on; PG's climb from the clamp after its first jump is the boost's Miller slew, about 0.63 V/us at slow_cold (`doc/design_review.rst`) |
+| Review of the amplifier change | the fast_cold crossing to be run again; PG's climb from the clamp after its first jump is the boost's Miller slew, about 0.63 V/us at slow_cold (`doc/design_review.rst`) |
 | Divider, output switch and assembled macro | not drawn; their limits are copied from the lock |
-| Review of the first release | the whole run over 25 minutes and 150 CPU-minutes (33.2 min, 200 CPU-min); the divider's loaded flatness (`doc/design_review.rst`) |
+| Review of the first release | the whole run over 25 minutes and 150 CPU-minutes (46.4 min, 296 CPU-min); the divider's loaded flatness (`doc/design_review.rst`) |

@@ -454,9 +454,9 @@ closed.
 Fix: EN enters the hold's NAND, so the pass device is off within a gate delay of EN falling. While the
 preset is asserted, which covers the hold, XMHOLD parks the pass gate at VDD, XMRELN and XMRELP cut it
 from the output stage's node PGI, and OV stops the clocks. VREG keeps the level that the loop last set,
-and the pump restarts only once PGI is preset and the loop is closed. The same deck on the new netlists
-read 0.06% or less at the three corners for both EN-low times, and the ordinary start-up at fast_hot
-0.05%.
+and the pump restarts only once PGI is preset and the loop is closed. In the whole run of 5202dc3 the
+restart overshot 0.065% or less at the three corners for both EN-low times and was within 1% in 10.7 us or
+less, and start-up from a discharged output overshot 0.37% or less.
 
 ## The stress sequence stopped at slow_cold at a looser tolerance
 With the pass gate parked and the clocks stopped through the preset, the pump in `stress` at slow_cold

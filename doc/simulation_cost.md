@@ -207,7 +207,9 @@ ten runs sharing the 8-core machine; CPU times are the run's own user time.
 The `stress` sequence keeps the 30 us late clock and the 20 us clock gap of the review case. The
 power-up phase stays at reltol 1e-3, because with the whole deck at 3e-3 its worst drain-source and
 junction figures, spikes at the SEL edge at 10 us, moved by -77 to +146 mV (sequence phase at 3e-3:
-gate oxide and junction within 5 mV at fast_hot).
+gate oxide and junction within 5 mV at fast_hot). The sequence went back to 1e-3 once the pump started
+after the preset with VOUT near 0: at 3e-3 ngspice stopped there at slow_cold on a time step too small
+(`doc/failures.md`).
 
 The `ea_loop` tones now sit 50 kHz apart around the 190 to 230 kHz crossover, so the crossing is
 interpolated between 200 and 250 kHz instead of between 175 and 275 kHz. The window is one base period of
