@@ -79,8 +79,8 @@ XPREBUF PRESETB PRESET VDD VSS error_amp_inverter wn=0.42 wp=0.84 l=0.5
 * The hold resets TMR, so PRESET covers the hold as well. While it is high the pass gate PG is
 * parked at VDD and cut from the output stage's node PGI, and OV stops the clocks, so VREG keeps on
 * its 30 pF the level that the loop last set. The pump restarts only once PGI has been preset, with
-* the loop closed. With the clocks running during the preset, an output still charged was pumped
-* open loop from the replica's level and a restart at 1 uA overshot by 3 to 5%.
+* the loop closed, since clocks running through the preset would pump an output that is still
+* charged open loop from the replica's level.
 XMHOLD PG PRESETB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRELN PG PRESETB PGI VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRELP PG PRESET PGI VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PG sits within 1 V of VDD at fast_hot, where XMRELN barely conducts
